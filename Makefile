@@ -6,10 +6,13 @@ BUILD := build
 CELLS := pa_driver pa_stack pa_bias det_env test_mux
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL_IMAGES := $(BUILD)/rtl/test_ctrl_pins.so
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+GDS := $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rtl unit logic signoff test characterise calibrate edges clean
-all: netlist rtl
+.PHONY: all netlist rtl layout unit logic signoff test characterise calibrate edges clean
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -21,6 +24,15 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
 
 rtl: $(RTL_IMAGES)
+
+layout: $(GDS)
+
+# each script draws its cell in a fresh magic and writes CELL.gds where it runs
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -f $@ || { tail -40 $(@D)/$*.log; echo "layout of $* wrote no gds"; exit 1; }
 
 # d_cosim library through ngspice's vlnggen, built in its own folder because
 # the script refuses to run beside header files and names its output from a
