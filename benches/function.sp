@@ -9,7 +9,8 @@ foghorn-drive whole circuit from power-down at the compression drive
 vdd vdd 0 {vdd}
 vpa vpa 0 {vpa}
 vref refsup 0 {vdd}
-iref refsup iref 20u
+* reference sink with a 50 mV compliance knee, so an open pin draws nothing
+biref refsup iref i = 20u * tanh(max(v(refsup, iref), 0) / 0.05)
 ven enable_source 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
 renable enable_source en 100
 vreset reset_source 0 pwl(0 0 50n 0 51n {vdd})

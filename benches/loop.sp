@@ -5,7 +5,8 @@ foghorn-drive replica bias loop gain by Tian's method at the OTA output
 vdd vdd 0 {vdd}
 vpa vpa 0 {vpa}
 vref refsup 0 {vdd}
-iref refsup iref 20u
+* reference sink with a 50 mV compliance knee, so an open pin draws nothing
+biref refsup iref i = 20u * tanh(max(v(refsup, iref), 0) / 0.05)
 ven en 0 {vdd}
 
 * the core's rf path and bias, with the probe between the OTA output (vg1

@@ -20,8 +20,10 @@ rfmeas::guarded $bench {
         rfmeas::figure pq_mw [expr {$power * 1e3}]
         rfmeas::figure load_dc_ua [expr {abs($load) / 50.0 * 1e6}]
     } else {
-        # the reference has its own supply, so only the pins vdd and vpa count
-        set amps [expr {[lindex [dict get $each vdd] 1] + [lindex [dict get $each vpa] 1]}]
+        set amps 0.0
+        foreach node {vdd vpa refsup} {
+            set amps [expr {$amps + [lindex [dict get $each $node] 1]}]
+        }
         rfmeas::figure ipd_ua [expr {$amps * 1e6}]
     }
 }

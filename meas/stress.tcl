@@ -1,16 +1,64 @@
 source [file join [file dirname [info script]] rfmeas.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
 
+namespace eval stress {}
+
 # peak |v(a) - v(b)| over the window
-proc across {raw a b tstart tstop} {
+proc stress::across {raw a b tstart tstop} {
     return [rfmeas::peak_across [rfmeas::vector $raw time] [node $raw $a] [node $raw $b] $tstart $tstop]
 }
 
-proc node {raw name} {
+proc stress::node {raw name} {
     if {$name eq "0"} {
         return [lrepeat [dict get $raw points] 0.0]
     }
     return [rfmeas::vector $raw v($name)]
+}
+
+# Every kit device below xdut in a run folder's netlist.
+proc stress::devices {dir} {
+    return [netlist::devices [netlist::parse [list $dir/run.sp $dir/cells.spice]] xdut]
+}
+
+# Peak terminal voltages of every device over the window, as a dict of
+# {path volts} lists: thin_vds, thin_vgs and thin_vgd of the thin-oxide
+# devices, thick_vds, thick_vgs and thick_vgd of the g5v0d10v5 devices, and
+# mim across each capacitor.
+proc stress::peaks {raw devices tstart tstop} {
+    set found [dict create]
+    foreach key {thin_vds thin_vgs thin_vgd thick_vds thick_vgs thick_vgd mim} {
+        dict set found $key {}
+    }
+    foreach device $devices {
+        lassign $device path model nodes
+        switch -glob -- $model {
+            *fet_g5v0d10v5* {
+                lassign $nodes drain gate source
+                dict lappend found thick_vds $path [across $raw $drain $source $tstart $tstop]
+                dict lappend found thick_vgs $path [across $raw $gate $source $tstart $tstop]
+                dict lappend found thick_vgd $path [across $raw $gate $drain $tstart $tstop]
+            }
+            *fet_01v8* {
+                lassign $nodes drain gate source
+                dict lappend found thin_vds $path [across $raw $drain $source $tstart $tstop]
+                dict lappend found thin_vgs $path [across $raw $gate $source $tstart $tstop]
+                dict lappend found thin_vgd $path [across $raw $gate $drain $tstart $tstop]
+            }
+            *cap_mim_m3_1 {
+                lassign $nodes top bottom
+                dict lappend found mim $path [across $raw $top $bottom $tstart $tstop]
+            }
+            *res_high_po* {}
+            default {
+                error "device $path of model $model has no stress rule"
+            }
+        }
+    }
+    return $found
+}
+
+if {[info script] ne $argv0} {
+    return
 }
 
 rfmeas::guarded stress {
@@ -20,49 +68,21 @@ rfmeas::guarded stress {
     set tstop [rfmeas::meta $meta tstop]
     set tstart [expr {$tstop - $periods / [rfmeas::meta $meta frequency]}]
 
-    set dir [rfmeas::rundir]
-    set devices [netlist::devices [netlist::parse [list $dir/run.sp $dir/cells.spice]] xdut]
-    set thin_vds {}
-    set thin_vgs {}
-    set thick_vds {}
-    set mim {}
-    foreach device $devices {
-        lassign $device path model nodes
-        switch -glob -- $model {
-            *fet_g5v0d10v5* {
-                lassign $nodes drain gate source
-                lappend thick_vds $path [across $raw $drain $source $tstart $tstop]
-            }
-            *fet_01v8* {
-                lassign $nodes drain gate source
-                lappend thin_vds $path [across $raw $drain $source $tstart $tstop]
-                lappend thin_vgs $path [across $raw $gate $source $tstart $tstop]
-            }
-            *cap_mim_m3_1 {
-                lassign $nodes top bottom
-                lappend mim $path [across $raw $top $bottom $tstart $tstop]
-            }
-            *res_high_po* {}
-            default {
-                error "device $path of model $model has no stress rule"
-            }
-        }
-    }
-
-    foreach {figure pairs} [list thin_vds_max $thin_vds thin_vgs_max $thin_vgs \
-            thick_vds_max $thick_vds mim_v_max $mim] {
-        lassign [rfmeas::worst $pairs -max] path value
+    set peaks [stress::peaks $raw [stress::devices [rfmeas::rundir]] $tstart $tstop]
+    foreach {figure key} {thin_vds_max thin_vds thin_vgs_max thin_vgs \
+            thick_vds_max thick_vds mim_v_max mim} {
+        lassign [rfmeas::worst [dict get $peaks $key] -max] path value
         rfmeas::figure $figure $value
         puts [format "stress: %s %.3f V at %s" $figure $value $path]
     }
 
     set time [rfmeas::vector $raw time]
     rfmeas::figure driver_drain_peak_v \
-        [rfmeas::peak $time [node $raw xdut.drv_drain] $tstart $tstop]
+        [rfmeas::peak $time [stress::node $raw xdut.drv_drain] $tstart $tstop]
 
     # m1 drain at the output drain peak, where m1 is off and its drain floats
     set highest -1e9
-    foreach t $time drain [node $raw xdut.drain] middle [node $raw xdut.xstack.mid] {
+    foreach t $time drain [stress::node $raw xdut.drain] middle [stress::node $raw xdut.xstack.mid] {
         if {$t >= $tstart && $t <= $tstop && $drain > $highest} {
             set highest $drain
             set floating $middle

@@ -17,7 +17,7 @@ T {reference mirror} -40 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MNREF W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=ref_low}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {four 5 uA units, 20 uA reference diode} 110 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MNPASS W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -135,10 +135,10 @@ C {devices/lab_pin.sym} 2080 320 0 0 {name=l76 lab=vss}
 T {78 kohm, 0.47 vpa at setref with 5 uA drawn} 2210 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 480 0 0 {name=MNDIV W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 450 0 1 {name=l77 lab=divider_off}
-C {devices/lab_pin.sym} 2080 480 0 0 {name=l78 lab=early}
+C {devices/lab_pin.sym} 2080 480 0 0 {name=l78 lab=run_hv}
 C {devices/lab_pin.sym} 2120 510 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 2120 480 0 1 {name=l80 lab=vss}
-T {cuts the divider in power-down} 2210 470 0 0 0.2 0.2 {}
+T {cuts the divider in power-down, from the vpa latch so a sagging vdd cannot lift vg2} 2210 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 640 0 0 {name=MPSHIFT W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 670 0 1 {name=l81 lab=shift}
 C {devices/lab_pin.sym} 2080 640 0 0 {name=l82 lab=shift}
@@ -351,3 +351,40 @@ C {devices/lab_pin.sym} 5580 480 0 0 {name=l215 lab=run_hv_b}
 C {devices/lab_pin.sym} 5620 450 0 1 {name=l216 lab=vpa}
 C {devices/lab_pin.sym} 5620 480 0 1 {name=l217 lab=vpa}
 T {matched to MPLS1} 5710 470 0 0 0.2 0.2 {}
+T {supply sense and reference switch} 6260 -160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 0 0 0 {name=MNREFEN W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6320 -30 0 1 {name=l900 lab=ref_low}
+C {devices/lab_pin.sym} 6280 0 0 0 {name=l901 lab=early}
+C {devices/lab_pin.sym} 6320 30 0 1 {name=l902 lab=vss}
+C {devices/lab_pin.sym} 6320 0 0 1 {name=l903 lab=vss}
+T {wide, 1 mV under the diode, opens the reference in power-down} 6450 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6300 160 0 0 {name=MNSENSE W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 6320 130 0 1 {name=l904 lab=vdd_lost}
+C {devices/lab_pin.sym} 6280 160 0 0 {name=l905 lab=vdd}
+C {devices/lab_pin.sym} 6320 190 0 1 {name=l906 lab=vss}
+C {devices/lab_pin.sym} 6320 160 0 1 {name=l907 lab=vss}
+T {holds vdd_lost low once vdd passes about 0.9 V} 6450 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6300 320 0 0 {name=MPSENSE W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 6320 290 0 1 {name=l908 lab=vpa}
+C {devices/lab_pin.sym} 6280 320 0 0 {name=l909 lab=vdd}
+C {devices/lab_pin.sym} 6320 350 0 1 {name=l910 lab=vdd_lost}
+C {devices/lab_pin.sym} 6320 320 0 1 {name=l911 lab=vpa}
+T {long weak pull-up, about 1 uA from vpa while vdd is up} 6450 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6300 480 0 0 {name=MNVG2LOST W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 6320 450 0 1 {name=l912 lab=vg2}
+C {devices/lab_pin.sym} 6280 480 0 0 {name=l913 lab=vdd_lost}
+C {devices/lab_pin.sym} 6320 510 0 1 {name=l914 lab=vss}
+C {devices/lab_pin.sym} 6320 480 0 1 {name=l915 lab=vss}
+T {clamps vg2 with vdd absent} 6450 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6300 640 0 0 {name=MNVG1LOST W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 6320 610 0 1 {name=l916 lab=vg1}
+C {devices/lab_pin.sym} 6280 640 0 0 {name=l917 lab=vdd_lost}
+C {devices/lab_pin.sym} 6320 670 0 1 {name=l918 lab=vss}
+C {devices/lab_pin.sym} 6320 640 0 1 {name=l919 lab=vss}
+T {clamps vg1 with vdd absent} 6450 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6300 800 0 0 {name=MNLSLOST W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 6320 770 0 1 {name=l920 lab=run_hv}
+C {devices/lab_pin.sym} 6280 800 0 0 {name=l921 lab=vdd_lost}
+C {devices/lab_pin.sym} 6320 830 0 1 {name=l922 lab=vss}
+C {devices/lab_pin.sym} 6320 800 0 1 {name=l923 lab=vss}
+T {sets the level shifter off with vdd absent} 6450 790 0 0 0.2 0.2 {}

@@ -1,0 +1,31 @@
+foghorn-drive supply order, vpa rising while vdd is absent
+.include spice/coil.spice
+.include spice/bench_load.spice
+.include spice/foghorn_core.spice
+
+* both supplies follow a bench control node, so that the operating point
+* after the transient can be taken with vdd absent
+bvdd vdd 0 v = {vdd} * v(vdd_on)
+vvdd_on vdd_on 0 dc 0
+bvpa vpa 0 v = {vpa} * v(vpa_on)
+vvpa_on vpa_on 0 dc 1 pwl(0 0 1u 1)
+rrefsup vdd refsup 10
+biref refsup iref i = 20u * tanh(max(v(refsup, iref), 0) / 0.05)
+ren vdd en 100
+rsel sel 0 1k
+ratest atest 0 100meg
+
+rsource rfin 0 50
+xdut rfin rfout vpa vdd 0 iref en atest sel sel sel foghorn_core
+xload rfout load 0 bench_load
+
+.control
+set filetype=ascii
+echo "tstop 3e-6" > order_absent.meta
+tran 2n 3u 0 5n
+write order_absent.raw
+op
+write order_absent_op.raw
+echo "end of order_absent bench"
+.endc
+.end
