@@ -20,6 +20,15 @@ xbias iref en rep_top ota_out vg2 ibias_det vpa vdd 0 pa_bias
 xdetector drain det ref ibias_det en vdd 0 det_env
 xload rfout load 0 bench_load
 
+* wire load estimates as in foghorn_core
+cwire_drv_out drv_out 0 30f
+cwire_drain drain 0 50f
+cwire_vg1 vg1 0 10f
+cwire_vg2 vg2 0 10f
+cwire_rep_top rep_top 0 5f
+cwire_sense sense 0 10f
+cwire_ibias ibias_det 0 10f
+
 vinject ota_out vg1 dc 0 ac 1
 iinject 0 ota_out dc 0 ac 0
 

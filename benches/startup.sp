@@ -8,7 +8,8 @@ vpa vpa 0 {vpa}
 vref refsup 0 {vdd}
 * reference sink with a 50 mV compliance knee, so an open pin draws nothing
 biref refsup iref i = 20u * tanh(max(v(refsup, iref), 0) / 0.05)
-ven en 0 pwl(0 0 1u 0 1.001u {vdd})
+ven enable_source 0 pwl(0 0 1u 0 1.001u {vdd})
+renable enable_source en 100
 rsel sel 0 1k
 ratest atest 0 100meg
 

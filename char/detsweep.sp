@@ -9,7 +9,8 @@ foghorn-drive detector law sweep through the test pin
 vdd vdd 0 {vdd}
 vpa vpa 0 {vpa}
 vref refsup 0 {vdd}
-iref refsup iref 20u
+* reference sink with a 50 mV compliance knee, so an open pin draws nothing
+biref refsup iref i = 20u * tanh(max(v(refsup, iref), 0) / 0.05)
 ven en 0 {vdd}
 vreset reset_source 0 pwl(0 0 50n 0 51n {vdd})
 rreset reset_source test_rst_n 100

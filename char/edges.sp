@@ -6,7 +6,8 @@ foghorn-drive cascode stress across both edges of en, 3 dB above the compression
 vdd vdd 0 {vdd}
 vpa vpa 0 {vpa}
 vref refsup 0 {vdd}
-iref refsup iref 20u
+* reference sink with a 50 mV compliance knee, so an open pin draws nothing
+biref refsup iref i = 20u * tanh(max(v(refsup, iref), 0) / 0.05)
 * en falls with the tone on, then rises again while it still runs
 ven enable_source 0 dc {vdd} pwl(0 {vdd} 50n {vdd} 51n 0 650n 0 651n {vdd})
 renable enable_source en 100

@@ -6,7 +6,8 @@ foghorn-drive power sweep at the typical corner
 vdd vdd 0 {vdd}
 vpa vpa 0 {vpa}
 vref refsup 0 {vdd}
-iref refsup iref 20u
+* reference sink with a 50 mV compliance knee, so an open pin draws nothing
+biref refsup iref i = 20u * tanh(max(v(refsup, iref), 0) / 0.05)
 ven en 0 {vdd}
 rsel sel 0 1k
 ratest atest 0 100meg

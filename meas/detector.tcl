@@ -1,6 +1,17 @@
 source [file join [file dirname [info script]] rfmeas.tcl]
 
-namespace eval detector {}
+# the reading must agree with itself over this span at the end of each level
+namespace eval detector {
+    variable span 30e-9
+}
+
+# Refuses a level whose reading still approaches its final value: the
+# one-period means at the end of the level and span before it must agree
+# within 2 mV.
+proc detector::check_settled {time reading f stop} {
+    variable span
+    rfmeas::check_settled_bias $time $reading $f [expr {$stop - $span}] $stop 0.002 "detector reading"
+}
 
 # Reading (det less ref, at atest) and true output power at each tone level
 # of a detector run, as a list of {reading dBm}.
@@ -19,7 +30,7 @@ proc detector::levels {bench} {
         set load [rfmeas::magnitude [rfmeas::harmonic $time [rfmeas::vector $raw v(load)] $f $periods $stop]]
         set source [rfmeas::magnitude [rfmeas::harmonic $time [rfmeas::vector $raw v(source)] $f $periods $stop]]
         rfmeas::check_drive [rfmeas::meta $meta drive_dbm_$level] [rfmeas::dbm [rfmeas::available_power $source 50.0]]
-        rfmeas::check_settled_bias $time $atest $f $start $stop 0.002 "detector reading"
+        detector::check_settled $time $atest $f $stop
         set det [rfmeas::mean $time $atest $start $stop]
         lappend found [list [expr {$det - $ref}] [rfmeas::dbm [rfmeas::tone_power $load 50.0]]]
     }

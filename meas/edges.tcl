@@ -1,19 +1,58 @@
 source [file join [file dirname [info script]] rfmeas.tcl]
 
-rfmeas::guarded edges {
-    lassign [rfmeas::load_run edges] meta raw
+namespace eval edges {}
+
+# Peak lines that the run's peaks.control printed into its log, as a dict
+# of {path volts} lists by kind and terminal pair (thin_vds, thick_vgd, ...).
+proc edges::read_peaks {log} {
+    if {![file readable $log]} {
+        error "no simulator log $log"
+    }
+    set channel [open $log r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set peaks [dict create]
+    set count 0
+    set written -1
+    foreach line $lines {
+        if {[regexp {^peak (\S+) (\S+) (\S+) (\S+)$} $line -> kind terminal path volts]} {
+            set volts [rfmeas::number $volts "peak line of $path"]
+            dict lappend peaks ${kind}_$terminal $path [expr {round($volts * 1e3) / 1e3}]
+            incr count
+        } elseif {[regexp {^peaks written (\S+)$} $line -> written]} {
+            set written [rfmeas::number $written "peak count"]
+        } elseif {[string match "peak *" $line]} {
+            error "garbled peak line '$line'"
+        }
+    }
+    if {$written < 0} {
+        error "the run log has no peak count"
+    }
+    if {$count == 0 || $count != $written} {
+        error "the run log holds $count peak lines of $written written"
+    }
+    return $peaks
+}
+
+if {[info script] ne $argv0} {
+    return
+}
+
+set bench [lindex $argv 0]
+rfmeas::guarded $bench {
+    if {$bench ni {edge_fall edge_rise}} {
+        error "no bench $bench"
+    }
+    lassign [rfmeas::load_run $bench] meta raw
     set f [rfmeas::meta $meta frequency]
     set time [rfmeas::vector $raw time]
-    set source [rfmeas::magnitude [rfmeas::harmonic $time [rfmeas::vector $raw v(source)] $f 32 45e-9]]
-    rfmeas::check_drive [rfmeas::meta $meta drive_dbm] [rfmeas::dbm [rfmeas::available_power $source 50.0]]
+    set source [rfmeas::harmonic $time [rfmeas::vector $raw v(source)] $f 16 [rfmeas::meta $meta tone_stop]]
+    rfmeas::check_drive [rfmeas::meta $meta drive_dbm] [rfmeas::dbm [rfmeas::available_power [rfmeas::magnitude $source] 50.0]]
 
-    set zero [lrepeat [llength $time] 0.0]
-    set drain [rfmeas::vector $raw v(xdut.drain)]
-    set middle [rfmeas::vector $raw v(xdut.xstack.mid)]
-    set gate [rfmeas::vector $raw v(xdut.drv_out)]
-    set settle 5e-9
-    set tstop [rfmeas::meta $meta tstop]
-    rfmeas::figure edge_thick_vds_max [rfmeas::peak_across $time $drain $middle $settle $tstop]
-    rfmeas::figure edge_thin_vds_max [rfmeas::peak_across $time $middle $zero $settle $tstop]
-    rfmeas::figure edge_thin_vgs_max [rfmeas::peak_across $time $gate $zero $settle $tstop]
+    set peaks [edges::read_peaks [file join [rfmeas::rundir] run.log]]
+    foreach {figure key} {thin_vds_max thin_vds thin_vgs_max thin_vgs thick_vds_max thick_vds mim_v_max mim_across} {
+        lassign [rfmeas::worst [dict get $peaks $key] -max] path value
+        rfmeas::figure $figure $value
+        puts [format "%s: %s %.3f V at %s" $bench $figure $value $path]
+    }
 }

@@ -530,9 +530,6 @@ proc rfmeas::load_run {bench} {
     return [list $meta $raw]
 }
 
-# Output power, available input power and supply power of a tone run, over
-# the last periods whole periods. The window is refused while the output
-# tone or vg1 and vg2 still move.
 # Mean power drawn from the bench supplies between t0 and t1, in watts, as
 # the total and a dict by supply node. Each supply is a node and the source
 # that holds it: vdd and vpa, and the reference current's own supply.
@@ -549,7 +546,10 @@ proc rfmeas::supply_power {raw t0 t1} {
     return [list $total $each]
 }
 
-proc rfmeas::tone_figures {meta raw periods} {
+# Output power, available input power and supply power of a tone run, over
+# the last periods whole periods. The window is refused while the output
+# tone or a bias node still moves, and a run that lacks a bias node fails.
+proc rfmeas::tone_figures {meta raw periods {bias {xdut.vg1 xdut.vg2}}} {
     set f [meta $meta frequency]
     set tstop [meta $meta tstop]
     set time [vector $raw time]
@@ -560,10 +560,8 @@ proc rfmeas::tone_figures {meta raw periods} {
 
     set load [vector $raw v(load)]
     check_settled_tone $time $load $f $periods $tstop 0.05
-    foreach node {xdut.vg1 xdut.vg2} {
-        if {[dict exists $raw vector v($node)]} {
-            check_settled_bias $time [vector $raw v($node)] $f $tstart $tstop 0.010 $node
-        }
+    foreach node $bias {
+        check_settled_bias $time [vector $raw v($node)] $f $tstart $tstop 0.010 $node
     }
 
     set pout [tone_power [magnitude [harmonic $time $load $f $periods $tstop]] 50.0]

@@ -3,10 +3,14 @@ source [file join [file dirname [info script]] rfmeas.tcl]
 set bench [lindex $argv 0]
 rfmeas::guarded $bench {
     lassign [rfmeas::load_run $bench] meta raw
-    set figures [rfmeas::tone_figures $meta $raw 32]
+    set bias {xdut.vg1 xdut.vg2}
+    if {$bench eq "loadline"} {
+        set bias {vg1 vg2}
+    }
+    set figures [rfmeas::tone_figures $meta $raw 32 $bias]
     dict with figures {
         rfmeas::figure pout_dbm [rfmeas::dbm $pout]
-        if {$bench eq "large"} {
+        if {$bench in {large loadline}} {
             rfmeas::figure pae_pct [rfmeas::pae $pout $pin $pdc]
         }
         puts [format "%s: drive %.2f dBm, gain %.2f dB, supply %.2f mW, pae %.1f%%" $bench \

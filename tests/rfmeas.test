@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. meas rfmeas.tcl]
+source [file join $here .. meas detector.tcl]
 # the simulator files come from tests/cases/make_cases.tcl, run by make unit
 set cases [file join $here .. build tests cases]
 if {![file exists [file join $cases tone.raw]]} {
@@ -137,6 +138,40 @@ test settled-3 {a drifting bias node is refused} -body {
     lassign [tone_wave 0.0 1e9 20 0.0 {{x t} {expr {0.5 + 2e6 * $t}}}] time value
     rfmeas::check_settled_bias $time $value 1e9 10e-9 20e-9 0.01 vg1
 } -returnCodes error -result {vg1 drifts by 18.0 mV across the window}
+
+# a detector level: 0.1 V step at t = 0, about the largest between the
+# bench's levels, approached with time constant tau
+proc detector_level {tau stop} {
+    set time {}
+    set value {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * $stop / 4000.0}]
+        lappend time $t
+        lappend value [expr {0.03 + 0.1 * (1.0 - exp(-$t / $tau)) + 0.001 * sin(2.0 * acos(-1.0) * 2.44e9 * $t)}]
+    }
+    return [list $time $value]
+}
+
+test detector-settled-1 {a 16 ns approach over a 45 ns level is refused} -body {
+    lassign [detector_level 16e-9 45e-9] time value
+    detector::check_settled $time $value 2.44e9 45e-9
+} -returnCodes error -match glob -result {detector reading drifts by *}
+
+test detector-settled-2 {the same approach over a 100 ns level passes} -body {
+    lassign [detector_level 16e-9 100e-9] time value
+    expr {[detector::check_settled $time $value 2.44e9 100e-9] < 0.002}
+} -result 1
+
+test tone-bias-1 {a tone run without its bias nodes fails} -body {
+    lassign [tone_wave 1.0 1e9 40] time value
+    set raw [dict create plot "Transient Analysis" points [llength $time] names {}]
+    foreach name {v(load) v(source)} {
+        dict set raw vector $name $value
+    }
+    dict set raw vector time $time
+    set meta [dict create frequency 1e9 tstop [lindex $time end] drive_dbm 10]
+    rfmeas::tone_figures $meta $raw 32
+} -returnCodes error -result {no vector v(xdut.vg1) in the raw file}
 
 test settle-1 {first-order step settles to 5% in three time constants} -body {
     set time {}

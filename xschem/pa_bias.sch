@@ -69,12 +69,12 @@ C {devices/lab_pin.sym} 680 160 0 0 {name=l34 lab=run_hv}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l35 lab=vpa}
 C {devices/lab_pin.sym} 720 160 0 1 {name=l36 lab=vpa}
 T {pulls the gate line to vpa in power-down} 810 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 320 0 0 {name=MPREP W=90 L=1 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 320 0 0 {name=MPREP W=70 L=1 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 720 350 0 1 {name=l37 lab=rep_top}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l38 lab=pbias}
 C {devices/lab_pin.sym} 720 290 0 1 {name=l39 lab=vpa}
 C {devices/lab_pin.sym} 720 320 0 1 {name=l40 lab=vpa}
-T {nine fingers, 90 uA, since the main stack runs 11% over 50x the replica at its higher drain voltage} 810 310 0 0 0.2 0.2 {}
+T {seven fingers, 70 uA, for about 3.9 mA in the stack, which runs 11% over 50x the replica at its higher drain voltage} 810 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 480 0 0 {name=MPTAIL W=20 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 720 510 0 1 {name=l41 lab=tail}
 C {devices/lab_pin.sym} 680 480 0 0 {name=l42 lab=pbias}
