@@ -1,0 +1,541 @@
+# Devices sit in five bands. Each terminal rises on an m3 stub to its net's
+# m4 track over the band, and m3 spines on the left join a net's tracks.
+
+# transistors: total width, length, fingers (um)
+set pfol_part {150 1 15}
+set pref     {20 1 2}
+set prep     {90 1 9}
+set ptail    {20 1 2}
+set psetload {20 1 2}
+set pboff    {1 0.5 1}
+set pls      {0.5 1 1}
+set pinput   {20 0.5 4}
+set nload    {8 1 2}
+set nref     {16 1 4}
+set nfeed    {16 1 4}
+set ndet     {8 1 2}
+set nshift   {4 1 1}
+set ndiv     {4 0.5 1}
+set nvg2off  {4 0.5 1}
+set nls      {4 0.5 1}
+set ninv5    {1 0.5 1}
+set pvg2_part {40 0.5 20}
+set pshift   {2 0.5 1}
+set psetshift {8 0.5 4}
+set pset     {32 0.5 16}
+set pinv5    {2 0.5 1}
+set ppass    {1 0.15 1}
+set pdet_mirror {4 1 1}
+set pdoff    {1 0.15 1}
+set pinv     {2 0.15 1}
+set pinv3    {1 1 1}
+set pnor     {4 0.15 1}
+set pnand    {2 0.15 1}
+set npass    {1 0.15 1}
+set nvg1off  {2 0.15 1}
+set ninv     {1 0.15 1}
+set ninv3    {1 1 1}
+set nnand    {2 0.15 1}
+
+# resistors: segment length, segments; capacitor: w, l
+set rdelay {22.6 10}
+set rsense {2.2 1}
+set rtop   {26.6 1}
+set rmid   {29.4 1}
+set rbot   {34.4 2}
+set cdelay {30 30}
+
+# free area under the level shifter and the vg2 clamp
+set spare_width 30.0
+
+# pitches and gaps
+set stub_pitch 0.8
+set track_pitch 0.7
+set spine_pitch 0.8
+set ring_gap 0.6
+
+# Rings in different thick-oxide n-wells stand 3 um apart, which leaves the
+# 2 um of nwell.8 between wells that overlap their rings by 0.475 um.
+set well_gap 3.0
+set hvi_gap 2.5
+
+# generator geometry with topc only: ring beyond the outer strips, ring
+# above and below the diffusion, gate pad above the diffusion
+array set geometry {
+    nfet_01v8      {0.57 0.785 0.475 0.16}
+    pfet_01v8      {0.57 0.835 0.475 0.205}
+    nfet_g5v0d10v5 {0.67 0.965 0.655 0.16}
+    pfet_g5v0d10v5 {0.67 1.015 0.655 0.205}
+}
+
+drc off
+load pa_bias -silent
+
+# Boxes are always given in um, because the generators can rescale Magic's
+# internal units during the run.
+proc grid {value} { return [format %.3fum [expr {round($value / 0.005) * 0.005}]] }
+
+proc place {x y} { box [grid $x] [grid $y] [grid $x] [grid $y] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc mcon {x y} {
+    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# terminal on m3, joined to its track later
+proc terminal {net x y} {
+    global band terminals
+    lappend terminals($band) [list $net $x $y]
+}
+
+# ring tie from li to m3
+proc ring_tie {net xring x y} {
+    rect li [expr {min($xring, $x) - 0.085}] [expr {$y - 0.085}] \
+        [expr {max($xring, $x) + 0.085}] [expr {$y + 0.085}]
+    mcon $x $y
+    via1 $x $y
+    via2 $x $y
+    terminal $net $x $y
+}
+
+proc mos_size {type size} {
+    global geometry
+    lassign $size total length fingers
+    lassign $geometry($type) edge above below
+    set pitch [expr {$length + 0.29}]
+    return [list [expr {$fingers * $pitch + 2 * $edge}] \
+                [expr {double($total) / $fingers + $above + $below}]]
+}
+
+# transistor from its ring's lower-left corner, stubs left to right in
+# the order of terms
+proc mos {name type size x y terms} {
+    global geometry stub_pitch
+    lassign $size total length fingers
+    lassign $geometry($type) edge above below gate_pad
+    set width [expr {double($total) / $fingers}]
+    set pitch [expr {$length + 0.29}]
+    lassign [mos_size $type $size] ring_width ring_height
+    place $x $y
+    magic::gencell sky130::sky130_fd_pr__$type $name w $width l $length nf $fingers \
+        guard 1 topc 1 botc 0
+    set center [expr {$x + $ring_width / 2.0}]
+    set bottom [expr {$y + $below}]
+    set top [expr {$bottom + $width}]
+    set count [expr {[llength $terms] / 2}]
+    set index 0
+    foreach {term net} $terms {
+        set stub [expr {$center + ($index - ($count - 1) / 2.0) * $stub_pitch}]
+        incr index
+        switch $term {
+            S - D {
+                set first [expr {$term eq "S" ? 0 : 1}]
+                if {$fingers == 1} {
+                    set level [expr {($bottom + $top) / 2.0}]
+                    # thin 0.15 um gates leave no room for two via1 pads side by side
+                    if {$pitch < 0.7} {
+                        set level [expr {$term eq "S" ? $bottom + 0.28 : $top - 0.28}]
+                    }
+                } else {
+                    set level [expr {$term eq "S" ? $bottom + 0.4 : $top - 0.4}]
+                }
+                set low $stub
+                set high $stub
+                for {set strip $first} {$strip <= $fingers} {incr strip 2} {
+                    set xs [expr {$center + ($strip - $fingers / 2.0) * $pitch}]
+                    via1 $xs $level
+                    set low [expr {min($low, $xs)}]
+                    set high [expr {max($high, $xs)}]
+                }
+                rect m2 [expr {$low - 0.14}] [expr {$level - 0.2}] \
+                    [expr {$high + 0.14}] [expr {$level + 0.2}]
+                via2 $stub $level
+                terminal $net $stub $level
+            }
+            G {
+                set pad [expr {max($length / 2.0 - 0.02, 0.145)}]
+                set left [expr {$center - ($fingers - 1) / 2.0 * $pitch - $pad}]
+                set right [expr {$center + ($fingers - 1) / 2.0 * $pitch + $pad}]
+                set level [expr {$top + $gate_pad + 0.13}]
+                rect m1 [expr {min($left, $stub - 0.18)}] [expr {$top + $gate_pad}] \
+                    [expr {max($right, $stub + 0.18)}] [expr {$top + $gate_pad + 0.23}]
+                via1 $stub $level
+                via2 $stub $level
+                terminal $net $stub $level
+            }
+            B {
+                set xring [expr {max($x, min($x + $ring_width, $stub))}]
+                ring_tie $net $xring $stub $y
+            }
+        }
+    }
+}
+
+proc res_size {size} {
+    lassign $size length segments
+    return [list [expr {1.48 + ($segments - 1) * 0.83}] [expr {$length + 5.29}]]
+}
+
+# Segments in one ring are joined in series at alternate ends. A term b0 or
+# t1 is the bottom or top of a segment, and a trailing + moves its stub one
+# pitch right, so that both ends of one segment can reach their tracks.
+proc res {name size x y terms} {
+    global stub_pitch
+    lassign $size length segments
+    lassign [res_size $size] ring_width ring_height
+    place $x $y
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $length nx $segments \
+        guard 1
+    set center [expr {$x + $ring_width / 2.0}]
+    set middle [expr {$y + $ring_height / 2.0}]
+    set first [expr {$center - ($segments - 1) * 0.415}]
+    for {set segment 0} {$segment < $segments - 1} {incr segment} {
+        set end [expr {$segment % 2 == 0 ? 1 : -1}]
+        set level [expr {$middle + $end * ($length / 2.0 + 1.0)}]
+        set xs [expr {$first + $segment * 0.83}]
+        rect m1 [expr {$xs - 0.125}] [expr {$level - 0.3}] \
+            [expr {$xs + 0.955}] [expr {$level + 0.3}]
+    }
+    foreach {term net} $terms {
+        if {$term eq "ring"} {
+            ring_tie $net $center $center $y
+            continue
+        }
+        set end [expr {[string index $term 0] eq "t" ? 1 : -1}]
+        set xs [expr {$first + [string trim [string range $term 1 end] +] * 0.83}]
+        set level [expr {$middle + $end * ($length / 2.0 + 1.0)}]
+        via1 $xs $level
+        set stub $xs
+        if {[string index $term end] eq "+"} {
+            set stub [expr {$xs + $stub_pitch}]
+            rect m2 [expr {$xs - 0.13}] [expr {$level - 0.2}] [expr {$stub + 0.14}] [expr {$level + 0.2}]
+        }
+        via2 $stub $level
+        terminal $net $stub $level
+    }
+}
+
+# Neighbours in a group of one height share their ring where the stubs
+# allow. Other rings are joined in li along the bottom, and the n-well is
+# filled over the group. Thick-oxide nfets never share a ring, because their
+# n-tip implants would then lie 0.68 um apart (hvntm.2 needs 0.7 um).
+proc group {gap items} {
+    global cursor band_bottom band_peak block_right geometry stub_pitch ring_gap
+    set cursor [expr {$cursor + $gap}]
+    set previous ""
+    set start $cursor
+    set tallest 0
+    set well ""
+    foreach item $items {
+        lassign $item kind name type size terms
+        if {$kind eq "mos"} {
+            lassign [mos_size $type $size] ring_width ring_height
+            if {[string match p* $type]} {
+                set well [expr {[string match *g5v0d10v5 $type] ? 0.475 : 0.265}]
+            }
+        } else {
+            lassign [res_size $size] ring_width ring_height
+        }
+        set count [expr {[llength $terms] / 2}]
+        set reach [expr {$count / 2.0 * $stub_pitch}]
+        if {$previous ne ""} {
+            lassign $previous last_center last_width last_reach last_height
+            set last_right [expr {$last_center + $last_width / 2.0}]
+            set center [expr {$last_center + max(($last_width + $ring_width) / 2.0, \
+                $last_reach + $reach)}]
+            set x [expr {$center - $ring_width / 2.0}]
+            set shared [expr {$x < $last_right + 0.001 && abs($ring_height - $last_height) < 0.001 \
+                && $type ne "nfet_g5v0d10v5"}]
+            if {!$shared} {
+                set x [expr {max($x, $last_right + $ring_gap)}]
+                set center [expr {$x + $ring_width / 2.0}]
+                rect li [expr {$last_right - 0.085}] [expr {$band_bottom - 0.085}] \
+                    [expr {$x + 0.085}] [expr {$band_bottom + 0.085}]
+            }
+        } else {
+            set center [expr {$cursor + max($ring_width / 2.0, $reach)}]
+            set x [expr {$center - $ring_width / 2.0}]
+            set start $x
+        }
+        if {$kind eq "mos"} {
+            mos $name $type $size $x $band_bottom $terms
+        } else {
+            res $name $size $x $band_bottom $terms
+        }
+        set tallest [expr {max($tallest, $ring_height)}]
+        set band_peak [expr {max($band_peak, $band_bottom + $ring_height)}]
+        set right [expr {$x + $ring_width}]
+        set previous [list $center $ring_width $reach $ring_height]
+        set cursor [expr {max($right, $center + $reach)}]
+        set block_right [expr {max($block_right, $cursor)}]
+    }
+    if {$well ne ""} {
+        rect nwell [expr {$start - $well}] [expr {$band_bottom - $well}] \
+            [expr {$right + $well}] [expr {$band_bottom + $tallest + $well}]
+    }
+}
+
+proc begin_band {name bottom} {
+    global band band_bottom band_peak cursor device_left terminals
+    set band $name
+    set band_bottom $bottom
+    set band_peak $bottom
+    set cursor $device_left
+    set terminals($band) {}
+}
+
+# one track for each net, returns the band's top
+proc tracks {name low top} {
+    global terminals track_pitch track_y band_nets
+    set nets {}
+    foreach item $terminals($name) {
+        set net [lindex $item 0]
+        if {$net ni $nets} { lappend nets $net }
+    }
+    set need [expr {[llength $nets] * $track_pitch}]
+    set high [expr {max($top, $low + $need + 0.2)}]
+    set level [expr {$low + ($high - $low - $need) / 2.0 + $track_pitch / 2.0}]
+    foreach net $nets {
+        set track_y($name,$net) $level
+        set level [expr {$level + $track_pitch}]
+    }
+    set band_nets($name) $nets
+    return $high
+}
+
+proc stubs {name} {
+    global terminals track_y track_span
+    foreach item $terminals($name) {
+        lassign $item net x y
+        set level $track_y($name,$net)
+        set low [expr {min($y, $level) - 0.165}]
+        set high [expr {max($low + 0.6, max($y, $level) + 0.165)}]
+        rect m3 [expr {$x - 0.21}] $low [expr {$x + 0.21}] $high
+        via3 $x $level
+        lappend track_span($name,$net) $x
+    }
+}
+
+# bands from the bottom up
+set spine_left 0.5
+set device_left 21.0
+set band_gap 0.6
+set margin 1.5
+set block_right 0
+
+# band E: delay line, sense resistor, divider, capacitor
+begin_band E $margin
+group 0 [list \
+    [list res RDELAY - $rdelay {b0 en_buf b9 delay_rc ring vss}] \
+    [list res RSENSE - $rsense {b0 rep_top t0+ setpoint}] ]
+group 1.0 [list \
+    [list res RTOP - $rtop {b0 vpa t0+ tap}] \
+    [list res RMID - $rmid {b0 tap t0+ setref}] \
+    [list res RBOT - $rbot {b0 setref b1 divider_off}] ]
+
+# A group placed from spare_left fills the free area and gets band E tracks.
+set spare_left [expr {$cursor + 1.0}]
+set spare_bottom $band_bottom
+
+# The bottom plate keeps 1.34 um from unrelated m3 (capm.11). Its vss track
+# ends on an m3 ear at the left edge, and only delay_rc runs onto the top plate.
+set cap_left [expr {$spare_left + $spare_width + 2.5}]
+place $cap_left $band_bottom
+lassign $cdelay cap_width cap_length
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CDELAY w $cap_width l $cap_length
+set cap_right [expr {$cap_left + $cap_width + 2.0}]
+set band_top(E) [tracks E 0.5 [expr {max($band_peak + $margin, $band_bottom + $cap_length + 1.8)}]]
+stubs E
+lappend track_span(E,delay_rc) [expr {$cap_left + 1.5}]
+set ear_y $track_y(E,vss)
+set ear_x [expr {$cap_left - 0.6}]
+rect m3 [expr {$ear_x - 0.21}] [expr {$ear_y - 0.16}] [expr {$cap_left + 0.2}] [expr {$ear_y + 0.16}]
+via3 $ear_x $ear_y
+lappend track_span(E,vss) $ear_x
+
+# band D: thin-oxide logic, level shifter and vg2 clamp
+set level [expr {$band_top(E) + $band_gap}]
+begin_band D [expr {$level + $margin}]
+group 0 [list \
+    [list mos MPPASS pfet_01v8 $ppass {S iref G early_b D nbias}] \
+    [list mos MPDOFF pfet_01v8 $pdoff {S vdd G early D dbias}] \
+    [list mos MPDREF pfet_01v8 $pdet_mirror {S vdd G dbias D dbias}] \
+    [list mos MPDOUT pfet_01v8 $pdet_mirror {S vdd G dbias D ibias_det}] \
+    [list mos MPINV1 pfet_01v8 $pinv {S vdd G en D en_b}] \
+    [list mos MPINV2 pfet_01v8 $pinv {S vdd G en_b D en_buf}] \
+    [list mos MPINV3 pfet_01v8 $pinv3 {S vdd G delay_rc D delay_b}] \
+    [list mos MPINV4 pfet_01v8 $pinv {S vdd G delay_b D delay}] \
+    [list mos MPNOR1 pfet_01v8 $pnor {S vdd G en_buf D nor_mid}] \
+    [list mos MPNOR2 pfet_01v8 $pnor {S nor_mid G delay D early_b}] \
+    [list mos MPNAND1 pfet_01v8 $pnand {S vdd G en_buf D late_b}] \
+    [list mos MPNAND2 pfet_01v8 $pnand {S vdd G delay D late_b B vdd}] ]
+set cursor [expr {max($cursor + $well_gap, $spare_left + 2.0)}]
+group 0 [list \
+    [list mos MNVG2OFF nfet_g5v0d10v5 $nvg2off {S vss G early_b D vg2}] \
+    [list mos MNLS1 nfet_g5v0d10v5 $nls {S vss G early D run_hv_b}] \
+    [list mos MNLS2 nfet_g5v0d10v5 $nls {S vss G early_b D run_hv B vss}] ]
+group $hvi_gap [list \
+    [list mos MPLS1 pfet_g5v0d10v5 $pls {S vpa G run_hv D run_hv_b}] \
+    [list mos MPLS2 pfet_g5v0d10v5 $pls {S vpa G run_hv_b D run_hv B vpa}] ]
+group $well_gap [list \
+    [list mos MNINV5 nfet_g5v0d10v5 $ninv5 {S vss G early_b D early B vss}] \
+    [list mos MNPASS nfet_01v8 $npass {S nbias G early D iref}] \
+    [list mos MNBOFF nfet_01v8 $npass {S vss G early_b D nbias}] \
+    [list mos MNVG1OFF nfet_01v8 $nvg1off {S vss G late_b D vg1}] \
+    [list mos MNINV1 nfet_01v8 $ninv {S vss G en D en_b}] \
+    [list mos MNINV2 nfet_01v8 $ninv {S vss G en_b D en_buf}] \
+    [list mos MNINV3 nfet_01v8 $ninv3 {S vss G delay_rc D delay_b}] \
+    [list mos MNINV4 nfet_01v8 $ninv {S vss G delay_b D delay}] \
+    [list mos MNNOR1 nfet_01v8 $ninv {S vss G en_buf D early_b}] \
+    [list mos MNNOR2 nfet_01v8 $ninv {S vss G delay D early_b}] \
+    [list mos MNNAND1 nfet_01v8 $nnand {S nand_mid G en_buf D late_b}] \
+    [list mos MNNAND2 nfet_01v8 $nnand {S vss G delay D nand_mid}] ]
+set band_top(D) [tracks D $level [expr {$band_peak + $margin}]]
+stubs D
+
+# band C: pfets in wells of their own sources
+set level [expr {$band_top(D) + $band_gap}]
+begin_band C [expr {$level + $margin}]
+group 0 [list \
+    [list mos MPVG2_1 pfet_g5v0d10v5 $pvg2_part {S vg2 G shift D vss}] \
+    [list mos MPVG2_2 pfet_g5v0d10v5 $pvg2_part {S vg2 G shift D vss B vg2}] \
+    [list mos MPVG2_3 pfet_g5v0d10v5 $pvg2_part {S vg2 G shift D vss}] ]
+group $well_gap [list [list mos MPSHIFT pfet_g5v0d10v5 $pshift {S tap G shift D shift B tap}]]
+group $well_gap [list [list mos MPSETSHIFT pfet_g5v0d10v5 $psetshift \
+    {S setref G setshift D setshift B setref}]]
+group $well_gap [list [list mos MPSET pfet_g5v0d10v5 $pset {S setpoint G setshift D vss B setpoint}]]
+group $well_gap [list [list mos MPINV5 pfet_g5v0d10v5 $pinv5 {S vdd G early_b D early B vdd}]]
+set band_top(C) [tracks C $level [expr {$band_peak + $margin}]]
+stubs C
+
+# band B: OTA and nbias mirror
+set level [expr {$band_top(C) + $band_gap}]
+begin_band B [expr {$level + $margin}]
+group 0 [list \
+    [list mos MPINP pfet_g5v0d10v5 $pinput {S tail G rep_top D ota_m B tail}] \
+    [list mos MPINN pfet_g5v0d10v5 $pinput {S tail G setpoint D vg1}] ]
+group $hvi_gap [list \
+    [list mos MNLOAD nfet_g5v0d10v5 $nload {S vss G ota_m D ota_m B vss}] \
+    [list mos MNOUT nfet_g5v0d10v5 $nload {S vss G ota_m D vg1}] \
+    [list mos MNSHIFT nfet_g5v0d10v5 $nshift {S vss G nbias D shift}] \
+    [list mos MNFEED nfet_g5v0d10v5 $nfeed {S vss G nbias D pbias}] \
+    [list mos MNREF nfet_g5v0d10v5 $nref {S vss G iref D iref}] \
+    [list mos MNDET nfet_g5v0d10v5 $ndet {S vss G nbias D dbias}] \
+    [list mos MNSETSHIFT nfet_g5v0d10v5 $nshift {S vss G nbias D setshift}] \
+    [list mos MNDIV nfet_g5v0d10v5 $ndiv {S vss G early D divider_off}] ]
+set band_top(B) [tracks B $level [expr {$band_peak + $margin}]]
+stubs B
+
+# band A: pbias mirror in one vpa well
+set level [expr {$band_top(B) + $band_gap}]
+begin_band A [expr {$level + $margin}]
+group 0 [list \
+    [list mos MPFOL_1 pfet_g5v0d10v5 $pfol_part {S vpa G pbias D vg2 B vpa}] \
+    [list mos MPSETLOAD pfet_g5v0d10v5 $psetload {S vpa G pbias D setpoint}] \
+    [list mos MPREF pfet_g5v0d10v5 $pref {S vpa G pbias D pbias}] \
+    [list mos MPREP pfet_g5v0d10v5 $prep {S vpa G pbias D rep_top}] \
+    [list mos MPTAIL pfet_g5v0d10v5 $ptail {S vpa G pbias D tail}] \
+    [list mos MPFOL_2 pfet_g5v0d10v5 $pfol_part {S vpa G pbias D vg2}] \
+    [list mos MPBOFF pfet_g5v0d10v5 $pboff {S vpa G run_hv D pbias}] ]
+set band_top(A) [tracks A $level [expr {$band_peak + $margin}]]
+stubs A
+
+# spines
+set bands {E D C B A}
+set spine_nets {}
+foreach name $bands {
+    foreach net $band_nets($name) {
+        set count 0
+        foreach other $bands {
+            if {$net in $band_nets($other)} { incr count }
+        }
+        if {$count > 1 && $net ni $spine_nets} { lappend spine_nets $net }
+    }
+}
+set spine_x $spine_left
+foreach net $spine_nets {
+    set spine_x [expr {$spine_x + $spine_pitch}]
+    set levels {}
+    foreach name $bands {
+        if {$net in $band_nets($name)} {
+            lappend levels $track_y($name,$net)
+            lappend track_span($name,$net) $spine_x
+            via3 $spine_x $track_y($name,$net)
+        }
+    }
+    rect m3 [expr {$spine_x - 0.21}] [expr {[tcl::mathfunc::min {*}$levels] - 0.16}] \
+        [expr {$spine_x + 0.21}] [expr {[tcl::mathfunc::max {*}$levels] + 0.16}]
+    set spine($net) $spine_x
+}
+if {$spine_x + 1.0 > $device_left} {
+    puts "spines reach $spine_x um, past the devices at $device_left um"
+}
+
+# substrate ring, tied to the vss spine
+set block_right [expr {max($block_right, $cap_right)}]
+set outer [list 0.2 0.2 [expr {$block_right + 1.0}] [expr {$band_top(A) + 0.8}]]
+lassign $outer outer_left outer_bottom outer_right outer_top
+foreach side [list \
+    [list $outer_left $outer_bottom $outer_right [expr {$outer_bottom + 0.17}]] \
+    [list $outer_left [expr {$outer_top - 0.17}] $outer_right $outer_top] \
+    [list $outer_left $outer_bottom [expr {$outer_left + 0.17}] $outer_top] \
+    [list [expr {$outer_right - 0.17}] $outer_bottom $outer_right $outer_top] ] {
+    lassign $side x1 y1 x2 y2
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    sky130::subconn_draw
+}
+set level [expr {$outer_bottom + 0.085}]
+mcon $spine(vss) $level
+via1 $spine(vss) $level
+via2 $spine(vss) $level
+rect m3 [expr {$spine(vss) - 0.21}] [expr {$level - 0.165}] \
+    [expr {$spine(vss) + 0.21}] [expr {$track_y(E,vss) + 0.16}]
+
+# tracks and port labels
+set ports {iref en rep_top vg1 vg2 ibias_det vpa vdd vss}
+foreach name $bands {
+    foreach net $band_nets($name) {
+        set span $track_span($name,$net)
+        set left [tcl::mathfunc::min {*}$span]
+        set right [expr {max($left + 0.5, [tcl::mathfunc::max {*}$span])}]
+        set level $track_y($name,$net)
+        rect m4 [expr {$left - 0.17}] [expr {$level - 0.17}] [expr {$right + 0.17}] [expr {$level + 0.17}]
+        if {$net in $ports} {
+            box [grid $left] [grid [expr {$level - 0.17}]] [grid [expr {$left + 0.3}]] [grid [expr {$level + 0.17}]]
+            label $net c m4
+            port make
+            set ports [lsearch -all -inline -not $ports $net]
+        }
+    }
+}
+if {$ports ne ""} { puts "ports without a track: $ports" }
+
+puts [format "pa_bias %.2f um by %.2f um, free area %.1f um by %.1f um at (%.2f, %.2f)" \
+    [expr {$outer_right - $outer_left}] [expr {$outer_top - $outer_bottom}] $spare_width \
+    [expr {$band_top(E) - $spare_bottom}] $spare_left $spare_bottom]
+gds write pa_bias.gds
+quit -noprompt
