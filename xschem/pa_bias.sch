@@ -185,9 +185,9 @@ T {vg1 clamp} 2760 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MNVG1OFF W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l109 lab=vg1}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l110 lab=late_b}
-C {devices/lab_pin.sym} 2820 30 0 1 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 2820 30 0 1 {name=l111 lab=vg1_idle}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l112 lab=vss}
-T {clamps vg1 at once on en low} 2910 -10 0 0 0.2 0.2 {}
+T {holds vg1 at the idle bias at once on en low} 2910 -10 0 0 0.2 0.2 {}
 T {detector bias} 3460 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MPDREF W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 30 0 1 {name=l113 lab=dbias}
@@ -388,3 +388,21 @@ C {devices/lab_pin.sym} 6280 800 0 0 {name=l921 lab=vdd_lost}
 C {devices/lab_pin.sym} 6320 830 0 1 {name=l922 lab=vss}
 C {devices/lab_pin.sym} 6320 800 0 1 {name=l923 lab=vss}
 T {sets the level shifter off with vdd absent} 6450 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 160 0 0 {name=MNIDLE W=60 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 130 0 1 {name=l1000 lab=vg1_idle}
+C {devices/lab_pin.sym} 2780 160 0 0 {name=l1001 lab=vg1_idle}
+C {devices/lab_pin.sym} 2820 190 0 1 {name=l1002 lab=vss}
+C {devices/lab_pin.sym} 2820 160 0 1 {name=l1003 lab=vss}
+T {idle diode, M1 mirrors about 0.5 mA while vg2 is up and vg1 is held} 2910 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 320 0 0 {name=MPIDLE W=60 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 290 0 1 {name=l1004 lab=vpa}
+C {devices/lab_pin.sym} 2780 320 0 0 {name=l1005 lab=pbias}
+C {devices/lab_pin.sym} 2820 350 0 1 {name=l1006 lab=vg1_idle}
+C {devices/lab_pin.sym} 2820 320 0 1 {name=l1007 lab=vpa}
+T {three 20 uA units, stiff enough to pull vg1 back from the driver turn-on step} 2910 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 480 0 0 {name=MNIDLEOFF W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 450 0 1 {name=l1008 lab=vg1_idle}
+C {devices/lab_pin.sym} 2780 480 0 0 {name=l1009 lab=early_b}
+C {devices/lab_pin.sym} 2820 510 0 1 {name=l1010 lab=vss}
+C {devices/lab_pin.sym} 2820 480 0 1 {name=l1011 lab=vss}
+T {grounds the idle bias in power-down} 2910 470 0 0 0.2 0.2 {}
