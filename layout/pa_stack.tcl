@@ -1,0 +1,520 @@
+# device sizes
+set main_w 5
+set main_l 0.15
+set main_half 50
+set casc_w 8
+set casc_l 0.5
+set rep_nf 2
+set sense_half 8
+set dummy_nf 2
+set rb_w 0.69
+set rb_l 9.5
+set share_w 0.35
+set share_l 107
+set vg1_cap 26
+set vg2_cap 29
+set shunt_cap 22
+set block_cap 29
+
+# floorplan
+set x0 57.0
+set y1 7.0
+set row_gap 2.0
+set column 5.0
+set cap_gap 1.3
+
+load pa_stack
+snap internal
+
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc place {cell name x y {orient 0}} {
+    getcell $cell $orient child 0 0 parent [g $x]um [g $y]um
+    identify $name
+}
+
+proc bbox {cell} {
+    load $cell
+    select top cell
+    set values [box values]
+    load pa_stack
+    return [lmap v $values {expr {$v / 200.0}}]
+}
+
+# via between adjacent metals, metals grown around the cut area
+proc via {cut x1 y1 x2 y2} {
+    array set below {via1 m1 via2 m2 via3 m3}
+    array set above {via1 m2 via2 m3 via3 m4}
+    rect $below($cut) [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    rect $above($cut) [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    rect $cut $x1 $y1 $x2 $y2
+}
+
+# stack from metal 1 up to the given metal, centred on x y; pads meet the metal 3 area rule
+proc stack {x y top} {
+    via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {$top >= 3} {
+        via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }
+    if {$top >= 4} {
+        via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        rect m3 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
+    }
+}
+
+# via1 column on a source or drain strip, widening the strip only along it
+proc strip_via {x y1 y2} {
+    rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.05}] [expr {$x + 0.13}] [expr {$y2 + 0.05}]
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# substrate ring on its contact centre line, metal 1 on the left and right sides
+proc ring {diff cont surround x1 y1 x2 y2} {
+    set hc 0.085
+    set hd [expr {$hc + $surround}]
+    set inset 0.395
+    rect $diff [expr {$x1 - $hd}] [expr {$y1 - $hd}] [expr {$x2 + $hd}] [expr {$y1 + $hd}]
+    rect $diff [expr {$x1 - $hd}] [expr {$y2 - $hd}] [expr {$x2 + $hd}] [expr {$y2 + $hd}]
+    rect $diff [expr {$x1 - $hd}] [expr {$y1 - $hd}] [expr {$x1 + $hd}] [expr {$y2 + $hd}]
+    rect $diff [expr {$x2 - $hd}] [expr {$y1 - $hd}] [expr {$x2 + $hd}] [expr {$y2 + $hd}]
+    rect locali [expr {$x1 - $hc}] [expr {$y1 - $hc}] [expr {$x2 + $hc}] [expr {$y1 + $hc}]
+    rect locali [expr {$x1 - $hc}] [expr {$y2 - $hc}] [expr {$x2 + $hc}] [expr {$y2 + $hc}]
+    rect locali [expr {$x1 - $hc}] [expr {$y1 - $hc}] [expr {$x1 + $hc}] [expr {$y2 + $hc}]
+    rect locali [expr {$x2 - $hc}] [expr {$y1 - $hc}] [expr {$x2 + $hc}] [expr {$y2 + $hc}]
+    rect $cont [expr {$x1 + $inset}] [expr {$y1 - $hc}] [expr {$x2 - $inset}] [expr {$y1 + $hc}]
+    rect $cont [expr {$x1 + $inset}] [expr {$y2 - $hc}] [expr {$x2 - $inset}] [expr {$y2 + $hc}]
+    foreach x [list $x1 $x2] {
+        rect $cont [expr {$x - $hc}] [expr {$y1 + $inset}] [expr {$x + $hc}] [expr {$y2 - $inset}]
+        rect viali [expr {$x - $hc}] [expr {$y1 + $inset}] [expr {$x + $hc}] [expr {$y2 - $inset}]
+        rect m1 [expr {$x - 0.2}] [expr {$y1 + 0.3}] [expr {$x + 0.2}] [expr {$y2 - 0.3}]
+    }
+}
+
+# device cells
+set thin {}
+foreach nf [list $main_half $sense_half $rep_nf $dummy_nf] {
+    dict set thin $nf [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+        w $main_w l $main_l nf $nf guard 0]
+}
+set thick {}
+foreach nf [list $main_half $sense_half $rep_nf $dummy_nf] {
+    dict set thick $nf [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
+        w $casc_w l $casc_l nf $nf guard 0 topc 0 botc 1]
+}
+
+# finger pitch and the offset of the thick diffusion from its cell origin
+set wide [bbox [dict get $thin $main_half]]
+set narrow [bbox [dict get $thin $dummy_nf]]
+set p1 [expr {(([lindex $wide 2] - [lindex $wide 0]) - ([lindex $narrow 2] - [lindex $narrow 0])) / ($main_half - $dummy_nf)}]
+set wide [bbox [dict get $thick $main_half]]
+set narrow [bbox [dict get $thick $dummy_nf]]
+set p2 [expr {(([lindex $wide 2] - [lindex $wide 0]) - ([lindex $narrow 2] - [lindex $narrow 0])) / ($main_half - $dummy_nf)}]
+set thick_lift [expr {[lindex $wide 3] - 0.13 - $casc_w / 2.0}]
+
+proc x1 {p} { global x0 p1; return [expr {$x0 + $p * $p1}] }
+proc x2 {q} { global x0 p2; return [expr {$x0 + $q * $p2}] }
+
+set hw1 [expr {$main_w / 2.0}]
+set hw2 [expr {$casc_w / 2.0}]
+set y2 [expr {$y1 + $hw1 + 0.985 + $row_gap + 0.97 + $hw2}]
+
+# strip index of each instance centre, main rows
+set main_end [expr {$main_half + $sense_half + $rep_nf / 2}]
+set dummy_at [expr {$main_end + $dummy_nf / 2}]
+set main_at [expr {$sense_half + $rep_nf / 2 + $main_half / 2}]
+set sense_at [expr {$rep_nf / 2 + $sense_half / 2}]
+
+# thin row: shared sources, dummies at both ends
+foreach {name nf p} [list \
+        dummy1l $dummy_nf -$dummy_at  m1a $main_half -$main_at  m1sa $sense_half -$sense_at \
+        m1r $rep_nf 0  m1sb $sense_half $sense_at  m1b $main_half $main_at  dummy1r $dummy_nf $dummy_at] {
+    place [dict get $thin $nf] $name [x1 $p] $y1
+}
+
+# thick row: separate sources, one strip pitch apart
+set c_rep 0
+set c_sense [expr {$rep_nf / 2 + 1 + $sense_half / 2}]
+set c_main [expr {$c_sense + $sense_half / 2 + 1 + $main_half / 2}]
+set c_dummy [expr {$c_main + $main_half / 2 + 1 + $dummy_nf / 2}]
+foreach {name nf q} [list \
+        dummy2l $dummy_nf -$c_dummy  m2a $main_half -$c_main  m2sa $sense_half -$c_sense \
+        m2r $rep_nf 0  m2sb $sense_half $c_sense  m2b $main_half $c_main  dummy2r $dummy_nf $c_dummy] {
+    place [dict get $thick $nf] $name [x2 $q] [expr {$y2 - $thick_lift}]
+}
+
+# thin row strips: odd strips are sources, even strips drains
+set top_lo [expr {$y1 + 0.3}]
+set top_hi [expr {$y1 + $hw1 - 0.3}]
+set bot_lo [expr {$y1 - $hw1 + 0.3}]
+set bot_hi [expr {$y1 - 0.3}]
+for {set p [expr {-$main_end - $dummy_nf}]} {$p <= $main_end + $dummy_nf} {incr p} {
+    set dummy [expr {abs($p) > $main_end}]
+    if {$p % 2 != 0 || $dummy} {
+        strip_via [x1 $p] $bot_lo $bot_hi
+    } else {
+        strip_via [x1 $p] $top_lo $top_hi
+    }
+}
+set m1_left [expr {[x1 [expr {-$main_end - $dummy_nf}]] - 0.145 - 0.5 - 0.085}]
+set m1_right [expr {[x1 [expr {$main_end + $dummy_nf}]] + 0.145 + 0.5 + 0.085}]
+set m1_ring_y [expr {$hw1 + 0.9}]
+ring psubdiff psubdiffcont 0 $m1_left [expr {$y1 - $m1_ring_y}] $m1_right [expr {$y1 + $m1_ring_y}]
+
+# thin row sources to vss, through both ring sides
+rect m2 [expr {$m1_left - 0.2}] [expr {$bot_lo - 0.03}] [expr {$m1_right + 0.2}] [expr {$bot_hi + 0.03}]
+foreach x [list $m1_left $m1_right] {
+    rect via1 [expr {$x - 0.13}] $bot_lo [expr {$x + 0.13}] $bot_hi
+}
+
+# thin row drains
+set drain1_lo [expr {$top_lo - 0.03}]
+set drain1_hi [expr {$top_hi + 0.03}]
+set sense_in [expr {$rep_nf / 2 + 1}]
+set sense_out [expr {$rep_nf / 2 + $sense_half - 1}]
+set mid_in [expr {$rep_nf / 2 + $sense_half + 1}]
+set mid_out [expr {$main_end - 1}]
+foreach side {-1 1} {
+    set a [x1 [expr {$side * $mid_in}]]
+    set b [x1 [expr {$side * $mid_out}]]
+    rect m2 [expr {min($a, $b) - 0.13}] $drain1_lo [expr {max($a, $b) + 0.13}] $drain1_hi
+    set a [x1 [expr {$side * $sense_in}]]
+    set b [x1 [expr {$side * $sense_out}]]
+    rect m2 [expr {min($a, $b) - 0.13}] $drain1_lo [expr {max($a, $b) + 0.13}] $drain1_hi
+}
+rect m2 [expr {$x0 - 0.4}] $drain1_lo [expr {$x0 + 0.4}] $drain1_hi
+
+# thin row gate bars; fingers on even strips are contacted above, odd below
+set bar_top [list [expr {$y1 + $hw1 + 0.16}] [expr {$y1 + $hw1 + 0.56}]]
+set bar_bot [list [expr {$y1 - $hw1 - 0.56}] [expr {$y1 - $hw1 - 0.16}]]
+set inner [expr {$rep_nf / 2 + $sense_half}]
+foreach {f1 f2 ys} [list \
+        [expr {-$main_end + 1.5}] [expr {-$inner - 0.5}] $bar_top \
+        [expr {-$inner + 1.5}] [expr {$inner - 0.5}] $bar_top \
+        [expr {$inner + 1.5}] [expr {$main_end - 0.5}] $bar_top \
+        [expr {-$main_end + 0.5}] [expr {-$inner - 1.5}] $bar_bot \
+        [expr {-$inner + 0.5}] [expr {$inner - 1.5}] $bar_bot \
+        [expr {$inner + 0.5}] [expr {$main_end - 1.5}] $bar_bot] {
+    rect m1 [expr {[x1 $f1] - 0.145}] [lindex $ys 0] [expr {[x1 $f2] + 0.145}] [lindex $ys 1]
+}
+
+# thin dummies: gates onto their own strips
+set tie_top [list [expr {$y1 + $hw1 - 0.05}] [expr {$y1 + $hw1 + 0.39}]]
+set tie_bot [list [expr {$y1 - $hw1 - 0.39}] [expr {$y1 - $hw1 + 0.05}]]
+set e $main_end
+set d [expr {$main_end + $dummy_nf}]
+foreach {pa pb ys} [list -$d -$e $tie_top -$d [expr {-$e - 1}] $tie_bot \
+        [expr {$e + 1}] $d $tie_top $e $d $tie_bot] {
+    rect m1 [expr {[x1 $pa] - 0.115}] [lindex $ys 0] [expr {[x1 $pb] + 0.115}] [lindex $ys 1]
+}
+
+# gate and vg1 buses below the thin row
+set gate_bus [list 2.0 2.6]
+set vg1_bus [list 0.8 1.4]
+set y_top_stack [expr {$y1 + $hw1 + 0.36}]
+set y_bot_stack [expr {$y1 - $hw1 - 0.36}]
+set gate_jumpers [list [expr {-$main_end + 2}] [expr {-$inner - 2}] [expr {$inner + 2}] [expr {$main_end - 2}]]
+set vg1_jumpers [list [expr {-$inner + 2}] [expr {$inner - 2}]]
+foreach {jumpers bus} [list $gate_jumpers $gate_bus $vg1_jumpers $vg1_bus] {
+    foreach p $jumpers {
+        set x [x1 $p]
+        stack $x $y_top_stack 3
+        stack $x $y_bot_stack 3
+        rect m2 [expr {$x - 0.25}] [expr {$y_top_stack - 0.2}] [expr {$x + 0.25}] [expr {$y_top_stack + 0.2}]
+        rect m2 [expr {$x - 0.25}] [expr {$y_bot_stack - 0.2}] [expr {$x + 0.25}] [expr {$y_bot_stack + 0.2}]
+        rect m3 [expr {$x - 0.2}] [expr {[lindex $bus 0] + 0.05}] [expr {$x + 0.2}] [expr {$y_top_stack + 0.2}]
+        via via2 [expr {$x - 0.14}] [expr {[lindex $bus 0] + 0.16}] [expr {$x + 0.14}] [expr {[lindex $bus 1] - 0.16}]
+    }
+}
+set rb_x [expr {$column + 1.5 + ($rb_l + 5.8) / 2.0}]
+set rb_y 4.8
+set rb_end [expr {$rb_l / 2.0 + 1.0}]
+rect m2 [expr {$rb_x + $rb_end - 0.3}] [lindex $gate_bus 0] [expr {[x1 [lindex $gate_jumpers end]] + 0.3}] [lindex $gate_bus 1]
+rect m2 0.5 [lindex $vg1_bus 0] [expr {[x1 [lindex $vg1_jumpers end]] + 0.3}] [lindex $vg1_bus 1]
+
+# thick row strips: instance ends are sources
+set up_lo [expr {$y2 + 0.3}]
+set up_hi [expr {$y2 + $hw2 - 0.3}]
+set dn_lo [expr {$y2 - $hw2 + 0.3}]
+set dn_hi [expr {$y2 - 0.3}]
+set groups [list \
+    [expr {-$c_dummy - 1}] [expr {-$c_dummy + 1}] vss \
+    [expr {-$c_main - $main_half / 2}] [expr {-$c_main + $main_half / 2}] main \
+    [expr {-$c_sense - $sense_half / 2}] [expr {-$c_sense + $sense_half / 2}] sense \
+    -1 1 rep \
+    [expr {$c_sense - $sense_half / 2}] [expr {$c_sense + $sense_half / 2}] sense \
+    [expr {$c_main - $main_half / 2}] [expr {$c_main + $main_half / 2}] main \
+    [expr {$c_dummy - 1}] [expr {$c_dummy + 1}] vss]
+set src2_lo [expr {$dn_lo - 0.03}]
+set src2_hi [expr {$dn_hi + 0.03}]
+set drn2_lo [expr {$up_lo - 0.03}]
+set drn2_hi [expr {$up_hi + 0.03}]
+foreach {qa qb kind} $groups {
+    if {$kind eq "vss"} { continue }
+    for {set q $qa} {$q <= $qb} {incr q} {
+        if {($q - $qa) % 2 == 0} {
+            strip_via [x2 $q] $dn_lo $dn_hi
+        } else {
+            strip_via [x2 $q] $up_lo $up_hi
+        }
+    }
+    rect m2 [expr {[x2 $qa] - 0.13}] $src2_lo [expr {[x2 $qb] + 0.13}] $src2_hi
+    if {$kind eq "rep"} {
+        rect m2 [expr {$x0 - 0.5}] $drn2_lo [expr {$x0 + 0.5}] $drn2_hi
+    } else {
+        rect m2 [expr {[x2 [expr {$qa + 1}]] - 0.13}] $drn2_lo [expr {[x2 [expr {$qb - 1}]] + 0.13}] $drn2_hi
+    }
+}
+set m2_left [expr {[x2 [expr {-$c_dummy - 1}]] - 0.145 - 0.6 - 0.085}]
+set m2_right [expr {[x2 [expr {$c_dummy + 1}]] + 0.145 + 0.6 + 0.085}]
+set m2_ring_lo [expr {$y2 - $hw2 - 0.885}]
+set m2_ring_hi [expr {$y2 + $hw2 + 0.685}]
+ring mvpsubdiff mvpsubdiffcont 0.06 $m2_left $m2_ring_lo $m2_right $m2_ring_hi
+
+# thick row gate bar and dummy ties
+set vg2_bar [list [expr {$y2 - $hw2 - 0.5}] [expr {$y2 - $hw2 - 0.16}]]
+rect m1 [expr {[x2 [expr {-$c_main - $main_half / 2 + 0.5}]] - 0.23}] [lindex $vg2_bar 0] \
+    [expr {[x2 [expr {$c_main + $main_half / 2 - 0.5}]] + 0.23}] [lindex $vg2_bar 1]
+foreach side {-1 1} {
+    set a [x2 [expr {$side * ($c_dummy - 1)}]]
+    set b [expr {$side < 0 ? $m2_left : $m2_right}]
+    rect m1 [expr {min($a, $b) - 0.115}] [expr {$y2 - $hw2 - 0.39}] [expr {max($a, $b) + 0.115}] [expr {$y2 - $hw2 + 0.1}]
+}
+
+# mid, sense_mid and rep_mid straps between the rows
+set strap_lo [expr {$y1 + 0.3}]
+set strap_hi [expr {$src2_lo + 1.0}]
+set mid_a [expr {[x2 [expr {$c_main - $main_half / 2}]] - 0.13 + 0.15}]
+set mid_b [expr {[x1 [lindex $gate_jumpers end]] - 0.25 - 0.6}]
+set sense_a [expr {[x2 [expr {$c_sense - $sense_half / 2}]] - 0.13}]
+set sense_b [expr {[x1 [lindex $vg1_jumpers end]] - 0.25 - 0.16}]
+foreach side {-1 1} {
+    set a [expr {$x0 + $side * ($mid_a - $x0)}]
+    set b [expr {$x0 + $side * ($mid_b - $x0)}]
+    rect m2 [expr {min($a, $b)}] $strap_lo [expr {max($a, $b)}] $strap_hi
+    set a [expr {$x0 + $side * ($sense_a - $x0)}]
+    set b [expr {$x0 + $side * ($sense_b - $x0)}]
+    rect m2 [expr {min($a, $b)}] $strap_lo [expr {max($a, $b)}] $strap_hi
+}
+rect m2 [expr {$x0 - 0.4}] $strap_lo [expr {$x0 + 0.4}] $strap_hi
+
+# cross links for the split halves of mid and sense_mid
+set sense_link [list [expr {$y1 + $hw1 + 0.95}] [expr {$y1 + $hw1 + 1.45}]]
+set mid_link [list [expr {$y1 + $hw1 + 1.8}] [expr {$y1 + $hw1 + 2.8}]]
+rect m3 [expr {2 * $x0 - $sense_b}] [lindex $sense_link 0] $sense_b [lindex $sense_link 1]
+rect m3 [expr {2 * $x0 - $mid_b}] [lindex $mid_link 0] $mid_b [lindex $mid_link 1]
+foreach side {-1 1} {
+    set a [expr {$x0 + $side * ($sense_a - $x0 + 0.1)}]
+    set b [expr {$x0 + $side * ($sense_b - $x0 - 0.1)}]
+    rect via2 [expr {min($a, $b)}] [expr {[lindex $sense_link 0] + 0.05}] [expr {max($a, $b)}] [expr {[lindex $sense_link 1] - 0.05}]
+    set a [expr {$x0 + $side * ($mid_a - $x0 + 0.1)}]
+    set b [expr {$x0 + $side * ($mid_b - $x0 - 0.1)}]
+    rect via2 [expr {min($a, $b)}] [expr {[lindex $mid_link 0] + 0.05}] [expr {max($a, $b)}] [expr {[lindex $mid_link 1] - 0.05}]
+}
+
+# drain plates on metals 2 to 4, sense link and rep_top riser
+set y_band_lo 23.3
+set y_band_hi 27.5
+set y_row1 28.0
+foreach side {-1 1} {
+    set a [x2 [expr {$side * ($c_main - $main_half / 2 + 1)}]]
+    set b [x2 [expr {$side * ($c_main + $main_half / 2 - 1)}]]
+    set xa [expr {min($a, $b) - 0.13}]
+    set xb [expr {max($a, $b) + 0.13}]
+    rect m3 $xa $drn2_lo $xb $drn2_hi
+    rect via2 [expr {$xa + 0.05}] [expr {$drn2_lo + 0.05}] [expr {$xb - 0.05}] [expr {$drn2_hi - 0.05}]
+    rect via3 [expr {$xa + 0.07}] [expr {$drn2_lo + 0.07}] [expr {$xb - 0.07}] [expr {$drn2_hi - 0.07}]
+    rect m4 $xa $drn2_lo $xb $y_band_hi
+}
+set y_drain_join [expr {$y2 + $hw2 + 0.2}]
+rect m4 [expr {$x0 - 12}] $y_drain_join [expr {$x0 + 12}] $y_band_hi
+set sense_link2 [list [expr {$y2 + 0.3}] [expr {$y2 + 1.3}]]
+set a [expr {[x2 [expr {$c_sense + $sense_half / 2 - 1}]] + 0.13}]
+rect m3 [expr {2 * $x0 - $a}] [lindex $sense_link2 0] $a [lindex $sense_link2 1]
+foreach side {-1 1} {
+    set b [x2 [expr {$side * ($c_sense - $sense_half / 2 + 1)}]]
+    set c [expr {$x0 + $side * ($a - $x0)}]
+    rect via2 [expr {min($b, $c) + 0.05}] [expr {[lindex $sense_link2 0] + 0.05}] [expr {max($b, $c) - 0.05}] [expr {[lindex $sense_link2 1] - 0.05}]
+}
+set x_sense [x2 -$c_sense]
+via via3 [expr {$x_sense - 0.16}] [expr {[lindex $sense_link2 0] + 0.1}] [expr {$x_sense + 0.16}] [expr {[lindex $sense_link2 1] - 0.1}]
+rect m4 [expr {$x_sense - 0.3}] 0 [expr {$x_sense + 0.3}] [lindex $sense_link2 1]
+via via2 [expr {$x0 - 0.14}] [expr {$y2 + 2.6}] [expr {$x0 + 0.14}] [expr {$y2 + 3.4}]
+via via3 [expr {$x0 - 0.16}] [expr {$y2 + 2.6}] [expr {$x0 + 0.16}] [expr {$y2 + 3.4}]
+rect m4 [expr {$x0 - 0.3}] 0 [expr {$x0 + 0.3}] [expr {$y2 + 3.5}]
+
+# vg2 feed to the side column
+set x_vg2 [expr {$x0 - 40}]
+set y_vg2 [expr {$y2 - $hw2 - 0.33}]
+stack $x_vg2 $y_vg2 4
+rect m4 2.3 [expr {$y_vg2 - 0.27}] [expr {$x_vg2 + 0.25}] [expr {$y_vg2 + 0.27}]
+
+# bias resistor
+set rb [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 w $rb_w l $rb_l guard 1]
+place $rb rb $rb_x $rb_y 90
+foreach {side bus} [list -1 $vg1_bus 1 $gate_bus] {
+    set x [expr {$rb_x + $side * $rb_end}]
+    via via1 [expr {$x - 0.13}] [expr {$rb_y - 0.13}] [expr {$x + 0.13}] [expr {$rb_y + 0.13}]
+    rect m2 [expr {$x - 0.3}] [lindex $bus 0] [expr {$x + 0.3}] [expr {$rb_y + 0.2}]
+}
+
+# side column: vg1 and vg2 on metal 4, vss on metal 2
+set y_cap_top 124.0
+rect m4 0.5 [lindex $vg1_bus 0] 1.7 $y_cap_top
+rect m2 0.5 2.0 3.5 [expr {$y_cap_top - 4}]
+via via2 0.7 [expr {[lindex $vg1_bus 0] + 0.1}] 1.5 [expr {[lindex $vg1_bus 1] - 0.1}]
+via via3 0.7 [expr {[lindex $vg1_bus 0] + 0.1}] 1.5 [expr {[lindex $vg1_bus 1] - 0.1}]
+
+# vss ties from both rings to the column
+set y_tie [expr {$y1 - 1.3}]
+rect m2 0.5 [expr {$y_tie - 0.5}] $m1_left [expr {$y_tie + 0.5}]
+via via1 [expr {$m2_left - 0.13}] [expr {$y2 - 0.5}] [expr {$m2_left + 0.13}] [expr {$y2 + 0.5}]
+rect m2 0.5 [expr {$y2 - 0.6}] [expr {$m2_left + 0.2}] [expr {$y2 + 0.6}]
+
+# sharing resistors above the thick row, rings shared
+set share [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $share_w l $share_l guard 1]
+set share_x [expr {$column + 1.5 + ($share_l + 5.8) / 2.0}]
+set share2_y 24.1
+set share1_y [expr {$share2_y + 1.48}]
+place $share rshare2 $share_x $share2_y 90
+place $share rshare1 $share_x $share1_y 90
+set share_end [expr {$share_l / 2.0 + 1.05}]
+set xl [expr {$share_x - $share_end}]
+set xr [expr {$share_x + $share_end}]
+stack $xl $share1_y 4
+stack $xl $share2_y 2
+rect m2 0.5 [expr {$share2_y - 0.3}] [expr {$xl + 0.2}] [expr {$share2_y + 0.3}]
+rect m1 [expr {$xr - 0.125}] $share2_y [expr {$xr + 0.125}] $share1_y
+set y_share_ring [expr {$share2_y - 0.74}]
+rect viali [expr {$xl + 1.7}] [expr {$y_share_ring - 0.085}] [expr {$xl + 2.7}] [expr {$y_share_ring + 0.085}]
+rect m1 [expr {$xl + 0.65}] [expr {$y_share_ring - 0.115}] [expr {$xl + 2.75}] [expr {$y_share_ring + 0.115}]
+rect m1 [expr {$xl + 0.65}] [expr {$y_share_ring - 0.115}] [expr {$xl + 0.95}] $share2_y
+
+# MIM grid: five columns, three rows, plus the shunt pair beside the array
+set caps {}
+foreach s [list $vg1_cap $vg2_cap $shunt_cap $block_cap] {
+    dict set caps $s [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $s l $s]
+}
+set pitch_x [expr {$block_cap + 1.86 + $cap_gap}]
+set pitch_y [expr {$block_cap + 0.4 + $cap_gap}]
+proc col_x {c} { global column block_cap pitch_x; return [expr {$column + ($block_cap + 1.86) / 2.0 + ($c - 1) * $pitch_x}] }
+set row_y [list 0 [expr {$y_row1 + ($block_cap + 0.4) / 2.0}]]
+lappend row_y [expr {[lindex $row_y 1] + $pitch_y}]
+lappend row_y [expr {[lindex $row_y 2] + $pitch_y + 1.5}]
+set layout [list \
+    1 1 $block_cap cblock1 1 2 $block_cap cblock2 1 3 $block_cap cblock3 1 4 $block_cap cblock4 1 5 $block_cap cblock5 \
+    2 1 $vg2_cap cvg2_1 2 2 $vg2_cap cvg2_2 2 3 $vg2_cap cvg2_3 2 4 $vg2_cap cvg2_4 2 5 $block_cap cblock6 \
+    3 1 $vg1_cap cvg1_1 3 2 $vg1_cap cvg1_2 3 3 $vg1_cap cvg1_3 3 4 $vg2_cap cvg2_5 3 5 $vg2_cap cvg2_6]
+foreach {r c s name} $layout {
+    place [dict get $caps $s] $name [col_x $c] [lindex $row_y $r]
+}
+
+# MIM plate extents: top plate centre sits 0.73 left of the cell centre
+proc plate {c r s} {
+    global row_y
+    set x [expr {[col_x $c] - 0.73}]
+    set y [lindex $row_y $r]
+    return [list $x $y [expr {$s / 2.0}]]
+}
+
+# drain band and stubs into the row 1 top plates
+rect m4 $xl $y_band_lo [expr {[col_x 5] + 3}] $y_band_hi
+foreach c {1 2 3 4 5} {
+    lassign [plate $c 1 $block_cap] x y h
+    rect m4 [expr {$x - 3}] [expr {$y_band_hi - 0.5}] [expr {$x + 3}] [expr {$y - $h + 1}]
+}
+lassign [plate 5 1 $block_cap] x y h
+lassign [plate 5 2 $block_cap] x2b y2b h2b
+rect m4 [expr {$x - 3}] [expr {$y + $h - 1}] [expr {$x + 3}] [expr {$y2b - $h2b + 1}]
+
+# bottom plates through via2 in the strip beside each top plate, joined on metal 2
+proc bottom_tap {x y s {lo {}} {hi {}}} {
+    if {$lo eq {}} { set lo [expr {$y - $s / 2.0 + 1}] }
+    if {$hi eq {}} { set hi [expr {$y + $s / 2.0 - 1}] }
+    set a [expr {$x + $s / 2.0 - 0.5}]
+    via via2 $a $lo [expr {$a + 0.7}] $hi
+    return [expr {$a + 0.35}]
+}
+foreach {r c s} [list 1 1 $block_cap 1 2 $block_cap 1 3 $block_cap 1 4 $block_cap 1 5 $block_cap 2 5 $block_cap] {
+    set x_rf [bottom_tap [col_x $c] [lindex $row_y $r] $s]
+}
+set y_rf [lindex $row_y 1]
+rect m2 [expr {[col_x 1] + $block_cap / 2.0 - 0.5}] [expr {$y_rf - 0.5}] [expr {$x_rf + 0.35}] [expr {$y_rf + 0.5}]
+rect m2 [expr {$x_rf - 0.35}] $y_rf [expr {$x_rf + 0.35}] [lindex $row_y 2]
+foreach {r cols} {2 {1 2 3 4} 3 {1 2 3 4 5}} {
+    foreach c $cols {
+        set s [expr {$r == 3 && $c <= 3 ? $vg1_cap : $vg2_cap}]
+        set x_end [bottom_tap [col_x $c] [lindex $row_y $r] $s]
+    }
+    set y [lindex $row_y $r]
+    rect m2 0.5 [expr {$y - 0.5}] [expr {$x_end + 0.35}] [expr {$y + 0.5}]
+}
+
+# vg2 band between rows 2 and 3, vg1 band above row 3
+set y_vg2_band [expr {([lindex $row_y 2] + [lindex $row_y 3]) / 2.0}]
+rect m4 2.3 [expr {$y_vg2 - 0.27}] 3.5 $y_vg2_band
+rect m4 2.3 [expr {$y_vg2_band - 0.75}] [expr {[col_x 5] + 3}] [expr {$y_vg2_band + 0.75}]
+foreach {r c s} [list 2 1 $vg2_cap 2 2 $vg2_cap 2 3 $vg2_cap 2 4 $vg2_cap 3 4 $vg2_cap 3 5 $vg2_cap] {
+    lassign [plate $c $r $s] x y h
+    if {$r == 2} {
+        rect m4 [expr {$x - 3}] [expr {$y + $h - 1}] [expr {$x + 3}] $y_vg2_band
+    } else {
+        rect m4 [expr {$x - 3}] $y_vg2_band [expr {$x + 3}] [expr {$y - $h + 1}]
+    }
+}
+set y_vg1_band [expr {$y_cap_top - 1.0}]
+rect m4 0.5 [expr {$y_vg1_band - 0.75}] [expr {[col_x 3] + 3}] [expr {$y_vg1_band + 0.75}]
+foreach c {1 2 3} {
+    lassign [plate $c 3 $vg1_cap] x y h
+    rect m4 [expr {$x - 3}] [expr {$y + $h - 1}] [expr {$x + 3}] $y_vg1_band
+}
+
+# shunt pair: top plate of the first on the drain band
+set shunt_y [expr {0.5 + ($shunt_cap + 0.4) / 2.0}]
+set shunt1_x [expr {$m2_right + 1.5 + ($shunt_cap + 1.86) / 2.0}]
+set shunt2_x [expr {$shunt1_x + $shunt_cap + 1.86 + $cap_gap}]
+place [dict get $caps $shunt_cap] cshunt1 $shunt1_x $shunt_y
+place [dict get $caps $shunt_cap] cshunt2 $shunt2_x $shunt_y
+set h [expr {$shunt_cap / 2.0}]
+rect m4 [expr {$shunt1_x - 3.73}] [expr {$shunt_y + $h - 1}] [expr {$shunt1_x + 2.27}] [expr {$y_band_lo + 0.5}]
+rect m4 [expr {$shunt1_x + $h + 0.43}] [expr {$shunt_y - 3}] [expr {$shunt2_x - $h}] [expr {$shunt_y + 3}]
+stack $xr $share2_y 2
+set x_mid [bottom_tap $shunt1_x $shunt_y $shunt_cap [expr {$y2 + 1.0}] [expr {$shunt_y + $h - 1}]]
+rect m2 [expr {$xr - 0.2}] [expr {$share2_y - 0.3}] [expr {$x_mid + 0.35}] [expr {$share2_y + 0.3}]
+rect m2 [expr {$x_mid - 0.35}] [expr {$y2 + 1.0}] [expr {$x_mid + 0.35}] [expr {$share2_y + 0.3}]
+
+# vss under the first shunt plate to the second shunt bottom plate
+set y_under [expr {$y2 - 0.5}]
+via via1 [expr {$m2_right - 0.13}] [expr {$y_under - 0.4}] [expr {$m2_right + 0.13}] [expr {$y_under + 0.4}]
+rect m2 [expr {$m2_right - 0.2}] [expr {$y_under - 0.5}] [expr {$shunt2_x + $shunt_cap / 2.0 + 0.2}] [expr {$y_under + 0.5}]
+set x_vss [bottom_tap $shunt2_x $shunt_y $shunt_cap [expr {$y_under - 0.4}] [expr {$y_under + 0.4}]]
+
+# bias resistor ring to vss
+set y_rb_ring [expr {$rb_y + 0.91}]
+rect viali [expr {$rb_x - 2}] [expr {$y_rb_ring - 0.085}] [expr {$rb_x + 2}] [expr {$y_rb_ring + 0.085}]
+rect m1 [expr {$rb_x - 2.05}] [expr {$y_rb_ring - 0.115}] [expr {$rb_x + 2.05}] [expr {$y_rb_ring + 0.115}]
+stack $rb_x [expr {$y_rb_ring + 0.1}] 2
+
+# ports
+pin gate m2 [expr {$x0 - 1}] [lindex $gate_bus 0] [expr {$x0 + 1}] [lindex $gate_bus 1]
+pin vg1 m2 0.5 [lindex $vg1_bus 0] 2.5 [lindex $vg1_bus 1]
+pin vg2 m4 2.3 [expr {$y_vg2 - 0.27}] 3.5 [expr {$y_vg2 + 0.27}]
+pin drain m4 [expr {$x0 - 2}] [expr {$y_band_hi - 1}] [expr {$x0 + 2}] $y_band_hi
+pin rfout m3 [expr {[col_x 5] - 3}] [expr {[lindex $row_y 1] - 1}] [expr {[col_x 5] + 3}] [expr {[lindex $row_y 1] + 1}]
+pin rep_top m4 [expr {$x0 - 0.3}] 0 [expr {$x0 + 0.3}] 0.6
+pin sense m4 [expr {$x_sense - 0.3}] 0 [expr {$x_sense + 0.3}] 0.6
+pin vss m2 0.5 3.0 3.5 4.0
+
+select top cell
+gds write pa_stack.gds
+quit -noprompt
