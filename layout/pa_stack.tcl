@@ -17,8 +17,8 @@ set shunt_cap 22
 set block_cap 29
 
 # floorplan
-set x0 57.0
-set y1 7.0
+set centre_x 57.0
+set thin_y 7.0
 set row_gap 2.0
 set column 5.0
 set cap_gap 1.3
@@ -26,21 +26,21 @@ set cap_gap 1.3
 load pa_stack
 snap internal
 
-proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc on_grid {v} { return [expr {round($v * 200.0) / 200.0}] }
 
-proc rect {layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+proc rect {layer left bottom right top} {
+    box values [expr {round($left * 200)}] [expr {round($bottom * 200)}] [expr {round($right * 200)}] [expr {round($top * 200)}]
     paint $layer
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
+proc pin {name layer left bottom right top} {
+    rect $layer $left $bottom $right $top
     label $name c $layer
     port make
 }
 
 proc place {cell name x y {orient 0}} {
-    getcell $cell $orient child 0 0 parent [g $x]um [g $y]um
+    getcell $cell $orient child 0 0 parent [on_grid $x]um [on_grid $y]um
     identify $name
 }
 
@@ -53,15 +53,15 @@ proc bbox {cell} {
 }
 
 # via between adjacent metals, metals grown around the cut area
-proc via {cut x1 y1 x2 y2} {
+proc via {cut left bottom right top} {
     array set below {via1 m1 via2 m2 via3 m3}
     array set above {via1 m2 via2 m3 via3 m4}
-    rect $below($cut) [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    rect $above($cut) [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    rect $cut $x1 $y1 $x2 $y2
+    rect $below($cut) [expr {$left - 0.06}] [expr {$bottom - 0.06}] [expr {$right + 0.06}] [expr {$top + 0.06}]
+    rect $above($cut) [expr {$left - 0.06}] [expr {$bottom - 0.06}] [expr {$right + 0.06}] [expr {$top + 0.06}]
+    rect $cut $left $bottom $right $top
 }
 
-# stack from metal 1 up to the given metal, centred on x y; pads meet the metal 3 area rule
+# stack from metal 1 up to the given metal, with metal 3 pads large enough for the area rule
 proc stack {x y top} {
     via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     if {$top >= 3} {
@@ -74,30 +74,30 @@ proc stack {x y top} {
 }
 
 # via1 column on a source or drain strip, widening the strip only along it
-proc strip_via {x y1 y2} {
-    rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.05}] [expr {$x + 0.13}] [expr {$y2 + 0.05}]
-    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+proc strip_via {x bottom top} {
+    rect m1 [expr {$x - 0.13}] [expr {$bottom - 0.05}] [expr {$x + 0.13}] [expr {$top + 0.05}]
+    rect via1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
 }
 
 # substrate ring on its contact centre line, metal 1 on the left and right sides
-proc ring {diff cont surround x1 y1 x2 y2} {
+proc ring {diff cont surround left bottom right top} {
     set hc 0.085
     set hd [expr {$hc + $surround}]
     set inset 0.395
-    rect $diff [expr {$x1 - $hd}] [expr {$y1 - $hd}] [expr {$x2 + $hd}] [expr {$y1 + $hd}]
-    rect $diff [expr {$x1 - $hd}] [expr {$y2 - $hd}] [expr {$x2 + $hd}] [expr {$y2 + $hd}]
-    rect $diff [expr {$x1 - $hd}] [expr {$y1 - $hd}] [expr {$x1 + $hd}] [expr {$y2 + $hd}]
-    rect $diff [expr {$x2 - $hd}] [expr {$y1 - $hd}] [expr {$x2 + $hd}] [expr {$y2 + $hd}]
-    rect locali [expr {$x1 - $hc}] [expr {$y1 - $hc}] [expr {$x2 + $hc}] [expr {$y1 + $hc}]
-    rect locali [expr {$x1 - $hc}] [expr {$y2 - $hc}] [expr {$x2 + $hc}] [expr {$y2 + $hc}]
-    rect locali [expr {$x1 - $hc}] [expr {$y1 - $hc}] [expr {$x1 + $hc}] [expr {$y2 + $hc}]
-    rect locali [expr {$x2 - $hc}] [expr {$y1 - $hc}] [expr {$x2 + $hc}] [expr {$y2 + $hc}]
-    rect $cont [expr {$x1 + $inset}] [expr {$y1 - $hc}] [expr {$x2 - $inset}] [expr {$y1 + $hc}]
-    rect $cont [expr {$x1 + $inset}] [expr {$y2 - $hc}] [expr {$x2 - $inset}] [expr {$y2 + $hc}]
-    foreach x [list $x1 $x2] {
-        rect $cont [expr {$x - $hc}] [expr {$y1 + $inset}] [expr {$x + $hc}] [expr {$y2 - $inset}]
-        rect viali [expr {$x - $hc}] [expr {$y1 + $inset}] [expr {$x + $hc}] [expr {$y2 - $inset}]
-        rect m1 [expr {$x - 0.2}] [expr {$y1 + 0.3}] [expr {$x + 0.2}] [expr {$y2 - 0.3}]
+    rect $diff [expr {$left - $hd}] [expr {$bottom - $hd}] [expr {$right + $hd}] [expr {$bottom + $hd}]
+    rect $diff [expr {$left - $hd}] [expr {$top - $hd}] [expr {$right + $hd}] [expr {$top + $hd}]
+    rect $diff [expr {$left - $hd}] [expr {$bottom - $hd}] [expr {$left + $hd}] [expr {$top + $hd}]
+    rect $diff [expr {$right - $hd}] [expr {$bottom - $hd}] [expr {$right + $hd}] [expr {$top + $hd}]
+    rect locali [expr {$left - $hc}] [expr {$bottom - $hc}] [expr {$right + $hc}] [expr {$bottom + $hc}]
+    rect locali [expr {$left - $hc}] [expr {$top - $hc}] [expr {$right + $hc}] [expr {$top + $hc}]
+    rect locali [expr {$left - $hc}] [expr {$bottom - $hc}] [expr {$left + $hc}] [expr {$top + $hc}]
+    rect locali [expr {$right - $hc}] [expr {$bottom - $hc}] [expr {$right + $hc}] [expr {$top + $hc}]
+    rect $cont [expr {$left + $inset}] [expr {$bottom - $hc}] [expr {$right - $inset}] [expr {$bottom + $hc}]
+    rect $cont [expr {$left + $inset}] [expr {$top - $hc}] [expr {$right - $inset}] [expr {$top + $hc}]
+    foreach x [list $left $right] {
+        rect $cont [expr {$x - $hc}] [expr {$bottom + $inset}] [expr {$x + $hc}] [expr {$top - $inset}]
+        rect viali [expr {$x - $hc}] [expr {$bottom + $inset}] [expr {$x + $hc}] [expr {$top - $inset}]
+        rect m1 [expr {$x - 0.2}] [expr {$bottom + 0.3}] [expr {$x + 0.2}] [expr {$top - 0.3}]
     }
 }
 
@@ -116,33 +116,33 @@ foreach nf [list $main_half $sense_half $rep_nf $dummy_nf] {
 # finger pitch and the offset of the thick diffusion from its cell origin
 set wide [bbox [dict get $thin $main_half]]
 set narrow [bbox [dict get $thin $dummy_nf]]
-set p1 [expr {(([lindex $wide 2] - [lindex $wide 0]) - ([lindex $narrow 2] - [lindex $narrow 0])) / ($main_half - $dummy_nf)}]
+set thin_pitch [expr {(([lindex $wide 2] - [lindex $wide 0]) - ([lindex $narrow 2] - [lindex $narrow 0])) / ($main_half - $dummy_nf)}]
 set wide [bbox [dict get $thick $main_half]]
 set narrow [bbox [dict get $thick $dummy_nf]]
-set p2 [expr {(([lindex $wide 2] - [lindex $wide 0]) - ([lindex $narrow 2] - [lindex $narrow 0])) / ($main_half - $dummy_nf)}]
+set thick_pitch [expr {(([lindex $wide 2] - [lindex $wide 0]) - ([lindex $narrow 2] - [lindex $narrow 0])) / ($main_half - $dummy_nf)}]
 set thick_lift [expr {[lindex $wide 3] - 0.13 - $casc_w / 2.0}]
 
-proc x1 {p} { global x0 p1; return [expr {$x0 + $p * $p1}] }
-proc x2 {q} { global x0 p2; return [expr {$x0 + $q * $p2}] }
+proc thin_x {p} { global centre_x thin_pitch; return [expr {$centre_x + $p * $thin_pitch}] }
+proc thick_x {q} { global centre_x thick_pitch; return [expr {$centre_x + $q * $thick_pitch}] }
 
-set hw1 [expr {$main_w / 2.0}]
-set hw2 [expr {$casc_w / 2.0}]
-set y2 [expr {$y1 + $hw1 + 0.985 + $row_gap + 0.97 + $hw2}]
+set thin_half [expr {$main_w / 2.0}]
+set thick_half [expr {$casc_w / 2.0}]
+set thick_y [expr {$thin_y + $thin_half + 0.985 + $row_gap + 0.97 + $thick_half}]
 
-# strip index of each instance centre, main rows
+# strip index of each instance centre
 set main_end [expr {$main_half + $sense_half + $rep_nf / 2}]
 set dummy_at [expr {$main_end + $dummy_nf / 2}]
 set main_at [expr {$sense_half + $rep_nf / 2 + $main_half / 2}]
 set sense_at [expr {$rep_nf / 2 + $sense_half / 2}]
 
-# thin row: shared sources, dummies at both ends
+# thin row with shared sources and dummies at both ends
 foreach {name nf p} [list \
         dummy1l $dummy_nf -$dummy_at  m1a $main_half -$main_at  m1sa $sense_half -$sense_at \
         m1r $rep_nf 0  m1sb $sense_half $sense_at  m1b $main_half $main_at  dummy1r $dummy_nf $dummy_at] {
-    place [dict get $thin $nf] $name [x1 $p] $y1
+    place [dict get $thin $nf] $name [thin_x $p] $thin_y
 }
 
-# thick row: separate sources, one strip pitch apart
+# thick row, instances one strip pitch apart because their sources differ
 set c_rep 0
 set c_sense [expr {$rep_nf / 2 + 1 + $sense_half / 2}]
 set c_main [expr {$c_sense + $sense_half / 2 + 1 + $main_half / 2}]
@@ -150,26 +150,26 @@ set c_dummy [expr {$c_main + $main_half / 2 + 1 + $dummy_nf / 2}]
 foreach {name nf q} [list \
         dummy2l $dummy_nf -$c_dummy  m2a $main_half -$c_main  m2sa $sense_half -$c_sense \
         m2r $rep_nf 0  m2sb $sense_half $c_sense  m2b $main_half $c_main  dummy2r $dummy_nf $c_dummy] {
-    place [dict get $thick $nf] $name [x2 $q] [expr {$y2 - $thick_lift}]
+    place [dict get $thick $nf] $name [thick_x $q] [expr {$thick_y - $thick_lift}]
 }
 
-# thin row strips: odd strips are sources, even strips drains
-set top_lo [expr {$y1 + 0.3}]
-set top_hi [expr {$y1 + $hw1 - 0.3}]
-set bot_lo [expr {$y1 - $hw1 + 0.3}]
-set bot_hi [expr {$y1 - 0.3}]
+# odd strips of the thin row are sources, even strips drains
+set top_lo [expr {$thin_y + 0.3}]
+set top_hi [expr {$thin_y + $thin_half - 0.3}]
+set bot_lo [expr {$thin_y - $thin_half + 0.3}]
+set bot_hi [expr {$thin_y - 0.3}]
 for {set p [expr {-$main_end - $dummy_nf}]} {$p <= $main_end + $dummy_nf} {incr p} {
     set dummy [expr {abs($p) > $main_end}]
     if {$p % 2 != 0 || $dummy} {
-        strip_via [x1 $p] $bot_lo $bot_hi
+        strip_via [thin_x $p] $bot_lo $bot_hi
     } else {
-        strip_via [x1 $p] $top_lo $top_hi
+        strip_via [thin_x $p] $top_lo $top_hi
     }
 }
-set m1_left [expr {[x1 [expr {-$main_end - $dummy_nf}]] - 0.145 - 0.5 - 0.085}]
-set m1_right [expr {[x1 [expr {$main_end + $dummy_nf}]] + 0.145 + 0.5 + 0.085}]
-set m1_ring_y [expr {$hw1 + 0.9}]
-ring psubdiff psubdiffcont 0 $m1_left [expr {$y1 - $m1_ring_y}] $m1_right [expr {$y1 + $m1_ring_y}]
+set m1_left [expr {[thin_x [expr {-$main_end - $dummy_nf}]] - 0.145 - 0.5 - 0.085}]
+set m1_right [expr {[thin_x [expr {$main_end + $dummy_nf}]] + 0.145 + 0.5 + 0.085}]
+set m1_ring_y [expr {$thin_half + 0.9}]
+ring psubdiff psubdiffcont 0 $m1_left [expr {$thin_y - $m1_ring_y}] $m1_right [expr {$thin_y + $m1_ring_y}]
 
 # thin row sources to vss, through both ring sides
 rect m2 [expr {$m1_left - 0.2}] [expr {$bot_lo - 0.03}] [expr {$m1_right + 0.2}] [expr {$bot_hi + 0.03}]
@@ -185,18 +185,18 @@ set sense_out [expr {$rep_nf / 2 + $sense_half - 1}]
 set mid_in [expr {$rep_nf / 2 + $sense_half + 1}]
 set mid_out [expr {$main_end - 1}]
 foreach side {-1 1} {
-    set a [x1 [expr {$side * $mid_in}]]
-    set b [x1 [expr {$side * $mid_out}]]
+    set a [thin_x [expr {$side * $mid_in}]]
+    set b [thin_x [expr {$side * $mid_out}]]
     rect m2 [expr {min($a, $b) - 0.13}] $drain1_lo [expr {max($a, $b) + 0.13}] $drain1_hi
-    set a [x1 [expr {$side * $sense_in}]]
-    set b [x1 [expr {$side * $sense_out}]]
+    set a [thin_x [expr {$side * $sense_in}]]
+    set b [thin_x [expr {$side * $sense_out}]]
     rect m2 [expr {min($a, $b) - 0.13}] $drain1_lo [expr {max($a, $b) + 0.13}] $drain1_hi
 }
-rect m2 [expr {$x0 - 0.4}] $drain1_lo [expr {$x0 + 0.4}] $drain1_hi
+rect m2 [expr {$centre_x - 0.4}] $drain1_lo [expr {$centre_x + 0.4}] $drain1_hi
 
-# thin row gate bars; fingers on even strips are contacted above, odd below
-set bar_top [list [expr {$y1 + $hw1 + 0.16}] [expr {$y1 + $hw1 + 0.56}]]
-set bar_bot [list [expr {$y1 - $hw1 - 0.56}] [expr {$y1 - $hw1 - 0.16}]]
+# the generator contacts short gates at alternate ends, so each gate net has a bar above and below
+set bar_top [list [expr {$thin_y + $thin_half + 0.16}] [expr {$thin_y + $thin_half + 0.56}]]
+set bar_bot [list [expr {$thin_y - $thin_half - 0.56}] [expr {$thin_y - $thin_half - 0.16}]]
 set inner [expr {$rep_nf / 2 + $sense_half}]
 foreach {f1 f2 ys} [list \
         [expr {-$main_end + 1.5}] [expr {-$inner - 0.5}] $bar_top \
@@ -205,29 +205,29 @@ foreach {f1 f2 ys} [list \
         [expr {-$main_end + 0.5}] [expr {-$inner - 1.5}] $bar_bot \
         [expr {-$inner + 0.5}] [expr {$inner - 1.5}] $bar_bot \
         [expr {$inner + 0.5}] [expr {$main_end - 1.5}] $bar_bot] {
-    rect m1 [expr {[x1 $f1] - 0.145}] [lindex $ys 0] [expr {[x1 $f2] + 0.145}] [lindex $ys 1]
+    rect m1 [expr {[thin_x $f1] - 0.145}] [lindex $ys 0] [expr {[thin_x $f2] + 0.145}] [lindex $ys 1]
 }
 
-# thin dummies: gates onto their own strips
-set tie_top [list [expr {$y1 + $hw1 - 0.05}] [expr {$y1 + $hw1 + 0.39}]]
-set tie_bot [list [expr {$y1 - $hw1 - 0.39}] [expr {$y1 - $hw1 + 0.05}]]
-set e $main_end
-set d [expr {$main_end + $dummy_nf}]
-foreach {pa pb ys} [list -$d -$e $tie_top -$d [expr {-$e - 1}] $tie_bot \
-        [expr {$e + 1}] $d $tie_top $e $d $tie_bot] {
-    rect m1 [expr {[x1 $pa] - 0.115}] [lindex $ys 0] [expr {[x1 $pb] + 0.115}] [lindex $ys 1]
+# thin dummy gates tied to their own strips
+set tie_top [list [expr {$thin_y + $thin_half - 0.05}] [expr {$thin_y + $thin_half + 0.39}]]
+set tie_bot [list [expr {$thin_y - $thin_half - 0.39}] [expr {$thin_y - $thin_half + 0.05}]]
+set last $main_end
+set outer [expr {$main_end + $dummy_nf}]
+foreach {pa pb ys} [list -$outer -$last $tie_top -$outer [expr {-$last - 1}] $tie_bot \
+        [expr {$last + 1}] $outer $tie_top $last $outer $tie_bot] {
+    rect m1 [expr {[thin_x $pa] - 0.115}] [lindex $ys 0] [expr {[thin_x $pb] + 0.115}] [lindex $ys 1]
 }
 
 # gate and vg1 buses below the thin row
 set gate_bus [list 2.0 2.6]
 set vg1_bus [list 0.8 1.4]
-set y_top_stack [expr {$y1 + $hw1 + 0.36}]
-set y_bot_stack [expr {$y1 - $hw1 - 0.36}]
+set y_top_stack [expr {$thin_y + $thin_half + 0.36}]
+set y_bot_stack [expr {$thin_y - $thin_half - 0.36}]
 set gate_jumpers [list [expr {-$main_end + 2}] [expr {-$inner - 2}] [expr {$inner + 2}] [expr {$main_end - 2}]]
 set vg1_jumpers [list [expr {-$inner + 2}] [expr {$inner - 2}]]
 foreach {jumpers bus} [list $gate_jumpers $gate_bus $vg1_jumpers $vg1_bus] {
     foreach p $jumpers {
-        set x [x1 $p]
+        set x [thin_x $p]
         stack $x $y_top_stack 3
         stack $x $y_bot_stack 3
         rect m2 [expr {$x - 0.25}] [expr {$y_top_stack - 0.2}] [expr {$x + 0.25}] [expr {$y_top_stack + 0.2}]
@@ -239,14 +239,14 @@ foreach {jumpers bus} [list $gate_jumpers $gate_bus $vg1_jumpers $vg1_bus] {
 set rb_x [expr {$column + 1.5 + ($rb_l + 5.8) / 2.0}]
 set rb_y 4.8
 set rb_end [expr {$rb_l / 2.0 + 1.0}]
-rect m2 [expr {$rb_x + $rb_end - 0.3}] [lindex $gate_bus 0] [expr {[x1 [lindex $gate_jumpers end]] + 0.3}] [lindex $gate_bus 1]
-rect m2 0.5 [lindex $vg1_bus 0] [expr {[x1 [lindex $vg1_jumpers end]] + 0.3}] [lindex $vg1_bus 1]
+rect m2 [expr {$rb_x + $rb_end - 0.3}] [lindex $gate_bus 0] [expr {[thin_x [lindex $gate_jumpers end]] + 0.3}] [lindex $gate_bus 1]
+rect m2 0.5 [lindex $vg1_bus 0] [expr {[thin_x [lindex $vg1_jumpers end]] + 0.3}] [lindex $vg1_bus 1]
 
-# thick row strips: instance ends are sources
-set up_lo [expr {$y2 + 0.3}]
-set up_hi [expr {$y2 + $hw2 - 0.3}]
-set dn_lo [expr {$y2 - $hw2 + 0.3}]
-set dn_hi [expr {$y2 - 0.3}]
+# thick row strips, with sources at the instance ends
+set up_lo [expr {$thick_y + 0.3}]
+set up_hi [expr {$thick_y + $thick_half - 0.3}]
+set dn_lo [expr {$thick_y - $thick_half + 0.3}]
+set dn_hi [expr {$thick_y - 0.3}]
 set groups [list \
     [expr {-$c_dummy - 1}] [expr {-$c_dummy + 1}] vss \
     [expr {-$c_main - $main_half / 2}] [expr {-$c_main + $main_half / 2}] main \
@@ -263,62 +263,75 @@ foreach {qa qb kind} $groups {
     if {$kind eq "vss"} { continue }
     for {set q $qa} {$q <= $qb} {incr q} {
         if {($q - $qa) % 2 == 0} {
-            strip_via [x2 $q] $dn_lo $dn_hi
+            strip_via [thick_x $q] $dn_lo $dn_hi
         } else {
-            strip_via [x2 $q] $up_lo $up_hi
+            strip_via [thick_x $q] $up_lo $up_hi
         }
     }
-    rect m2 [expr {[x2 $qa] - 0.13}] $src2_lo [expr {[x2 $qb] + 0.13}] $src2_hi
+    rect m2 [expr {[thick_x $qa] - 0.13}] $src2_lo [expr {[thick_x $qb] + 0.13}] $src2_hi
     if {$kind eq "rep"} {
-        rect m2 [expr {$x0 - 0.5}] $drn2_lo [expr {$x0 + 0.5}] $drn2_hi
+        rect m2 [expr {$centre_x - 0.5}] $drn2_lo [expr {$centre_x + 0.5}] $drn2_hi
     } else {
-        rect m2 [expr {[x2 [expr {$qa + 1}]] - 0.13}] $drn2_lo [expr {[x2 [expr {$qb - 1}]] + 0.13}] $drn2_hi
+        rect m2 [expr {[thick_x [expr {$qa + 1}]] - 0.13}] $drn2_lo [expr {[thick_x [expr {$qb - 1}]] + 0.13}] $drn2_hi
     }
 }
-set m2_left [expr {[x2 [expr {-$c_dummy - 1}]] - 0.145 - 0.6 - 0.085}]
-set m2_right [expr {[x2 [expr {$c_dummy + 1}]] + 0.145 + 0.6 + 0.085}]
-set m2_ring_lo [expr {$y2 - $hw2 - 0.885}]
-set m2_ring_hi [expr {$y2 + $hw2 + 0.685}]
+set m2_left [expr {[thick_x [expr {-$c_dummy - 1}]] - 0.145 - 0.6 - 0.085}]
+set m2_right [expr {[thick_x [expr {$c_dummy + 1}]] + 0.145 + 0.6 + 0.085}]
+set m2_ring_lo [expr {$thick_y - $thick_half - 0.885}]
+set m2_ring_hi [expr {$thick_y + $thick_half + 0.685}]
 ring mvpsubdiff mvpsubdiffcont 0.06 $m2_left $m2_ring_lo $m2_right $m2_ring_hi
 
-# thick row gate bar and dummy ties
-set vg2_bar [list [expr {$y2 - $hw2 - 0.5}] [expr {$y2 - $hw2 - 0.16}]]
-rect m1 [expr {[x2 [expr {-$c_main - $main_half / 2 + 0.5}]] - 0.23}] [lindex $vg2_bar 0] \
-    [expr {[x2 [expr {$c_main + $main_half / 2 - 0.5}]] + 0.23}] [lindex $vg2_bar 1]
+# thick row gate bar
+set vg2_bar [list [expr {$thick_y - $thick_half - 0.5}] [expr {$thick_y - $thick_half - 0.16}]]
+rect m1 [expr {[thick_x [expr {-$c_main - $main_half / 2 + 0.5}]] - 0.23}] [lindex $vg2_bar 0] \
+    [expr {[thick_x [expr {$c_main + $main_half / 2 - 0.5}]] + 0.23}] [lindex $vg2_bar 1]
+
+# the metal 1 bar alone is tens of ohms end to end, so a metal 3 strap runs over it,
+# tied down wherever no metal 2 strap crosses
+set y_vg2 [expr {$thick_y - $thick_half - 0.33}]
+set vg2_ties {5 30 38 46}
+rect m3 [expr {$centre_x - [lindex $vg2_ties end] - 0.3}] [expr {$y_vg2 - 0.26}] \
+    [expr {$centre_x + [lindex $vg2_ties end] + 0.3}] [expr {$y_vg2 + 0.26}]
+foreach x $vg2_ties {
+    stack [expr {$centre_x - $x}] $y_vg2 3
+    stack [expr {$centre_x + $x}] $y_vg2 3
+}
+
+# thick dummies tied to the ring
 foreach side {-1 1} {
-    set a [x2 [expr {$side * ($c_dummy - 1)}]]
+    set a [thick_x [expr {$side * ($c_dummy - 1)}]]
     set b [expr {$side < 0 ? $m2_left : $m2_right}]
-    rect m1 [expr {min($a, $b) - 0.115}] [expr {$y2 - $hw2 - 0.39}] [expr {max($a, $b) + 0.115}] [expr {$y2 - $hw2 + 0.1}]
+    rect m1 [expr {min($a, $b) - 0.115}] [expr {$thick_y - $thick_half - 0.39}] [expr {max($a, $b) + 0.115}] [expr {$thick_y - $thick_half + 0.1}]
 }
 
 # mid, sense_mid and rep_mid straps between the rows
-set strap_lo [expr {$y1 + 0.3}]
+set strap_lo [expr {$thin_y + 0.3}]
 set strap_hi [expr {$src2_lo + 1.0}]
-set mid_a [expr {[x2 [expr {$c_main - $main_half / 2}]] - 0.13 + 0.15}]
-set mid_b [expr {[x1 [lindex $gate_jumpers end]] - 0.25 - 0.6}]
-set sense_a [expr {[x2 [expr {$c_sense - $sense_half / 2}]] - 0.13}]
-set sense_b [expr {[x1 [lindex $vg1_jumpers end]] - 0.25 - 0.16}]
+set mid_a [expr {[thick_x [expr {$c_main - $main_half / 2}]] - 0.13 + 0.15}]
+set mid_b [expr {[thin_x [lindex $gate_jumpers end]] - 0.25 - 0.6}]
+set sense_a [expr {[thick_x [expr {$c_sense - $sense_half / 2}]] - 0.13}]
+set sense_b [expr {[thin_x [lindex $vg1_jumpers end]] - 0.25 - 0.16}]
 foreach side {-1 1} {
-    set a [expr {$x0 + $side * ($mid_a - $x0)}]
-    set b [expr {$x0 + $side * ($mid_b - $x0)}]
+    set a [expr {$centre_x + $side * ($mid_a - $centre_x)}]
+    set b [expr {$centre_x + $side * ($mid_b - $centre_x)}]
     rect m2 [expr {min($a, $b)}] $strap_lo [expr {max($a, $b)}] $strap_hi
-    set a [expr {$x0 + $side * ($sense_a - $x0)}]
-    set b [expr {$x0 + $side * ($sense_b - $x0)}]
+    set a [expr {$centre_x + $side * ($sense_a - $centre_x)}]
+    set b [expr {$centre_x + $side * ($sense_b - $centre_x)}]
     rect m2 [expr {min($a, $b)}] $strap_lo [expr {max($a, $b)}] $strap_hi
 }
-rect m2 [expr {$x0 - 0.4}] $strap_lo [expr {$x0 + 0.4}] $strap_hi
+rect m2 [expr {$centre_x - 0.4}] $strap_lo [expr {$centre_x + 0.4}] $strap_hi
 
 # cross links for the split halves of mid and sense_mid
-set sense_link [list [expr {$y1 + $hw1 + 0.95}] [expr {$y1 + $hw1 + 1.45}]]
-set mid_link [list [expr {$y1 + $hw1 + 1.8}] [expr {$y1 + $hw1 + 2.8}]]
-rect m3 [expr {2 * $x0 - $sense_b}] [lindex $sense_link 0] $sense_b [lindex $sense_link 1]
-rect m3 [expr {2 * $x0 - $mid_b}] [lindex $mid_link 0] $mid_b [lindex $mid_link 1]
+set sense_link [list [expr {$thin_y + $thin_half + 0.95}] [expr {$thin_y + $thin_half + 1.45}]]
+set mid_link [list [expr {$thin_y + $thin_half + 1.8}] [expr {$thin_y + $thin_half + 2.8}]]
+rect m3 [expr {2 * $centre_x - $sense_b}] [lindex $sense_link 0] $sense_b [lindex $sense_link 1]
+rect m3 [expr {2 * $centre_x - $mid_b}] [lindex $mid_link 0] $mid_b [lindex $mid_link 1]
 foreach side {-1 1} {
-    set a [expr {$x0 + $side * ($sense_a - $x0 + 0.1)}]
-    set b [expr {$x0 + $side * ($sense_b - $x0 - 0.1)}]
+    set a [expr {$centre_x + $side * ($sense_a - $centre_x + 0.1)}]
+    set b [expr {$centre_x + $side * ($sense_b - $centre_x - 0.1)}]
     rect via2 [expr {min($a, $b)}] [expr {[lindex $sense_link 0] + 0.05}] [expr {max($a, $b)}] [expr {[lindex $sense_link 1] - 0.05}]
-    set a [expr {$x0 + $side * ($mid_a - $x0 + 0.1)}]
-    set b [expr {$x0 + $side * ($mid_b - $x0 - 0.1)}]
+    set a [expr {$centre_x + $side * ($mid_a - $centre_x + 0.1)}]
+    set b [expr {$centre_x + $side * ($mid_b - $centre_x - 0.1)}]
     rect via2 [expr {min($a, $b)}] [expr {[lindex $mid_link 0] + 0.05}] [expr {max($a, $b)}] [expr {[lindex $mid_link 1] - 0.05}]
 }
 
@@ -327,8 +340,8 @@ set y_band_lo 23.3
 set y_band_hi 27.5
 set y_row1 28.0
 foreach side {-1 1} {
-    set a [x2 [expr {$side * ($c_main - $main_half / 2 + 1)}]]
-    set b [x2 [expr {$side * ($c_main + $main_half / 2 - 1)}]]
+    set a [thick_x [expr {$side * ($c_main - $main_half / 2 + 1)}]]
+    set b [thick_x [expr {$side * ($c_main + $main_half / 2 - 1)}]]
     set xa [expr {min($a, $b) - 0.13}]
     set xb [expr {max($a, $b) + 0.13}]
     rect m3 $xa $drn2_lo $xb $drn2_hi
@@ -336,26 +349,25 @@ foreach side {-1 1} {
     rect via3 [expr {$xa + 0.07}] [expr {$drn2_lo + 0.07}] [expr {$xb - 0.07}] [expr {$drn2_hi - 0.07}]
     rect m4 $xa $drn2_lo $xb $y_band_hi
 }
-set y_drain_join [expr {$y2 + $hw2 + 0.2}]
-rect m4 [expr {$x0 - 12}] $y_drain_join [expr {$x0 + 12}] $y_band_hi
-set sense_link2 [list [expr {$y2 + 0.3}] [expr {$y2 + 1.3}]]
-set a [expr {[x2 [expr {$c_sense + $sense_half / 2 - 1}]] + 0.13}]
-rect m3 [expr {2 * $x0 - $a}] [lindex $sense_link2 0] $a [lindex $sense_link2 1]
+set y_drain_join [expr {$thick_y + $thick_half + 0.2}]
+rect m4 [expr {$centre_x - 12}] $y_drain_join [expr {$centre_x + 12}] $y_band_hi
+set sense_link2 [list [expr {$thick_y + 0.3}] [expr {$thick_y + 1.3}]]
+set a [expr {[thick_x [expr {$c_sense + $sense_half / 2 - 1}]] + 0.13}]
+rect m3 [expr {2 * $centre_x - $a}] [lindex $sense_link2 0] $a [lindex $sense_link2 1]
 foreach side {-1 1} {
-    set b [x2 [expr {$side * ($c_sense - $sense_half / 2 + 1)}]]
-    set c [expr {$x0 + $side * ($a - $x0)}]
+    set b [thick_x [expr {$side * ($c_sense - $sense_half / 2 + 1)}]]
+    set c [expr {$centre_x + $side * ($a - $centre_x)}]
     rect via2 [expr {min($b, $c) + 0.05}] [expr {[lindex $sense_link2 0] + 0.05}] [expr {max($b, $c) - 0.05}] [expr {[lindex $sense_link2 1] - 0.05}]
 }
-set x_sense [x2 -$c_sense]
+set x_sense [thick_x -$c_sense]
 via via3 [expr {$x_sense - 0.16}] [expr {[lindex $sense_link2 0] + 0.1}] [expr {$x_sense + 0.16}] [expr {[lindex $sense_link2 1] - 0.1}]
 rect m4 [expr {$x_sense - 0.3}] 0 [expr {$x_sense + 0.3}] [lindex $sense_link2 1]
-via via2 [expr {$x0 - 0.14}] [expr {$y2 + 2.6}] [expr {$x0 + 0.14}] [expr {$y2 + 3.4}]
-via via3 [expr {$x0 - 0.16}] [expr {$y2 + 2.6}] [expr {$x0 + 0.16}] [expr {$y2 + 3.4}]
-rect m4 [expr {$x0 - 0.3}] 0 [expr {$x0 + 0.3}] [expr {$y2 + 3.5}]
+via via2 [expr {$centre_x - 0.14}] [expr {$thick_y + 2.6}] [expr {$centre_x + 0.14}] [expr {$thick_y + 3.4}]
+via via3 [expr {$centre_x - 0.16}] [expr {$thick_y + 2.6}] [expr {$centre_x + 0.16}] [expr {$thick_y + 3.4}]
+rect m4 [expr {$centre_x - 0.3}] 0 [expr {$centre_x + 0.3}] [expr {$thick_y + 3.5}]
 
 # vg2 feed to the side column
-set x_vg2 [expr {$x0 - 40}]
-set y_vg2 [expr {$y2 - $hw2 - 0.33}]
+set x_vg2 [expr {$centre_x - 40}]
 stack $x_vg2 $y_vg2 4
 rect m4 2.3 [expr {$y_vg2 - 0.27}] [expr {$x_vg2 + 0.25}] [expr {$y_vg2 + 0.27}]
 
@@ -368,7 +380,7 @@ foreach {side bus} [list -1 $vg1_bus 1 $gate_bus] {
     rect m2 [expr {$x - 0.3}] [lindex $bus 0] [expr {$x + 0.3}] [expr {$rb_y + 0.2}]
 }
 
-# side column: vg1 and vg2 on metal 4, vss on metal 2
+# side column with vg1 and vg2 on metal 4 and vss on metal 2
 set y_cap_top 124.0
 rect m4 0.5 [lindex $vg1_bus 0] 1.7 $y_cap_top
 rect m2 0.5 2.0 3.5 [expr {$y_cap_top - 4}]
@@ -376,10 +388,10 @@ via via2 0.7 [expr {[lindex $vg1_bus 0] + 0.1}] 1.5 [expr {[lindex $vg1_bus 1] -
 via via3 0.7 [expr {[lindex $vg1_bus 0] + 0.1}] 1.5 [expr {[lindex $vg1_bus 1] - 0.1}]
 
 # vss ties from both rings to the column
-set y_tie [expr {$y1 - 1.3}]
+set y_tie [expr {$thin_y - 1.3}]
 rect m2 0.5 [expr {$y_tie - 0.5}] $m1_left [expr {$y_tie + 0.5}]
-via via1 [expr {$m2_left - 0.13}] [expr {$y2 - 0.5}] [expr {$m2_left + 0.13}] [expr {$y2 + 0.5}]
-rect m2 0.5 [expr {$y2 - 0.6}] [expr {$m2_left + 0.2}] [expr {$y2 + 0.6}]
+via via1 [expr {$m2_left - 0.13}] [expr {$thick_y - 0.5}] [expr {$m2_left + 0.13}] [expr {$thick_y + 0.5}]
+rect m2 0.5 [expr {$thick_y - 0.6}] [expr {$m2_left + 0.2}] [expr {$thick_y + 0.6}]
 
 # sharing resistors above the thick row, rings shared
 set share [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $share_w l $share_l guard 1]
@@ -389,18 +401,18 @@ set share1_y [expr {$share2_y + 1.48}]
 place $share rshare2 $share_x $share2_y 90
 place $share rshare1 $share_x $share1_y 90
 set share_end [expr {$share_l / 2.0 + 1.05}]
-set xl [expr {$share_x - $share_end}]
-set xr [expr {$share_x + $share_end}]
-stack $xl $share1_y 4
-stack $xl $share2_y 2
-rect m2 0.5 [expr {$share2_y - 0.3}] [expr {$xl + 0.2}] [expr {$share2_y + 0.3}]
-rect m1 [expr {$xr - 0.125}] $share2_y [expr {$xr + 0.125}] $share1_y
+set share_left [expr {$share_x - $share_end}]
+set share_right [expr {$share_x + $share_end}]
+stack $share_left $share1_y 4
+stack $share_left $share2_y 2
+rect m2 0.5 [expr {$share2_y - 0.3}] [expr {$share_left + 0.2}] [expr {$share2_y + 0.3}]
+rect m1 [expr {$share_right - 0.125}] $share2_y [expr {$share_right + 0.125}] $share1_y
 set y_share_ring [expr {$share2_y - 0.74}]
-rect viali [expr {$xl + 1.7}] [expr {$y_share_ring - 0.085}] [expr {$xl + 2.7}] [expr {$y_share_ring + 0.085}]
-rect m1 [expr {$xl + 0.65}] [expr {$y_share_ring - 0.115}] [expr {$xl + 2.75}] [expr {$y_share_ring + 0.115}]
-rect m1 [expr {$xl + 0.65}] [expr {$y_share_ring - 0.115}] [expr {$xl + 0.95}] $share2_y
+rect viali [expr {$share_left + 1.7}] [expr {$y_share_ring - 0.085}] [expr {$share_left + 2.7}] [expr {$y_share_ring + 0.085}]
+rect m1 [expr {$share_left + 0.65}] [expr {$y_share_ring - 0.115}] [expr {$share_left + 2.75}] [expr {$y_share_ring + 0.115}]
+rect m1 [expr {$share_left + 0.65}] [expr {$y_share_ring - 0.115}] [expr {$share_left + 0.95}] $share2_y
 
-# MIM grid: five columns, three rows, plus the shunt pair beside the array
+# MIM grid of five columns and three rows, shunt pair beside the array
 set caps {}
 foreach s [list $vg1_cap $vg2_cap $shunt_cap $block_cap] {
     dict set caps $s [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $s l $s]
@@ -419,7 +431,7 @@ foreach {r c s name} $layout {
     place [dict get $caps $s] $name [col_x $c] [lindex $row_y $r]
 }
 
-# MIM plate extents: top plate centre sits 0.73 left of the cell centre
+# top plate of a MIM cell, whose centre sits 0.73 um left of the cell centre
 proc plate {c r s} {
     global row_y
     set x [expr {[col_x $c] - 0.73}]
@@ -428,16 +440,17 @@ proc plate {c r s} {
 }
 
 # drain band and stubs into the row 1 top plates
-rect m4 $xl $y_band_lo [expr {[col_x 5] + 3}] $y_band_hi
+rect m4 $share_left $y_band_lo [expr {[col_x 5] + 3}] $y_band_hi
 foreach c {1 2 3 4 5} {
     lassign [plate $c 1 $block_cap] x y h
     rect m4 [expr {$x - 3}] [expr {$y_band_hi - 0.5}] [expr {$x + 3}] [expr {$y - $h + 1}]
 }
 lassign [plate 5 1 $block_cap] x y h
-lassign [plate 5 2 $block_cap] x2b y2b h2b
-rect m4 [expr {$x - 3}] [expr {$y + $h - 1}] [expr {$x + 3}] [expr {$y2b - $h2b + 1}]
+lassign [plate 5 2 $block_cap] upper_x upper_y upper_h
+rect m4 [expr {$x - 3}] [expr {$y + $h - 1}] [expr {$x + 3}] [expr {$upper_y - $upper_h + 1}]
 
-# bottom plates through via2 in the strip beside each top plate, joined on metal 2
+# bottom plates are joined on metal 2 through via2 in the strip beside each top plate,
+# because metal 3 bridges between plates break the MIM spacing rules (capm.11, capm.2b)
 proc bottom_tap {x y s {lo {}} {hi {}}} {
     if {$lo eq {}} { set lo [expr {$y - $s / 2.0 + 1}] }
     if {$hi eq {}} { set hi [expr {$y + $s / 2.0 - 1}] }
@@ -479,7 +492,7 @@ foreach c {1 2 3} {
     rect m4 [expr {$x - 3}] [expr {$y + $h - 1}] [expr {$x + 3}] $y_vg1_band
 }
 
-# shunt pair: top plate of the first on the drain band
+# shunt pair, the first with its top plate on the drain band
 set shunt_y [expr {0.5 + ($shunt_cap + 0.4) / 2.0}]
 set shunt1_x [expr {$m2_right + 1.5 + ($shunt_cap + 1.86) / 2.0}]
 set shunt2_x [expr {$shunt1_x + $shunt_cap + 1.86 + $cap_gap}]
@@ -488,13 +501,13 @@ place [dict get $caps $shunt_cap] cshunt2 $shunt2_x $shunt_y
 set h [expr {$shunt_cap / 2.0}]
 rect m4 [expr {$shunt1_x - 3.73}] [expr {$shunt_y + $h - 1}] [expr {$shunt1_x + 2.27}] [expr {$y_band_lo + 0.5}]
 rect m4 [expr {$shunt1_x + $h + 0.43}] [expr {$shunt_y - 3}] [expr {$shunt2_x - $h}] [expr {$shunt_y + 3}]
-stack $xr $share2_y 2
-set x_mid [bottom_tap $shunt1_x $shunt_y $shunt_cap [expr {$y2 + 1.0}] [expr {$shunt_y + $h - 1}]]
-rect m2 [expr {$xr - 0.2}] [expr {$share2_y - 0.3}] [expr {$x_mid + 0.35}] [expr {$share2_y + 0.3}]
-rect m2 [expr {$x_mid - 0.35}] [expr {$y2 + 1.0}] [expr {$x_mid + 0.35}] [expr {$share2_y + 0.3}]
+stack $share_right $share2_y 2
+set x_mid [bottom_tap $shunt1_x $shunt_y $shunt_cap [expr {$thick_y + 1.0}] [expr {$shunt_y + $h - 1}]]
+rect m2 [expr {$share_right - 0.2}] [expr {$share2_y - 0.3}] [expr {$x_mid + 0.35}] [expr {$share2_y + 0.3}]
+rect m2 [expr {$x_mid - 0.35}] [expr {$thick_y + 1.0}] [expr {$x_mid + 0.35}] [expr {$share2_y + 0.3}]
 
 # vss under the first shunt plate to the second shunt bottom plate
-set y_under [expr {$y2 - 0.5}]
+set y_under [expr {$thick_y - 0.5}]
 via via1 [expr {$m2_right - 0.13}] [expr {$y_under - 0.4}] [expr {$m2_right + 0.13}] [expr {$y_under + 0.4}]
 rect m2 [expr {$m2_right - 0.2}] [expr {$y_under - 0.5}] [expr {$shunt2_x + $shunt_cap / 2.0 + 0.2}] [expr {$y_under + 0.5}]
 set x_vss [bottom_tap $shunt2_x $shunt_y $shunt_cap [expr {$y_under - 0.4}] [expr {$y_under + 0.4}]]
@@ -506,12 +519,12 @@ rect m1 [expr {$rb_x - 2.05}] [expr {$y_rb_ring - 0.115}] [expr {$rb_x + 2.05}] 
 stack $rb_x [expr {$y_rb_ring + 0.1}] 2
 
 # ports
-pin gate m2 [expr {$x0 - 1}] [lindex $gate_bus 0] [expr {$x0 + 1}] [lindex $gate_bus 1]
+pin gate m2 [expr {$centre_x - 1}] [lindex $gate_bus 0] [expr {$centre_x + 1}] [lindex $gate_bus 1]
 pin vg1 m2 0.5 [lindex $vg1_bus 0] 2.5 [lindex $vg1_bus 1]
 pin vg2 m4 2.3 [expr {$y_vg2 - 0.27}] 3.5 [expr {$y_vg2 + 0.27}]
-pin drain m4 [expr {$x0 - 2}] [expr {$y_band_hi - 1}] [expr {$x0 + 2}] $y_band_hi
+pin drain m4 [expr {$centre_x - 2}] [expr {$y_band_hi - 1}] [expr {$centre_x + 2}] $y_band_hi
 pin rfout m3 [expr {[col_x 5] - 3}] [expr {[lindex $row_y 1] - 1}] [expr {[col_x 5] + 3}] [expr {[lindex $row_y 1] + 1}]
-pin rep_top m4 [expr {$x0 - 0.3}] 0 [expr {$x0 + 0.3}] 0.6
+pin rep_top m4 [expr {$centre_x - 0.3}] 0 [expr {$centre_x + 0.3}] 0.6
 pin sense m4 [expr {$x_sense - 0.3}] 0 [expr {$x_sense + 0.3}] 0.6
 pin vss m2 0.5 3.0 3.5 4.0
 
