@@ -218,28 +218,39 @@ foreach {pa pb ys} [list -$outer -$last $tie_top -$outer [expr {-$last - 1}] $ti
     rect m1 [expr {[thin_x $pa] - 0.115}] [lindex $ys 0] [expr {[thin_x $pb] + 0.115}] [lindex $ys 1]
 }
 
-# gate and vg1 buses below the thin row
-set gate_bus [list 2.0 2.6]
+# gate and vg1 buses below the thin row; the gate jumpers carry the RF gate current, so they
+# are wide, with rows of cuts
+set gate_bus [list 1.9 3.3]
 set vg1_bus [list 0.8 1.4]
+set jumper_w 1.0
 set y_top_stack [expr {$thin_y + $thin_half + 0.36}]
 set y_bot_stack [expr {$thin_y - $thin_half - 0.36}]
-set gate_jumpers [list [expr {-$main_end + 2}] [expr {-$inner - 2}] [expr {$inner + 2}] [expr {$main_end - 2}]]
+set gate_jumpers [list [expr {-$main_end + 3}] [expr {-$inner - 3}] [expr {$inner + 3}] [expr {$main_end - 3}]]
 set vg1_jumpers [list [expr {-$inner + 2}] [expr {$inner - 2}]]
-foreach {jumpers bus} [list $gate_jumpers $gate_bus $vg1_jumpers $vg1_bus] {
-    foreach p $jumpers {
-        set x [thin_x $p]
-        stack $x $y_top_stack 3
-        stack $x $y_bot_stack 3
-        rect m2 [expr {$x - 0.25}] [expr {$y_top_stack - 0.2}] [expr {$x + 0.25}] [expr {$y_top_stack + 0.2}]
-        rect m2 [expr {$x - 0.25}] [expr {$y_bot_stack - 0.2}] [expr {$x + 0.25}] [expr {$y_bot_stack + 0.2}]
-        rect m3 [expr {$x - 0.2}] [expr {[lindex $bus 0] + 0.05}] [expr {$x + 0.2}] [expr {$y_top_stack + 0.2}]
-        via via2 [expr {$x - 0.14}] [expr {[lindex $bus 0] + 0.16}] [expr {$x + 0.14}] [expr {[lindex $bus 1] - 0.16}]
+set half [expr {$jumper_w / 2.0}]
+foreach p $gate_jumpers {
+    set x [thin_x $p]
+    foreach y [list $y_top_stack $y_bot_stack] {
+        via via1 [expr {$x - $half}] [expr {$y - 0.13}] [expr {$x + $half}] [expr {$y + 0.13}]
+        via via2 [expr {$x - $half + 0.05}] [expr {$y - 0.14}] [expr {$x + $half - 0.05}] [expr {$y + 0.14}]
+        rect m2 [expr {$x - $half - 0.1}] [expr {$y - 0.2}] [expr {$x + $half + 0.1}] [expr {$y + 0.2}]
     }
+    rect m3 [expr {$x - $half}] [expr {[lindex $gate_bus 0] + 0.05}] [expr {$x + $half}] [expr {$y_top_stack + 0.2}]
+    via via2 [expr {$x - $half + 0.1}] [expr {[lindex $gate_bus 0] + 0.15}] [expr {$x + $half - 0.1}] [expr {[lindex $gate_bus 1] - 0.15}]
+}
+foreach p $vg1_jumpers {
+    set x [thin_x $p]
+    foreach y [list $y_top_stack $y_bot_stack] {
+        stack $x $y 3
+        rect m2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+    }
+    rect m3 [expr {$x - 0.2}] [expr {[lindex $vg1_bus 0] + 0.05}] [expr {$x + 0.2}] [expr {$y_top_stack + 0.2}]
+    via via2 [expr {$x - 0.14}] [expr {[lindex $vg1_bus 0] + 0.16}] [expr {$x + 0.14}] [expr {[lindex $vg1_bus 1] - 0.16}]
 }
 set rb_x [expr {$column + 1.5 + ($rb_l + 5.8) / 2.0}]
 set rb_y 4.8
 set rb_end [expr {$rb_l / 2.0 + 1.0}]
-rect m2 [expr {$rb_x + $rb_end - 0.3}] [lindex $gate_bus 0] [expr {[thin_x [lindex $gate_jumpers end]] + 0.3}] [lindex $gate_bus 1]
+rect m2 [expr {$rb_x + $rb_end - 0.3}] [lindex $gate_bus 0] [expr {[thin_x [lindex $gate_jumpers end]] + $half + 0.2}] [lindex $gate_bus 1]
 rect m2 0.5 [lindex $vg1_bus 0] [expr {[thin_x [lindex $vg1_jumpers end]] + 0.3}] [lindex $vg1_bus 1]
 
 # thick row strips, with sources at the instance ends
@@ -308,7 +319,7 @@ foreach side {-1 1} {
 set strap_lo [expr {$thin_y + 0.3}]
 set strap_hi [expr {$src2_lo + 1.0}]
 set mid_a [expr {[thick_x [expr {$c_main - $main_half / 2}]] - 0.13 + 0.15}]
-set mid_b [expr {[thin_x [lindex $gate_jumpers end]] - 0.25 - 0.6}]
+set mid_b [expr {[thin_x [lindex $gate_jumpers end]] - $half - 0.7}]
 set sense_a [expr {[thick_x [expr {$c_sense - $sense_half / 2}]] - 0.13}]
 set sense_b [expr {[thin_x [lindex $vg1_jumpers end]] - 0.25 - 0.16}]
 foreach side {-1 1} {
