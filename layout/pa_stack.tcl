@@ -143,13 +143,12 @@ foreach {name nf p} [list \
 }
 
 # thick row, instances one strip pitch apart because their sources differ
-set c_rep 0
-set c_sense [expr {$rep_nf / 2 + 1 + $sense_half / 2}]
-set c_main [expr {$c_sense + $sense_half / 2 + 1 + $main_half / 2}]
-set c_dummy [expr {$c_main + $main_half / 2 + 1 + $dummy_nf / 2}]
+set thick_sense_at [expr {$rep_nf / 2 + 1 + $sense_half / 2}]
+set thick_main_at [expr {$thick_sense_at + $sense_half / 2 + 1 + $main_half / 2}]
+set thick_dummy_at [expr {$thick_main_at + $main_half / 2 + 1 + $dummy_nf / 2}]
 foreach {name nf q} [list \
-        dummy2l $dummy_nf -$c_dummy  m2a $main_half -$c_main  m2sa $sense_half -$c_sense \
-        m2r $rep_nf 0  m2sb $sense_half $c_sense  m2b $main_half $c_main  dummy2r $dummy_nf $c_dummy] {
+        dummy2l $dummy_nf -$thick_dummy_at  m2a $main_half -$thick_main_at  m2sa $sense_half -$thick_sense_at \
+        m2r $rep_nf 0  m2sb $sense_half $thick_sense_at  m2b $main_half $thick_main_at  dummy2r $dummy_nf $thick_dummy_at] {
     place [dict get $thick $nf] $name [thick_x $q] [expr {$thick_y - $thick_lift}]
 }
 
@@ -259,13 +258,13 @@ set up_hi [expr {$thick_y + $thick_half - 0.3}]
 set dn_lo [expr {$thick_y - $thick_half + 0.3}]
 set dn_hi [expr {$thick_y - 0.3}]
 set groups [list \
-    [expr {-$c_dummy - 1}] [expr {-$c_dummy + 1}] vss \
-    [expr {-$c_main - $main_half / 2}] [expr {-$c_main + $main_half / 2}] main \
-    [expr {-$c_sense - $sense_half / 2}] [expr {-$c_sense + $sense_half / 2}] sense \
+    [expr {-$thick_dummy_at - 1}] [expr {-$thick_dummy_at + 1}] vss \
+    [expr {-$thick_main_at - $main_half / 2}] [expr {-$thick_main_at + $main_half / 2}] main \
+    [expr {-$thick_sense_at - $sense_half / 2}] [expr {-$thick_sense_at + $sense_half / 2}] sense \
     -1 1 rep \
-    [expr {$c_sense - $sense_half / 2}] [expr {$c_sense + $sense_half / 2}] sense \
-    [expr {$c_main - $main_half / 2}] [expr {$c_main + $main_half / 2}] main \
-    [expr {$c_dummy - 1}] [expr {$c_dummy + 1}] vss]
+    [expr {$thick_sense_at - $sense_half / 2}] [expr {$thick_sense_at + $sense_half / 2}] sense \
+    [expr {$thick_main_at - $main_half / 2}] [expr {$thick_main_at + $main_half / 2}] main \
+    [expr {$thick_dummy_at - 1}] [expr {$thick_dummy_at + 1}] vss]
 set src2_lo [expr {$dn_lo - 0.03}]
 set src2_hi [expr {$dn_hi + 0.03}]
 set drn2_lo [expr {$up_lo - 0.03}]
@@ -286,16 +285,16 @@ foreach {qa qb kind} $groups {
         rect m2 [expr {[thick_x [expr {$qa + 1}]] - 0.13}] $drn2_lo [expr {[thick_x [expr {$qb - 1}]] + 0.13}] $drn2_hi
     }
 }
-set m2_left [expr {[thick_x [expr {-$c_dummy - 1}]] - 0.145 - 0.6 - 0.085}]
-set m2_right [expr {[thick_x [expr {$c_dummy + 1}]] + 0.145 + 0.6 + 0.085}]
+set m2_left [expr {[thick_x [expr {-$thick_dummy_at - 1}]] - 0.145 - 0.6 - 0.085}]
+set m2_right [expr {[thick_x [expr {$thick_dummy_at + 1}]] + 0.145 + 0.6 + 0.085}]
 set m2_ring_lo [expr {$thick_y - $thick_half - 0.885}]
 set m2_ring_hi [expr {$thick_y + $thick_half + 0.685}]
 ring mvpsubdiff mvpsubdiffcont 0.06 $m2_left $m2_ring_lo $m2_right $m2_ring_hi
 
 # thick row gate bar
 set vg2_bar [list [expr {$thick_y - $thick_half - 0.5}] [expr {$thick_y - $thick_half - 0.16}]]
-rect m1 [expr {[thick_x [expr {-$c_main - $main_half / 2 + 0.5}]] - 0.23}] [lindex $vg2_bar 0] \
-    [expr {[thick_x [expr {$c_main + $main_half / 2 - 0.5}]] + 0.23}] [lindex $vg2_bar 1]
+rect m1 [expr {[thick_x [expr {-$thick_main_at - $main_half / 2 + 0.5}]] - 0.23}] [lindex $vg2_bar 0] \
+    [expr {[thick_x [expr {$thick_main_at + $main_half / 2 - 0.5}]] + 0.23}] [lindex $vg2_bar 1]
 
 # the metal 1 bar alone is tens of ohms end to end, so a metal 3 strap runs over it,
 # tied down wherever no metal 2 strap crosses
@@ -310,7 +309,7 @@ foreach x $vg2_ties {
 
 # thick dummies tied to the ring
 foreach side {-1 1} {
-    set a [thick_x [expr {$side * ($c_dummy - 1)}]]
+    set a [thick_x [expr {$side * ($thick_dummy_at - 1)}]]
     set b [expr {$side < 0 ? $m2_left : $m2_right}]
     rect m1 [expr {min($a, $b) - 0.115}] [expr {$thick_y - $thick_half - 0.39}] [expr {max($a, $b) + 0.115}] [expr {$thick_y - $thick_half + 0.1}]
 }
@@ -318,9 +317,9 @@ foreach side {-1 1} {
 # mid, sense_mid and rep_mid straps between the rows
 set strap_lo [expr {$thin_y + 0.3}]
 set strap_hi [expr {$src2_lo + 1.0}]
-set mid_a [expr {[thick_x [expr {$c_main - $main_half / 2}]] - 0.13 + 0.15}]
+set mid_a [expr {[thick_x [expr {$thick_main_at - $main_half / 2}]] - 0.13 + 0.15}]
 set mid_b [expr {[thin_x [lindex $gate_jumpers end]] - $half - 0.7}]
-set sense_a [expr {[thick_x [expr {$c_sense - $sense_half / 2}]] - 0.13}]
+set sense_a [expr {[thick_x [expr {$thick_sense_at - $sense_half / 2}]] - 0.13}]
 set sense_b [expr {[thin_x [lindex $vg1_jumpers end]] - 0.25 - 0.16}]
 foreach side {-1 1} {
     set a [expr {$centre_x + $side * ($mid_a - $centre_x)}]
@@ -347,12 +346,14 @@ foreach side {-1 1} {
 }
 
 # drain plates on metals 2 to 4, sense link and rep_top riser
-set y_band_lo 23.3
-set y_band_hi 27.5
-set y_row1 28.0
+set share2_y [expr {max($m2_ring_hi + 1.96, 0.5 + $shunt_cap + 1.6)}]
+set share1_y [expr {$share2_y + 1.48}]
+set y_band_lo [expr {$share2_y - 0.8}]
+set y_band_hi [expr {$share1_y + 1.92}]
+set y_row1 [expr {$y_band_hi + 0.5}]
 foreach side {-1 1} {
-    set a [thick_x [expr {$side * ($c_main - $main_half / 2 + 1)}]]
-    set b [thick_x [expr {$side * ($c_main + $main_half / 2 - 1)}]]
+    set a [thick_x [expr {$side * ($thick_main_at - $main_half / 2 + 1)}]]
+    set b [thick_x [expr {$side * ($thick_main_at + $main_half / 2 - 1)}]]
     set xa [expr {min($a, $b) - 0.13}]
     set xb [expr {max($a, $b) + 0.13}]
     rect m3 $xa $drn2_lo $xb $drn2_hi
@@ -363,14 +364,14 @@ foreach side {-1 1} {
 set y_drain_join [expr {$thick_y + $thick_half + 0.2}]
 rect m4 [expr {$centre_x - 12}] $y_drain_join [expr {$centre_x + 12}] $y_band_hi
 set sense_link2 [list [expr {$thick_y + 0.3}] [expr {$thick_y + 1.3}]]
-set a [expr {[thick_x [expr {$c_sense + $sense_half / 2 - 1}]] + 0.13}]
+set a [expr {[thick_x [expr {$thick_sense_at + $sense_half / 2 - 1}]] + 0.13}]
 rect m3 [expr {2 * $centre_x - $a}] [lindex $sense_link2 0] $a [lindex $sense_link2 1]
 foreach side {-1 1} {
-    set b [thick_x [expr {$side * ($c_sense - $sense_half / 2 + 1)}]]
+    set b [thick_x [expr {$side * ($thick_sense_at - $sense_half / 2 + 1)}]]
     set c [expr {$centre_x + $side * ($a - $centre_x)}]
     rect via2 [expr {min($b, $c) + 0.05}] [expr {[lindex $sense_link2 0] + 0.05}] [expr {max($b, $c) - 0.05}] [expr {[lindex $sense_link2 1] - 0.05}]
 }
-set x_sense [thick_x -$c_sense]
+set x_sense [thick_x -$thick_sense_at]
 via via3 [expr {$x_sense - 0.16}] [expr {[lindex $sense_link2 0] + 0.1}] [expr {$x_sense + 0.16}] [expr {[lindex $sense_link2 1] - 0.1}]
 rect m4 [expr {$x_sense - 0.3}] 0 [expr {$x_sense + 0.3}] [lindex $sense_link2 1]
 via via2 [expr {$centre_x - 0.14}] [expr {$thick_y + 2.6}] [expr {$centre_x + 0.14}] [expr {$thick_y + 3.4}]
@@ -391,13 +392,6 @@ foreach {side bus} [list -1 $vg1_bus 1 $gate_bus] {
     rect m2 [expr {$x - 0.3}] [lindex $bus 0] [expr {$x + 0.3}] [expr {$rb_y + 0.2}]
 }
 
-# side column with vg1 and vg2 on metal 4 and vss on metal 2
-set y_cap_top 124.0
-rect m4 0.5 [lindex $vg1_bus 0] 1.7 $y_cap_top
-rect m2 0.5 2.0 3.5 [expr {$y_cap_top - 4}]
-via via2 0.7 [expr {[lindex $vg1_bus 0] + 0.1}] 1.5 [expr {[lindex $vg1_bus 1] - 0.1}]
-via via3 0.7 [expr {[lindex $vg1_bus 0] + 0.1}] 1.5 [expr {[lindex $vg1_bus 1] - 0.1}]
-
 # vss ties from both rings to the column
 set y_tie [expr {$thin_y - 1.3}]
 rect m2 0.5 [expr {$y_tie - 0.5}] $m1_left [expr {$y_tie + 0.5}]
@@ -407,8 +401,6 @@ rect m2 0.5 [expr {$thick_y - 0.6}] [expr {$m2_left + 0.2}] [expr {$thick_y + 0.
 # sharing resistors above the thick row, rings shared
 set share [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $share_w l $share_l guard 1]
 set share_x [expr {$column + 1.5 + ($share_l + 5.8) / 2.0}]
-set share2_y 24.1
-set share1_y [expr {$share2_y + 1.48}]
 place $share rshare2 $share_x $share2_y 90
 place $share rshare1 $share_x $share1_y 90
 set share_end [expr {$share_l / 2.0 + 1.05}]
@@ -441,6 +433,13 @@ set layout [list \
 foreach {r c s name} $layout {
     place [dict get $caps $s] $name [col_x $c] [lindex $row_y $r]
 }
+
+# side column with vg1 and vg2 on metal 4 and vss on metal 2
+set y_cap_top [expr {[lindex $row_y 3] + $block_cap / 2.0 + 3.9}]
+rect m4 0.5 [lindex $vg1_bus 0] 1.7 $y_cap_top
+rect m2 0.5 2.0 3.5 [expr {$y_cap_top - 4}]
+via via2 0.7 [expr {[lindex $vg1_bus 0] + 0.1}] 1.5 [expr {[lindex $vg1_bus 1] - 0.1}]
+via via3 0.7 [expr {[lindex $vg1_bus 0] + 0.1}] 1.5 [expr {[lindex $vg1_bus 1] - 0.1}]
 
 # top plate of a MIM cell, whose centre sits 0.73 um left of the cell centre
 proc plate {c r s} {
@@ -521,7 +520,7 @@ rect m2 [expr {$x_mid - 0.35}] [expr {$thick_y + 1.0}] [expr {$x_mid + 0.35}] [e
 set y_under [expr {$thick_y - 0.5}]
 via via1 [expr {$m2_right - 0.13}] [expr {$y_under - 0.4}] [expr {$m2_right + 0.13}] [expr {$y_under + 0.4}]
 rect m2 [expr {$m2_right - 0.2}] [expr {$y_under - 0.5}] [expr {$shunt2_x + $shunt_cap / 2.0 + 0.2}] [expr {$y_under + 0.5}]
-set x_vss [bottom_tap $shunt2_x $shunt_y $shunt_cap [expr {$y_under - 0.4}] [expr {$y_under + 0.4}]]
+bottom_tap $shunt2_x $shunt_y $shunt_cap [expr {$y_under - 0.4}] [expr {$y_under + 0.4}]
 
 # bias resistor ring to vss
 set y_rb_ring [expr {$rb_y + 0.91}]
