@@ -217,8 +217,8 @@ foreach {pa pb ys} [list -$outer -$last $tie_top -$outer [expr {-$last - 1}] $ti
     rect m1 [expr {[thin_x $pa] - 0.115}] [lindex $ys 0] [expr {[thin_x $pb] + 0.115}] [lindex $ys 1]
 }
 
-# gate and vg1 buses below the thin row; the gate jumpers carry the RF gate current, so they
-# are wide, with rows of cuts
+# gate and vg1 buses below the thin row
+# the gate jumpers carry the RF gate current, so they are wide, with rows of cuts
 set gate_bus [list 1.9 3.3]
 set vg1_bus [list 0.8 1.4]
 set jumper_w 1.0
