@@ -7,8 +7,8 @@ iref refsup iref 20u
 ven en_drive 0 pwl(0 0 100n 0 110n {vdd})
 ren en_drive en 10k
 
-* replica stand-in, sized for 90 uA at 0.47 vpa
-rrep rep_top 0 {0.47 * vpa / 90u}
+* replica stand-in, sized for 70 uA at 0.47 vpa
+rrep rep_top 0 {0.47 * vpa / 70u}
 cvg1 vg1 0 4p
 cvg2 vg2 0 60p
 xdetload ibias_det ibias_det 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4

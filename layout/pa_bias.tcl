@@ -4,7 +4,7 @@
 # transistors: total width, length, fingers (um)
 set pfol_part {150 1 15}
 set pref     {20 1 2}
-set prep     {90 1 9}
+set prep     {70 1 7}
 set ptail    {20 1 2}
 set psetload {20 1 2}
 set pboff    {1 0.5 1}
@@ -12,6 +12,7 @@ set pls      {0.5 1 1}
 set pinput   {20 0.5 4}
 set nload    {8 1 2}
 set nref     {16 1 4}
+set nrefen_part {5 0.15 1}
 set nfeed    {16 1 4}
 set ndet     {8 1 2}
 set nshift   {4 1 1}
@@ -19,11 +20,16 @@ set ndiv     {4 0.5 1}
 set nvg2off  {4 0.5 1}
 set nls      {4 0.5 1}
 set ninv5    {1 0.5 1}
+set nsense   {2 0.5 1}
+set nvg2lost {4 0.5 1}
+set nvg1lost {2 0.5 1}
+set nlslost  {4 0.5 1}
 set pvg2_part {40 0.5 20}
 set pshift   {2 0.5 1}
 set psetshift {8 0.5 4}
 set pset     {32 0.5 16}
 set pinv5    {2 0.5 1}
+set psense   {0.5 8 1}
 set ppass    {1 0.15 1}
 set pdet_mirror {4 1 1}
 set pdoff    {1 0.15 1}
@@ -45,7 +51,7 @@ set rmid   {29.4 1}
 set rbot   {34.4 2}
 set cdelay {30 30}
 
-# free area under the level shifter and the vg2 clamp
+# area for the supply sense, under the level shifter and the vg2 clamp
 set spare_width 30.0
 
 # pitches and gaps
@@ -357,9 +363,20 @@ group 1.0 [list \
     [list res RMID - $rmid {b0 tap t0+ setref}] \
     [list res RBOT - $rbot {b0 setref b1 divider_off}] ]
 
-# A group placed from spare_left fills the free area and gets band E tracks.
+# supply sense and its clamps
 set spare_left [expr {$cursor + 1.0}]
 set spare_bottom $band_bottom
+set cursor $spare_left
+group 0 [list \
+    [list mos MNSENSE nfet_g5v0d10v5 $nsense {S vss G vdd D vdd_lost B vss}] \
+    [list mos MNVG2LOST nfet_g5v0d10v5 $nvg2lost {S vss G vdd_lost D vg2}] \
+    [list mos MNVG1LOST nfet_g5v0d10v5 $nvg1lost {S vss G vdd_lost D vg1}] \
+    [list mos MNLSLOST nfet_g5v0d10v5 $nlslost {S vss G vdd_lost D run_hv}] ]
+group $hvi_gap [list [list mos MPSENSE pfet_g5v0d10v5 $psense {S vpa G vdd D vdd_lost B vpa}]]
+set spare_used [expr {$cursor - $spare_left}]
+if {$spare_used > $spare_width} {
+    puts "supply sense takes $spare_used um, past its $spare_width um"
+}
 
 # The bottom plate keeps 1.34 um from unrelated m3 (capm.11). Its vss track
 # ends on an m3 ear at the left edge, and only delay_rc runs onto the top plate.
@@ -433,6 +450,9 @@ set band_top(C) [tracks C $level [expr {$band_peak + $margin}]]
 stubs C
 
 # band B: OTA and nbias mirror
+# The reference switch is drawn as two single-finger parts, because the
+# generator alternates gate contacts top and bottom on 0.15 um gates with
+# more than one finger.
 set level [expr {$band_top(C) + $band_gap}]
 begin_band B [expr {$level + $margin}]
 group 0 [list \
@@ -443,10 +463,12 @@ group $hvi_gap [list \
     [list mos MNOUT nfet_g5v0d10v5 $nload {S vss G ota_m D vg1}] \
     [list mos MNSHIFT nfet_g5v0d10v5 $nshift {S vss G nbias D shift}] \
     [list mos MNFEED nfet_g5v0d10v5 $nfeed {S vss G nbias D pbias}] \
-    [list mos MNREF nfet_g5v0d10v5 $nref {S vss G iref D iref}] \
+    [list mos MNREF nfet_g5v0d10v5 $nref {S ref_low G iref D iref}] \
+    [list mos MNREFEN_1 nfet_01v8 $nrefen_part {S vss G early D ref_low}] \
+    [list mos MNREFEN_2 nfet_01v8 $nrefen_part {S vss G early D ref_low}] \
     [list mos MNDET nfet_g5v0d10v5 $ndet {S vss G nbias D dbias}] \
     [list mos MNSETSHIFT nfet_g5v0d10v5 $nshift {S vss G nbias D setshift}] \
-    [list mos MNDIV nfet_g5v0d10v5 $ndiv {S vss G early D divider_off}] ]
+    [list mos MNDIV nfet_g5v0d10v5 $ndiv {S vss G run_hv D divider_off}] ]
 set band_top(B) [tracks B $level [expr {$band_peak + $margin}]]
 stubs B
 
@@ -534,8 +556,8 @@ foreach name $bands {
 }
 if {$ports ne ""} { puts "ports without a track: $ports" }
 
-puts [format "pa_bias %.2f um by %.2f um, free area %.1f um by %.1f um at (%.2f, %.2f)" \
-    [expr {$outer_right - $outer_left}] [expr {$outer_top - $outer_bottom}] $spare_width \
-    [expr {$band_top(E) - $spare_bottom}] $spare_left $spare_bottom]
+puts [format "pa_bias %.2f um by %.2f um, supply sense %.1f um of %.1f um at (%.2f, %.2f)" \
+    [expr {$outer_right - $outer_left}] [expr {$outer_top - $outer_bottom}] $spare_used \
+    $spare_width $spare_left $spare_bottom]
 gds write pa_bias.gds
 quit -noprompt
