@@ -11,7 +11,7 @@ LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rtl layout unit logic signoff test characterise calibrate edges clean
+.PHONY: all netlist rtl layout unit logic signoff test characterise calibrate loadline clean
 all: netlist rtl layout
 
 netlist: $(NETLISTS)
@@ -64,9 +64,8 @@ characterise: all
 calibrate: all
 	tclsh meas/calibrate.tcl
 
-# seven minutes for one run, too long for sign-off
-edges: all
-	signoff sim char/characterise.toml edges --corner tt --at vpa=3.6
+loadline: all
+	tclsh meas/loadline.tcl
 
 clean:
 	rm -rf $(BUILD)

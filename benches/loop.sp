@@ -20,12 +20,9 @@ xbias iref en rep_top ota_out vg2 ibias_det vpa vdd 0 pa_bias
 xdetector drain det ref ibias_det en vdd 0 det_env
 xload rfout load 0 bench_load
 
-* wire load estimates as in foghorn_core
-cwire_drv_out drv_out 0 30f
+* wire load estimates as in foghorn_core, on the nets that reach a block
+* not yet drawn
 cwire_drain drain 0 50f
-cwire_vg1 vg1 0 10f
-cwire_vg2 vg2 0 10f
-cwire_rep_top rep_top 0 5f
 cwire_sense sense 0 10f
 cwire_ibias ibias_det 0 10f
 

@@ -22,10 +22,7 @@ xbias iref en rep_top vg1 vg2 ibias_det vpa vdd 0 pa_bias
 xdetector drain det ref ibias_det en vdd 0 det_env
 cpad_rfin rfin 0 0.2p
 cpad_rfout rfout 0 0.2p
-cwire_drv_out drv_out 0 30f
 cwire_drain drain 0 50f
-cwire_vg1 vg1 0 10f
-cwire_vg2 vg2 0 10f
 xmatch rfout load 0 bench_match lser={lser}
 vport2 load 0 dc 0 ac 0 portnum 2 z0 50
 iprobe 0 drain dc 0 ac 0

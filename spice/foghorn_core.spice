@@ -23,12 +23,9 @@ xbuffer_iq sel_iq vss vss vdd vdd mux_iq sky130_fd_sc_hd__buf_2
 cpad_rfin rfin vss 0.2p
 cpad_rfout rfout vss 0.2p
 
-* wire load estimates on leaf ports, removed once a leaf is drawn
-cwire_drv_out drv_out vss 30f
+* wire load estimates on the nets that reach a block not yet drawn; the
+* drawn blocks bring their own wiring from extraction
 cwire_drain drain vss 50f
-cwire_vg1 vg1 vss 10f
-cwire_vg2 vg2 vss 10f
-cwire_rep_top rep_top vss 5f
 cwire_sense sense vss 10f
 cwire_ibias ibias_det vss 10f
 cwire_det det vss 5f

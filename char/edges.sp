@@ -1,46 +1,0 @@
-foghorn-drive cascode stress across both edges of en, 3 dB above the compression drive
-.include spice/coil.spice
-.include spice/bench_load.spice
-.include spice/foghorn_core.spice
-
-vdd vdd 0 {vdd}
-vpa vpa 0 {vpa}
-vref refsup 0 {vdd}
-* reference sink with a 50 mV compliance knee, so an open pin draws nothing
-biref refsup iref i = 20u * tanh(max(v(refsup, iref), 0) / 0.05)
-* en falls with the tone on, then rises again while it still runs
-ven enable_source 0 dc {vdd} pwl(0 {vdd} 50n {vdd} 51n 0 650n 0 651n {vdd})
-renable enable_source en 100
-rsel sel 0 1k
-ratest atest 0 100meg
-
-* ramped tone behind the 50 ohm of port 1, amplitude set after the gain step
-vamplitude amplitude 0 dc 0
-bdrive source 0 v = v(amplitude) * min(time / 3n, 1) * sin(2 * pi * 2.44e9 * time)
-vport1 rfin source dc 0 ac 1 portnum 1 z0 50
-
-* breakpoints every 8 ps hold the time step over the whole run
-vpace pace 0 pwl(0 0 8p 1 16p 0) r=0
-rpace pace 0 1k
-xdut rfin rfout vpa vdd 0 iref en atest sel sel sel foghorn_core
-xmatch rfout load 0 bench_match
-vport2 load 0 dc 0 ac 0 portnum 2 z0 50
-
-.control
-set filetype=ascii
-sp lin 1 2.44e9 2.44e9
-let gain_db = db(s_2_1)
-let drive_dbm = 14 - gain_db
-let open_circuit = sqrt(8 * 50 * 1e-3 * 10^(drive_dbm / 10))
-alter vamplitude dc = $&open_circuit
-echo "frequency 2.44e9" > edges.meta
-echo "tstop 1.2e-6" >> edges.meta
-echo "gain_db $&gain_db" >> edges.meta
-echo "drive_dbm $&drive_dbm" >> edges.meta
-
-tran 8p 1.2u 0 1n
-linearize v(source) v(xdut.drain) v(xdut.xstack.mid) v(xdut.vg2) v(xdut.drv_out) v(xdut.vg1) v(en)
-write edges.raw v(source) v(xdut.drain) v(xdut.xstack.mid) v(xdut.vg2) v(xdut.drv_out) v(xdut.vg1) v(en)
-echo "end of edges bench"
-.endc
-.end
