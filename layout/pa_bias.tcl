@@ -5,6 +5,7 @@
 set pfol_part {150 1 15}
 set pref     {20 1 2}
 set prep     {70 1 7}
+set pidle    {60 1 6}
 set ptail    {20 1 2}
 set psetload {20 1 2}
 set pboff    {1 0.5 1}
@@ -13,6 +14,8 @@ set pinput   {20 0.5 4}
 set nload    {8 1 2}
 set nref     {16 1 4}
 set nrefen_part {5 0.15 1}
+set nidle_part {5 0.15 1}
+set nidle_parts 12
 set nfeed    {16 1 4}
 set ndet     {8 1 2}
 set nshift   {4 1 1}
@@ -39,6 +42,7 @@ set pnor     {4 0.15 1}
 set pnand    {2 0.15 1}
 set npass    {1 0.15 1}
 set nvg1off  {2 0.15 1}
+set nidleoff {1 0.15 1}
 set ninv     {1 0.15 1}
 set ninv3    {1 1 1}
 set nnand    {2 0.15 1}
@@ -422,7 +426,8 @@ group $well_gap [list \
     [list mos MNINV5 nfet_g5v0d10v5 $ninv5 {S vss G early_b D early B vss}] \
     [list mos MNPASS nfet_01v8 $npass {S nbias G early D iref}] \
     [list mos MNBOFF nfet_01v8 $npass {S vss G early_b D nbias}] \
-    [list mos MNVG1OFF nfet_01v8 $nvg1off {S vss G late_b D vg1}] \
+    [list mos MNVG1OFF nfet_01v8 $nvg1off {S vg1_idle G late_b D vg1}] \
+    [list mos MNIDLEOFF nfet_01v8 $nidleoff {S vss G early_b D vg1_idle}] \
     [list mos MNINV1 nfet_01v8 $ninv {S vss G en D en_b}] \
     [list mos MNINV2 nfet_01v8 $ninv {S vss G en_b D en_buf}] \
     [list mos MNINV3 nfet_01v8 $ninv3 {S vss G delay_rc D delay_b}] \
@@ -449,12 +454,17 @@ group $well_gap [list [list mos MPINV5 pfet_g5v0d10v5 $pinv5 {S vdd G early_b D 
 set band_top(C) [tracks C $level [expr {$band_peak + $margin}]]
 stubs C
 
-# band B: OTA and nbias mirror
-# The reference switch is drawn as two single-finger parts, because the
-# generator alternates gate contacts top and bottom on 0.15 um gates with
-# more than one finger.
+# band B: OTA, nbias mirror and idle diode
+# The reference switch and the idle diode are drawn as single-finger parts,
+# because the generator alternates gate contacts top and bottom on 0.15 um
+# gates with more than one finger.
 set level [expr {$band_top(C) + $band_gap}]
 begin_band B [expr {$level + $margin}]
+set idle_diode {}
+for {set part 1} {$part <= $nidle_parts} {incr part} {
+    lappend idle_diode [list mos MNIDLE_$part nfet_01v8 $nidle_part \
+        {S vss G vg1_idle D vg1_idle}]
+}
 group 0 [list \
     [list mos MPINP pfet_g5v0d10v5 $pinput {S tail G rep_top D ota_m B tail}] \
     [list mos MPINN pfet_g5v0d10v5 $pinput {S tail G setpoint D vg1}] ]
@@ -466,6 +476,7 @@ group $hvi_gap [list \
     [list mos MNREF nfet_g5v0d10v5 $nref {S ref_low G iref D iref}] \
     [list mos MNREFEN_1 nfet_01v8 $nrefen_part {S vss G early D ref_low}] \
     [list mos MNREFEN_2 nfet_01v8 $nrefen_part {S vss G early D ref_low}] \
+    {*}$idle_diode \
     [list mos MNDET nfet_g5v0d10v5 $ndet {S vss G nbias D dbias}] \
     [list mos MNSETSHIFT nfet_g5v0d10v5 $nshift {S vss G nbias D setshift}] \
     [list mos MNDIV nfet_g5v0d10v5 $ndiv {S vss G run_hv D divider_off}] ]
@@ -480,6 +491,7 @@ group 0 [list \
     [list mos MPSETLOAD pfet_g5v0d10v5 $psetload {S vpa G pbias D setpoint}] \
     [list mos MPREF pfet_g5v0d10v5 $pref {S vpa G pbias D pbias}] \
     [list mos MPREP pfet_g5v0d10v5 $prep {S vpa G pbias D rep_top}] \
+    [list mos MPIDLE pfet_g5v0d10v5 $pidle {S vpa G pbias D vg1_idle}] \
     [list mos MPTAIL pfet_g5v0d10v5 $ptail {S vpa G pbias D tail}] \
     [list mos MPFOL_2 pfet_g5v0d10v5 $pfol_part {S vpa G pbias D vg2}] \
     [list mos MPBOFF pfet_g5v0d10v5 $pboff {S vpa G run_hv D pbias}] ]
