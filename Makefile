@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 
@@ -9,10 +10,11 @@ RTL_IMAGES := $(BUILD)/rtl/test_ctrl_pins.so
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 GDS := $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+PEX := $(LAYOUTS:%=$(BUILD)/pex/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rtl layout unit logic signoff test characterise calibrate loadline clean
-all: netlist rtl layout
+.PHONY: all netlist rtl layout pex unit logic signoff test characterise calibrate loadline plots clean
+all: netlist rtl layout pex
 
 netlist: $(NETLISTS)
 
@@ -33,6 +35,15 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -f $@ || { tail -40 $(@D)/$*.log; echo "layout of $* wrote no gds"; exit 1; }
+
+pex: $(PEX)
+
+# the sign-off tool's own extraction of each drawn block, matched against
+# its schematic, with parallel fingers merged for the chip-level benches
+$(BUILD)/pex/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice pex/merge.tcl
+	signoff extract signoff/$*.toml $*
+	@mkdir -p $(@D)
+	tclsh pex/merge.tcl $(BUILD)/extracted/$*.spice $@
 
 # d_cosim library through ngspice's vlnggen, built in its own folder because
 # the script refuses to run beside header files and names its output from a
@@ -66,6 +77,10 @@ calibrate: all
 
 loadline: all
 	tclsh meas/loadline.tcl
+
+# layout views for the datasheet, through the python that has klayout
+plots: layout
+	$(PYTHON_EXE) doc/plots/layout.py $(BUILD)/layout doc/plots
 
 clean:
 	rm -rf $(BUILD)

@@ -44,8 +44,8 @@ echo "gain_db $&gain_db" >> function.meta
 echo "drive_dbm $&drive_dbm" >> function.meta
 
 tran 4p 1.54u 1.49u 1n
-linearize v(source) v(load) v(vdd) vdd#branch v(vpa) vpa#branch v(refsup) vref#branch v(atest)
-write function.raw v(source) v(load) v(vdd) vdd#branch v(vpa) vpa#branch v(refsup) vref#branch v(atest)
+linearize v(source) v(load) v(vdd) vdd#branch v(vpa) vpa#branch v(refsup) vref#branch v(atest) v(xdut.xcore.vg1) v(xdut.xcore.vg2)
+write function.raw v(source) v(load) v(vdd) vdd#branch v(vpa) vpa#branch v(refsup) vref#branch v(atest) v(xdut.xcore.vg1) v(xdut.xcore.vg2)
 echo "end of function bench"
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and who worked concrete cases through it by hand. A second review of the plan added cases S1 and S2. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A case marked uncovered has no test yet and stands in the pending list.
+The plan was reviewed before design work by readers who had no part in it and who worked concrete cases through it by hand. A second review of the plan added cases S1 and S2. A review of the first circuit, which read the landed schematics, benches and measurement code and simulated some cases, added cases C1 to C7. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A case marked uncovered has no test yet and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan was reviewed before design work by readers who had no part in it and wh
    * - R2
      - The lossless 160 ohm load line gave about 9.2 dBm once the Q 10 network loss and the choke's DC drop were counted.
      - serious
-     - Load recomputed at the 3.0 V slow corners, about 124 ohm with a 3.7 nH series coil and a 0.49 pF drain shunt.
-     - output_power row at ss_cold and ss_hot. The make target that sweeps the load is uncovered.
+     - Load recomputed at the 3.0 V slow corners. A 3.7 nH series coil and the 0.49 pF drain shunt present about 112 ohm in parallel at the drain (load-line sweep).
+     - output_power row at ss_cold and ss_hot; make loadline sweeps the series coil at tt, ss_cold and ss_hot and writes doc/loadline.txt
    * - R3
      - With vg2 at 0.65 vpa, body effect on M2 left M1's drain at 1.0 V and M2 at 5.4 V at the drain peak at 3.6 V.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - On en falling with drive present, vg2 clamped while M1 was still driven, and M2 saw 5.8 V.
      - serious
      - Driver bias and vg1 clamp first, vg2 after an RC delay, and vg2 first on the way up.
-     - make edges, with the tone on across both edges of en at 3.6 V, ran at tt only: cascode 4.72 V, M1 drain 1.974 V, M1 gate 1.19 V, all within limits. The other four corners are uncovered.
+     - edge_fall and edge_rise benches at every corner, rows edge_fall_thin_vds to edge_rise_thick_vds (see C7)
    * - R10
      - A failed S-parameter step left the transient at a default drive, and a transient aborted at two thirds still passed a settled-window check.
      - serious
@@ -87,3 +87,38 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - serious
      - A pfet_g5v0d10v5 mirror on vpa, its output limited to vdd by a g5v0d10v5 cascode.
      - iqcopy bench, row quiescent_copy at every corner (4.3% at worst)
+   * - C1
+     - With vdd absent and vpa at 3.6 V, every vpa-side clamp was off, the level shifter had no state, and leakage through MPFOL lifted vg2 to 3.45 V, which put M1's drain at 2.73 V at tt (operating point).
+     - serious
+     - A vdd sense on vpa of g5v0d10v5 devices (MNSENSE, MPSENSE) clamps vg2 and vg1 and sets the level shifter off while vdd is absent. The vg2 divider switch takes its gate from the vpa latch, so a sagging vdd cannot lift vg2.
+     - order_absent and order_collapse benches at every corner and 3.6 V, each a transient and an operating point refused if it did not converge; rows supply_order_thin, supply_order_thick, supply_collapse_thin and supply_collapse_thick
+   * - C2
+     - Output power sat less than 0.3 dB above its limit at a fast, hot, low-supply crossing, before extraction. The stack's gain compressed from small drive at the fast corners, because the replica's current density biased it too far toward class A.
+     - serious
+     - Replica feed cut from nine to seven fingers (about 3.9 mA in the stack), which moved the fast low-supply crossings from 10.06 and 10.17 dBm to 10.61 and 10.76 dBm on the schematic.
+     - crossings configuration in CI (six crossings and tt, extracted), rows output_power, pae and the others of the chain
+   * - C3
+     - The detector reading approached its settled value with an 18 ns time constant at ss_hot, so each 45 ns level ended 0.25 to 0.31 dB low, and the drift check could not see it.
+     - minor
+     - Levels of 100 ns, and a drift check between one-period means 30 ns apart; the law was measured again with the longer levels.
+     - measurement tests detector-settled-1 (a 16 ns approach over 45 ns, refused) and detector-settled-2; detector rows
+   * - C4
+     - The tone measurement skipped its vg1 and vg2 drift check when the raw file lacked those vectors, and the function bench did not write them.
+     - minor
+     - A missing bias vector fails the measurement, and the function bench writes vg1 and vg2.
+     - measurement test tone-bias-1; function rows
+   * - C5
+     - The power-down figure left out the 20 uA that the reference input still sank through MNREF.
+     - minor
+     - The reference diode's source is switched off with the enable (MNREFEN), and the power-down figure counts the reference supply. The benches feed iref from a sink with a 50 mV compliance knee, so an open pin draws nothing.
+     - powerdown bench, row powerdown_current
+   * - C6
+     - Nothing showed at transistor level that the test pin is high impedance while locked.
+     - minor
+     - None needed in the circuit.
+     - locked bench at every corner (a frame with one key bit wrong, then a reset and no frame, the pin forced to 0 V and to vdd), row locked_pin_current
+   * - C7
+     - Across the edges of en at 3.6 V, M1 was held off while vg2 stood at 0.72 vpa, so its drain floated up toward vg2 less a subthreshold Vgs: 2.06 V at ff_hot on the falling edge and 1.96 V on the rising edge, where the driver's turn-on step also pulled the stack gate negative.
+     - serious
+     - While vg2 is up and vg1 is held, vg1 is clamped to an idle diode (MNIDLE, MPIDLE) that M1 mirrors at about 0.5 mA, so the stack conducts and its middle node stays near vg2 less a Vgs.
+     - edge_fall and edge_rise benches at every corner, which print the peaks of every device from inside ngspice; rows edge_fall_thin_vds, edge_fall_thin_vgs, edge_fall_thick_vds, edge_rise_thin_vds, edge_rise_thin_vgs and edge_rise_thick_vds

@@ -3,10 +3,8 @@ source [file join [file dirname [info script]] rfmeas.tcl]
 set bench [lindex $argv 0]
 rfmeas::guarded $bench {
     lassign [rfmeas::load_run $bench] meta raw
-    set bias {xdut.vg1 xdut.vg2}
-    if {$bench eq "loadline"} {
-        set bias {vg1 vg2}
-    }
+    set bias [dict get {large {xdut.vg1 xdut.vg2} loadline {vg1 vg2}
+        function {xdut.xcore.vg1 xdut.xcore.vg2}} $bench]
     set figures [rfmeas::tone_figures $meta $raw 32 $bias]
     dict with figures {
         rfmeas::figure pout_dbm [rfmeas::dbm $pout]

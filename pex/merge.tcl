@@ -1,0 +1,131 @@
+# Merges the parallel fingers of each transistor in a flat extracted
+# netlist into one device with the summed width, finger count, junction
+# areas and perimeters, and keeps every other line as it is. The layout
+# draws M1 as a hundred fingers, and a netlist with a device for each
+# finger simulates several times slower than one with nf set.
+#   tclsh pex/merge.tcl build/extracted/pa_stack.spice build/pex/pa_stack.spice
+package require Tcl 8.6
+
+namespace eval merge {}
+
+proc merge::number {text where} {
+    if {![string is double -strict $text]} {
+        error "garbled number '$text' in $where"
+    }
+    return [expr {double($text)}]
+}
+
+# Joins continuation lines.
+proc merge::lines {text} {
+    set joined {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+"} {
+            if {[llength $joined] == 0} {
+                error "continuation with nothing before it"
+            }
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    return $joined
+}
+
+# {name nodes model parameters} of a kit device line, or {} for any other.
+proc merge::device {line} {
+    set words [regexp -all -inline {\S+} $line]
+    if {![string match -nocase {x*} [lindex $words 0]]} {
+        return {}
+    }
+    set at [lsearch -glob $words sky130_fd_pr__*]
+    if {$at < 0} {
+        return {}
+    }
+    set parameters [dict create]
+    foreach word [lrange $words [expr {$at + 1}] end] {
+        if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+            error "garbled parameter '$word' in '$line'"
+        }
+        dict set parameters [string tolower $key] $value
+    }
+    return [list [lindex $words 0] [lrange $words 1 [expr {$at - 1}]] [lindex $words $at] $parameters]
+}
+
+proc merge::netlist {text} {
+    set out {}
+    set groups [dict create]
+    foreach line [lines $text] {
+        set found [device $line]
+        if {$found eq "" || ![string match *fet* [lindex $found 2]]} {
+            lappend out [list line $line]
+            continue
+        }
+        lassign $found name nodes model parameters
+        if {[llength $nodes] != 4} {
+            error "transistor $name has [llength $nodes] terminals"
+        }
+        foreach key [dict keys $parameters] {
+            if {$key ni {ad as pd ps w l nf}} {
+                error "transistor $name has parameter $key, which a merge cannot carry"
+            }
+        }
+        foreach key {ad as pd ps w l} {
+            if {![dict exists $parameters $key]} {
+                error "transistor $name has no $key"
+            }
+            set $key [number [dict get $parameters $key] "$name, $key"]
+        }
+        set fingers [expr {[dict exists $parameters nf] ? [number [dict get $parameters nf] "$name, nf"] : 1.0}]
+        lassign $nodes drain gate source body
+        set key [list $model $gate $body [lsort [list $drain $source]] $l [expr {$w / $fingers}]]
+        if {![dict exists $groups $key]} {
+            dict set groups $key [dict create name $name drain $drain source $source w 0.0 nf 0.0 area {} perimeter {}]
+            lappend out [list group $key]
+        }
+        set group [dict get $groups $key]
+        dict set group w [expr {[dict get $group w] + $w}]
+        dict set group nf [expr {[dict get $group nf] + $fingers}]
+        foreach {net a p} [list $drain $ad $pd $source $as $ps] {
+            dict set group area $net [expr {([dict exists $group area $net] ? [dict get $group area $net] : 0.0) + $a}]
+            dict set group perimeter $net [expr {([dict exists $group perimeter $net] ? [dict get $group perimeter $net] : 0.0) + $p}]
+        }
+        dict set groups $key $group
+    }
+
+    set lines {}
+    foreach entry $out {
+        lassign $entry kind value
+        if {$kind eq "line"} {
+            lappend lines $value
+            continue
+        }
+        lassign $value model gate body pair l
+        set group [dict get $groups $value]
+        dict with group {
+            # a dummy has both ends on one net, which holds both sides' diffusion
+            set share [expr {$drain eq $source ? 0.5 : 1.0}]
+            set line [format "%s %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%.6g nf=%d" \
+                $name $drain $gate $source $body $model \
+                [expr {$share * [dict get $area $drain]}] [expr {$share * [dict get $perimeter $drain]}] \
+                [expr {$share * [dict get $area $source]}] [expr {$share * [dict get $perimeter $source]}] \
+                $w $l [expr {round($nf)}]]
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+if {[info script] eq $argv0} {
+    lassign $argv source target
+    if {$source eq "" || $target eq ""} {
+        error "usage: merge.tcl EXTRACTED MERGED"
+    }
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+    set merged [merge::netlist $text]
+    set channel [open $target w]
+    puts $channel "* generated by pex/merge.tcl from $source, parallel fingers merged"
+    puts $channel $merged
+    close $channel
+}

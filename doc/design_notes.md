@@ -39,6 +39,21 @@ With a 140 kohm and 1.8 pF delay, vg1 started to rise 60 ns after vg2 crossed 1 
 ### Set-point level shift short of drain room at ss_cold
 The 5 uA sink under the set-point level-shift diode had only 0.18 V across it at ss_cold (vpa 3.0 V). The shift diode and the set-point follower were widened four times at the same density, which gives 0.28 V.
 
+### Leakage set vg2 while vdd was absent
+With vdd absent and vpa at 3.6 V, every clamp on the vpa side was off because its gate came from vdd logic, and the level shifter had no defined state. Leakage through MPFOL lifted vg2 to 3.45 V, and the operating point at tt put M1's drain at 2.73 V with its gate near 0 V. A vdd sense of g5v0d10v5 devices now sits on vpa. MNSENSE holds vdd_lost low once vdd passes about 0.9 V, against a long weak pull-up (MPSENSE, about 1 uA from vpa while vdd is up), and vdd_lost drives three nfet_g5v0d10v5 clamps on vg2, vg1 and run_hv. The supply-order benches then read M1's drain at 0.12 V with vdd absent at tt.
+
+### Divider switch weakened as vdd sagged
+With vdd collapsing while vpa stayed up, the vg2 divider switch MNDIV lost gate drive with vdd, so the tap rose and vg2 reached 2.9 V before the sense tripped, lifting M1's drain to 1.7 V. MNDIV now takes its gate from run_hv, the output of the vpa latch, which holds it on until the enable sequence or the sense turns it off.
+
+### Reference sank current in power-down
+The reference diode MNREF stayed across the iref pin in power-down and sank the full 20 uA. Its source now returns to vss through MNREFEN (W 10 um), which early switches off. The switch sits under the diode, so its 1 mV drop is common to the diode's gate and the mirrors. The benches feed iref from a sink with a 50 mV compliance knee, because an ideal current source into an open pin would drive it through a junction.
+
+### Fast corners compressed early at low supply
+At the fast low-supply crossings (ff, 1.62 V and 3.0 V) the output power at the compression drive was 10.06 dBm cold and 10.17 dBm hot, because the stack's gain fell by 0.4 dB already at 6.6 dBm out. The stack was not in triode at those levels (M2 kept 0.6 V or more), so the loss came from the bias point, which the replica holds at one current density. A 20% higher replica current made it worse (9.81 dBm), and a 22% lower one better. The replica feed now has seven fingers (70 uA, about 3.9 mA in the stack), which gave 10.61 and 10.76 dBm at the two crossings and raised PAE at ff_hot from 22.7% to 25.2% on the schematic. A wider cascode (W 1200 um) gained a further 0.2 dB there but cost 1.6 points of PAE at tt, and was not taken. Figures from scratch runs of the large bench on the schematic.
+
+### M1's drain floated up across the enable edges
+While en fell or rose, vg1 was clamped to ground for the whole RC delay while vg2 stood at 0.72 vpa, so M1 was off and its drain floated up to vg2 less a subthreshold Vgs of M2. At ff_hot and 3.6 V it reached 2.06 V on the falling edge and 1.96 V on the rising edge, where the driver's turn-on step also pulls the stack gate 0.3 V below ground through the interstage capacitors. The vg1 clamp now goes to an idle diode (MNIDLE, 60 um) fed 60 uA by MPIDLE from the pbias mirror, which M1 mirrors at about 0.5 mA while vg2 is up, so the stack conducts and its middle node stays near vg2 less a Vgs. A 1 uA diode helped the falling edge only, because it could not pull vg1 back up from the turn-on step. With 60 uA the peaks at ff_hot read 1.84 V and 1.85 V on the schematic (scratch runs of the edge benches with a 20 ps step). MNIDLEOFF grounds the idle node in power-down.
+
 ## Test path
 
 ### Frame marker fooled by two empty frames
@@ -58,6 +73,7 @@ A MIM on the cascode gate, tried against the turn-off overshoot, raised the peak
 
 ### Detector levels too short to settle
 With a 1 pF hold capacitor the detector reading still moved by 3 mV in the last periods of a 30 ns tone level. The hold capacitors are now 0.5 pF and each level lasts 45 ns.
+A later review found that 45 ns was still short at ss_hot, where the reading approaches its final value with a time constant of 16 to 18 ns, so each level ended 0.25 to 0.31 dB low. The drift check compared one-period means only 2.9 ns apart and could not see it. The levels are now 100 ns, and the check compares one-period means 30 ns apart within 2 mV. The largest step between levels is about 0.09 V, which settles to within 1.5 mV of that check in 100 ns.
 
 ## Benches
 
@@ -80,4 +96,33 @@ The power-down bench reads 21.5 uA at ff_hot, nearly all from vpa. The drain shu
 With the whole circuit in the stress run, the pfet of the inverter that drives early in pa_bias read a peak |Vgs| of 1.981 V at ff_cold and ff_hot. Its input early_b also drives the gate of the vg2 clamp, whose gate-drain capacitance couples the ripple on vg2 into early_b and pulls it about half a millivolt below ground. That inverter is now g5v0d10v5, and the thin-oxide peaks read 1.980 V at both fast corners.
 
 ### Stress across the enable edges too slow for sign-off
-The stress run with the tone on while en falls and rises needs 1.2 us of tone at an 8 ps step and took 7 minutes at tt, over the 3 minutes allowed for one run. It is the make target edges and is not part of sign-off. At tt M1's drain reached 1.974 V during the edges, 6 mV under its limit, so the other corners need this run before the sequencing is taken as safe.
+The stress run with the tone on while en falls and rises needed 1.2 us of tone at an 8 ps step and took 7 minutes at tt, over the 3 minutes allowed for one run, and writing every node for the peak of every device would have taken gigabytes. The run is now two benches, one for each edge, of 0.8 us at a 16 ps step (25 points a period). The deck has meas/peaks.tcl write a control file from its own netlist after the transient, and ngspice prints the peak terminal voltages of every device itself, so the raw file holds only the drive and the bias nodes.
+
+## Layout
+
+### Generator coordinates doubled
+The kit's device generators rescale Magic's internal grid partway through a script, so boxes given in internal units after the first device landed at twice their coordinates. Every box in the layout scripts is given in um.
+
+### Multi-finger thin devices lost gate contacts
+On 0.15 um nfet_01v8 gates with more than one finger the generator alternates the gate contacts between top and bottom, which a strap along one side does not reach. LVS of pa_bias showed the enable net shorted to vss through MNREFEN. Such devices are drawn as single-finger parts (MNREFEN in two, MNIDLE in twelve), which netgen merges back.
+
+### Sense resistor shorted its own ends
+Both ends of the single-segment RSENSE in pa_bias had their metal 3 straps at the same x, so LVS found setpoint shorted to rep_top. The upper end's strap moves one pitch along on a metal 2 jog.
+
+### Guard rings too close
+Neighbouring guard rings in pa_bias stood 0.27 to 0.4 um apart (diff/tap.3, licon.2, li.3), because devices of different heights shared a ring side and their tap contacts did not line up. Rings now either coincide, for devices of one height, or stand 0.6 um apart and are joined in local interconnect. Abutted nfet_g5v0d10v5 rings put their n-tip implants 0.68 um apart (hvntm.2), so those devices never share a ring.
+
+### Wells and thick-oxide marker short of the tallest device
+The n-well fill over a group of mixed heights covered only the lowest device (nwell.2a, hvi.5), and the OTA tail pair's well stood 1.5 um from the OTA nfets (hvi.2a). The fill now reaches the tallest device, and the well stands 2.5 um off.
+
+### Metal 3 near the MIM bottom plates
+Metal 3 bridges between MIM bottom plates in pa_stack, and straps of the row above the delay capacitor in pa_bias, came within 1.34 um of a MIM (capm.11, capm.2b, 1,208 errors in pa_stack). Bottom plates are now joined on metal 2 through via2 in the strip beside each top plate, 1.3 um apart, and rows start 1.4 um above a plate. A via2 under the middle of a plate (capm.8) moved to the side strip. The driver's drain and tank stacks land 1.5 um clear of the MIM arrays.
+
+### Minimum metal areas
+Short straps, lone via pads and an unused gate pad broke the minimum areas of metal 1 and metal 3 (met1.6, met3.6, m4.4a) in all three blocks. Straps are at least 0.6 um long and pads at least 0.52 um square.
+
+### Generator cells that shared a guard ring edge
+Minvp and Mfeed in pa_driver first shared one guard-ring edge, and Magic refuses contacts of two generator cells that partly overlap. The cells moved apart so their n-wells abut and each keeps its own ring.
+
+### Split divider moved vg2
+A first pa_bias drew RTOP, RMID and RBOT in 2, 2 and 4 segments. Each segment adds an end resistance, which lowered vg2/vpa by 0.0018 at ss_hot. RTOP, RMID and RSENSE are single segments and RBOT is two, which leaves the ratio 0.001 above the schematic's.
