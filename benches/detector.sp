@@ -28,8 +28,8 @@ bdrive source 0 v = (v(level1) * min(max((time - 2.00u) / 2n, 0), 1)
 + + (v(level3) - v(level2)) * min(max((time - 2.2u) / 2n, 0), 1)) * sin(2 * pi * 2.44e9 * time)
 vport1 rfin source dc 0 ac 1 portnum 1 z0 50
 
-* breakpoints every 8 ps once the tone starts hold the time step
-vpace pace 0 pwl(0 0 8p 1 16p 0) r=0 td=1.99u
+* breakpoints every 16 ps once the tone starts hold the time step
+vpace pace 0 pwl(0 0 16p 1 32p 0) r=0 td=1.99u
 rpace pace 0 1k
 xdut rfin rfout vpa vdd 0 iref en atest test_clk test_csn test_din test_rst_n foghorn_drive
 xmatch rfout load 0 bench_match

@@ -19,13 +19,12 @@ vamplitude amplitude 0 dc 0
 bdrive source 0 v = v(amplitude) * min(time / 3n, 1) * sin(2 * pi * 2.44e9 * time)
 vport1 rfin source dc 0 ac 1 portnum 1 z0 50
 
-* breakpoints every 16 ps, 25 a period, hold the time step over the whole run
-vpace pace 0 pwl(0 0 16p 1 32p 0) r=0
-rpace pace 0 1k
 xdut rfin rfout vpa vdd 0 iref en atest sel sel sel foghorn_core
 xmatch rfout load 0 bench_match
 vport2 load 0 dc 0 ac 0 portnum 2 z0 50
 
+* the tone runs throughout, so the largest step of 16 ps (25 a period)
+* holds over the whole transient
 .control
 set filetype=ascii
 sp lin 1 2.44e9 2.44e9
@@ -39,7 +38,7 @@ echo "tone_stop 25e-9" >> edge_rise.meta
 echo "gain_db $&gain_db" >> edge_rise.meta
 echo "drive_dbm $&drive_dbm" >> edge_rise.meta
 
-tran 16p 0.8u 0 1n
+tran 16p 0.8u 0 16p
 shell tclsh $ROOT/meas/peaks.tcl peaks.control
 source peaks.control
 linearize v(source) v(xdut.vg1) v(xdut.vg2)

@@ -172,23 +172,28 @@ rect m1 $gate_bar $gate_top [expr {[drv_finger [expr {$drv_nf - 1}]] + 0.145}] [
 rect m1 $gate_bar [expr {$gate_bottom - 0.23}] [expr {[drv_finger [expr {$drv_nf - 2}]] + 0.145}] $gate_bottom
 rect m1 $gate_bar [expr {$gate_bottom - 0.23}] [expr {$gate_bar + 0.5}] [expr {$band_top - 0.4}]
 
+# via1 columns on a device's diffusion stripes, odd stripes drains
+proc stripe_straps {stripe count drain_low drain_high source_low source_high} {
+    for {set index 0} {$index <= $count} {incr index} {
+        set x [$stripe $index]
+        if {$index % 2} {
+            set low $drain_low
+            set high $drain_high
+        } else {
+            set low $source_low
+            set high $source_high
+        }
+        rect via1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+        rect m1 [expr {$x - 0.13}] [expr {$low - 0.08}] [expr {$x + 0.13}] [expr {$high + 0.08}]
+    }
+}
+
 # drain and source straps
 set drain_low [expr {$drv_y + 0.25}]
 set drain_high [expr {$drv_y + $drv_half - 0.2}]
 set source_low [expr {$drv_y - $drv_half + 0.2}]
 set source_high [expr {$drv_y - 0.25}]
-for {set index 0} {$index <= $drv_nf} {incr index} {
-    set x [drv_stripe $index]
-    if {$index % 2} {
-        set low $drain_low
-        set high $drain_high
-    } else {
-        set low $source_low
-        set high $source_high
-    }
-    rect via1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
-    rect m1 [expr {$x - 0.13}] [expr {$low - 0.08}] [expr {$x + 0.13}] [expr {$high + 0.08}]
-}
+stripe_straps drv_stripe $drv_nf $drain_low $drain_high $source_low $source_high
 rect m2 [expr {[drv_stripe 1] - 0.3}] [expr {$drain_low - 0.1}] [expr {[drv_stripe [expr {$drv_nf - 1}]] + 0.3}] [expr {$drain_high + 0.1}]
 rect m2 [expr {[drv_stripe 0] - 0.3}] [expr {$source_low - 0.1}] [expr {[drv_stripe $drv_nf] + 0.22}] [expr {$source_high + 0.1}]
 
@@ -279,18 +284,7 @@ set feed_drain_low [expr {$drv_y + 0.3}]
 set feed_drain_high [expr {$drv_y + $feed_half - 0.4}]
 set feed_source_low [expr {$drv_y - $feed_half + 0.4}]
 set feed_source_high [expr {$drv_y - 0.3}]
-for {set index 0} {$index <= $feed_nf} {incr index} {
-    set x [feed_stripe $index]
-    if {$index % 2} {
-        set low $feed_drain_low
-        set high $feed_drain_high
-    } else {
-        set low $feed_source_low
-        set high $feed_source_high
-    }
-    rect via1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
-    rect m1 [expr {$x - 0.13}] [expr {$low - 0.08}] [expr {$x + 0.13}] [expr {$high + 0.08}]
-}
+stripe_straps feed_stripe $feed_nf $feed_drain_low $feed_drain_high $feed_source_low $feed_source_high
 rect m2 [expr {[feed_stripe 1] - 0.3}] [expr {$feed_drain_low - 0.1}] [expr {[feed_stripe [expr {$feed_nf - 1}]] + 0.3}] [expr {$feed_drain_high + 0.1}]
 rect m2 [expr {$invp_x + 0.2}] [expr {$feed_source_low - 0.1}] [expr {[feed_stripe $feed_nf] + 0.3}] [expr {$feed_source_high + 0.1}]
 

@@ -44,7 +44,7 @@ rfmeas::guarded $bench {
     set tstop [rfmeas::meta $meta tstop]
     set runs [list transient [stress::peaks $transient $devices 0.0 $tstop] \
         operating_point [stress::peaks $point $devices 0.0 0.0]]
-    foreach {figure keys} {thin_max {thin_vds thin_vgs thin_vgd} thick_max {thick_vds thick_vgs thick_vgd}} {
+    foreach {figure keys} {thin_max {thin_vds thin_vgs} thick_max {thick_vds thick_vgs}} {
         set pairs {}
         foreach {run peaks} $runs {
             lassign [order::worst $peaks $keys] path volts

@@ -352,12 +352,12 @@ C {devices/lab_pin.sym} 5620 450 0 1 {name=l216 lab=vpa}
 C {devices/lab_pin.sym} 5620 480 0 1 {name=l217 lab=vpa}
 T {matched to MPLS1} 5710 470 0 0 0.2 0.2 {}
 T {supply sense and reference switch} 6260 -160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6300 0 0 0 {name=MNREFEN W=10 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6300 0 0 0 {name=MNREFEN W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 6320 -30 0 1 {name=l900 lab=ref_low}
 C {devices/lab_pin.sym} 6280 0 0 0 {name=l901 lab=early}
 C {devices/lab_pin.sym} 6320 30 0 1 {name=l902 lab=vss}
 C {devices/lab_pin.sym} 6320 0 0 1 {name=l903 lab=vss}
-T {wide, 1 mV under the diode, opens the reference in power-down} 6450 -10 0 0 0.2 0.2 {}
+T {thick oxide, since its gate sits at the rail; 3 mV under the diode, opens the reference in power-down} 6450 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6300 160 0 0 {name=MNSENSE W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 6320 130 0 1 {name=l904 lab=vdd_lost}
 C {devices/lab_pin.sym} 6280 160 0 0 {name=l905 lab=vdd}

@@ -53,10 +53,11 @@ The project needs the sign-off tool `signoff`, with ngspice 45 (d_cosim), xschem
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the netlists and the controller library, runs the measurement tests and the controller bench, then `signoff run` on each configuration in `signoff/` |
+| `make test` | builds the netlists, the controller library, the layouts and their extracted netlists, runs the measurement tests and the controller bench, then `signoff run` on each configuration in `signoff/` |
 | `make characterise` | power sweep at typical, written to `doc/sweep_tt.txt` with the 1 dB compression point |
 | `make calibrate` | detector law at typical, written to `meas/detector_law.txt` |
-| `make edges` | device stress with the tone on across both edges of en, at tt and 3.6 V |
+| `make loadline` | drain load line against the series match coil at tt, ss_cold and ss_hot, written to `doc/loadline.txt` |
+| `make plots` | layout views of the drawn blocks, rendered from the built GDS into `doc/plots/` |
 | `signoff sim signoff/foghorn_drive.toml BENCH --corner tt` | one bench at one corner while designing |
 
 `.ci/run` installs what it needs and runs `make test`.
@@ -66,12 +67,14 @@ The project needs the sign-off tool `signoff`, with ngspice 45 (d_cosim), xschem
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: pa_driver, pa_stack, pa_bias, det_env, test_mux |
+| `layout/` | Magic scripts that draw pa_driver, pa_stack and pa_bias from the kit's device generators |
+| `pex/` | merge of the parallel fingers in the extracted netlists that the chip-level benches simulate |
 | `spice/` | top level (foghorn_core, foghorn_drive), coil model, bench load, controller co-simulation |
 | `rtl/` | test controller in SystemVerilog and its co-simulation wrapper |
 | `verif/` | controller testbench and its runner |
 | `benches/` | ngspice decks, one for each sign-off bench, and the serial frames they send |
 | `meas/` | Tcl measurement code, characterisation and calibration scripts, detector law |
-| `char/` | characterisation configuration and decks, run by make targets only |
+| `char/` | characterisation configurations and decks, run by make targets only |
 | `tests/` | measurement tests, their cases and the planted faults |
-| `signoff/` | sign-off configuration, the copied limits and the pending list |
-| `doc/` | datasheet, design review, design notes |
+| `signoff/` | sign-off configurations (the whole circuit, the crossings of the ranges, and one for each drawn block), the copied limits and the pending list |
+| `doc/` | datasheet, design review, design notes, power sweep and load-line tables, layout views and their script |
