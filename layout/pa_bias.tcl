@@ -13,7 +13,7 @@ set pls      {0.5 1 1}
 set pinput   {20 0.5 4}
 set nload    {8 1 2}
 set nref     {16 1 4}
-set nrefen_part {5 0.15 1}
+set nrefen   {40 0.5 4}
 set nidle_part {5 0.15 1}
 set nidle_parts 12
 set nfeed    {16 1 4}
@@ -455,9 +455,9 @@ set band_top(C) [tracks C $level [expr {$band_peak + $margin}]]
 stubs C
 
 # band B: OTA, nbias mirror and idle diode
-# The reference switch and the idle diode are drawn as single-finger parts,
-# because the generator alternates gate contacts top and bottom on 0.15 um
-# gates with more than one finger.
+# The idle diode is drawn as single-finger parts, because the generator
+# alternates gate contacts top and bottom on 0.15 um gates with more than
+# one finger.
 set level [expr {$band_top(C) + $band_gap}]
 begin_band B [expr {$level + $margin}]
 set idle_diode {}
@@ -473,9 +473,8 @@ group $hvi_gap [list \
     [list mos MNOUT nfet_g5v0d10v5 $nload {S vss G ota_m D vg1}] \
     [list mos MNSHIFT nfet_g5v0d10v5 $nshift {S vss G nbias D shift}] \
     [list mos MNFEED nfet_g5v0d10v5 $nfeed {S vss G nbias D pbias}] \
-    [list mos MNREF nfet_g5v0d10v5 $nref {S ref_low G iref D iref}] \
-    [list mos MNREFEN_1 nfet_01v8 $nrefen_part {S vss G early D ref_low}] \
-    [list mos MNREFEN_2 nfet_01v8 $nrefen_part {S vss G early D ref_low}] \
+    [list mos MNREF nfet_g5v0d10v5 $nref {D iref G iref S ref_low}] \
+    [list mos MNREFEN nfet_g5v0d10v5 $nrefen {D ref_low G early S vss}] \
     {*}$idle_diode \
     [list mos MNDET nfet_g5v0d10v5 $ndet {S vss G nbias D dbias}] \
     [list mos MNSETSHIFT nfet_g5v0d10v5 $nshift {S vss G nbias D setshift}] \
