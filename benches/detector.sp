@@ -18,14 +18,14 @@ xframes test_clk test_csn test_din 0 frames_ref_det
 ratest atest 0 10meg
 
 * mode ref from 0.86 us, mode det from 1.86 us, then three tone levels of
-* 100 ns each from 2 us, over five of the reading's 18 ns time constants at
-* ss_hot; the amplitudes are set after the gain step
+* 130 ns each from 2 us, over five of the reading's time constant at ss_hot
+* on the extracted core; the amplitudes are set after the gain step
 vlevel1 level1 0 dc 0
 vlevel2 level2 0 dc 0
 vlevel3 level3 0 dc 0
 bdrive source 0 v = (v(level1) * min(max((time - 2.00u) / 2n, 0), 1)
-+ + (v(level2) - v(level1)) * min(max((time - 2.1u) / 2n, 0), 1)
-+ + (v(level3) - v(level2)) * min(max((time - 2.2u) / 2n, 0), 1)) * sin(2 * pi * 2.44e9 * time)
++ + (v(level2) - v(level1)) * min(max((time - 2.13u) / 2n, 0), 1)
++ + (v(level3) - v(level2)) * min(max((time - 2.26u) / 2n, 0), 1)) * sin(2 * pi * 2.44e9 * time)
 vport1 rfin source dc 0 ac 1 portnum 1 z0 50
 
 * breakpoints every 16 ps once the tone starts hold the time step
@@ -40,7 +40,7 @@ set filetype=ascii
 sp lin 1 2.44e9 2.44e9
 let gain_db = db(s_2_1)
 echo "frequency 2.44e9" > detector.meta
-echo "tstop 2.3e-6" >> detector.meta
+echo "tstop 2.39e-6" >> detector.meta
 echo "gain_db $&gain_db" >> detector.meta
 echo "ref_start 0.95e-6" >> detector.meta
 echo "ref_stop 1.15e-6" >> detector.meta
@@ -56,11 +56,11 @@ alter vlevel3 dc = $&amplitude3
 echo "drive_dbm_1 $&drive1" >> detector.meta
 echo "drive_dbm_2 $&drive2" >> detector.meta
 echo "drive_dbm_3 $&drive3" >> detector.meta
-echo "level_end_1 2.1e-6" >> detector.meta
-echo "level_end_2 2.2e-6" >> detector.meta
-echo "level_end_3 2.3e-6" >> detector.meta
+echo "level_end_1 2.13e-6" >> detector.meta
+echo "level_end_2 2.26e-6" >> detector.meta
+echo "level_end_3 2.39e-6" >> detector.meta
 
-tran 4p 2.3u 0.9u 1n
+tran 4p 2.39u 0.9u 1n
 linearize v(source) v(load) v(atest)
 write detector.raw v(source) v(load) v(atest)
 echo "end of detector bench"

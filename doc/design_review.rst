@@ -100,8 +100,8 @@ The plan was reviewed before design work by readers who had no part in it and wh
    * - C3
      - The detector reading approached its settled value with an 18 ns time constant at ss_hot, so each 45 ns level ended 0.25 to 0.31 dB low, and the drift check could not see it.
      - minor
-     - Levels of 100 ns, and a drift check between one-period means 30 ns apart; the law was measured again with the longer levels.
-     - measurement tests detector-settled-1 (a 16 ns approach over 45 ns, refused) and detector-settled-2; detector rows
+     - Levels of 130 ns, and a drift check between one-period means 30 ns apart; the law was measured again with the longer levels.
+     - measurement tests detector-settled-1 (a 16 ns approach over 45 ns, refused) and detector-settled-2 (the same over 130 ns, passed); detector rows
    * - C4
      - The tone measurement skipped its vg1 and vg2 drift check when the raw file lacked those vectors, and the function bench did not write them.
      - minor

@@ -157,9 +157,9 @@ test detector-settled-1 {a 16 ns approach over a 45 ns level is refused} -body {
     detector::check_settled $time $value 2.44e9 45e-9
 } -returnCodes error -match glob -result {detector reading drifts by *}
 
-test detector-settled-2 {the same approach over a 100 ns level passes} -body {
-    lassign [detector_level 16e-9 100e-9] time value
-    expr {[detector::check_settled $time $value 2.44e9 100e-9] < 0.002}
+test detector-settled-2 {the same approach over a 130 ns level passes} -body {
+    lassign [detector_level 16e-9 130e-9] time value
+    expr {[detector::check_settled $time $value 2.44e9 130e-9] < 0.002}
 } -result 1
 
 test tone-bias-1 {a tone run without its bias nodes fails} -body {

@@ -73,7 +73,7 @@ A MIM on the cascode gate, tried against the turn-off overshoot, raised the peak
 
 ### Detector levels too short to settle
 With a 1 pF hold capacitor the detector reading still moved by 3 mV in the last periods of a 30 ns tone level. The hold capacitors are now 0.5 pF and each level lasts 45 ns.
-A later review found that 45 ns was still short at ss_hot, where the reading approaches its final value with a time constant of 16 to 18 ns, so each level ended 0.25 to 0.31 dB low. The drift check compared one-period means only 2.9 ns apart and could not see it. The levels are now 100 ns, and the check compares one-period means 30 ns apart within 2 mV. The largest step between levels is about 0.09 V, which settles to within 1.5 mV of that check in 100 ns.
+A later review found that 45 ns was still short at ss_hot, where the reading approaches its final value with a time constant of 16 to 18 ns, so each level ended 0.25 to 0.31 dB low. The drift check compared one-period means only 2.9 ns apart and could not see it. The check now compares one-period means 30 ns apart within 2 mV. Levels of 100 ns passed it on the schematic, where the largest step between levels (about 0.09 V) settles to within 1.5 mV of the check, but on the extracted core the ss_hot reading still moved by 3.0 mV over the last 30 ns of a level (signoff run of the whole circuit). The levels are now 130 ns in both the detector bench and the calibration sweep.
 
 ## Benches
 
@@ -95,8 +95,14 @@ The power-down bench reads 21.5 uA at ff_hot, nearly all from vpa. The drain shu
 ### Bias enable inverter over the rail at the fast corners
 With the whole circuit in the stress run, the pfet of the inverter that drives early in pa_bias read a peak |Vgs| of 1.981 V at ff_cold and ff_hot. Its input early_b also drives the gate of the vg2 clamp, whose gate-drain capacitance couples the ripple on vg2 into early_b and pulls it about half a millivolt below ground. That inverter is now g5v0d10v5, and the thin-oxide peaks read 1.980 V at both fast corners.
 
+### Extracted blocks simulated ten times slower
+The extracted netlists hold one device for each drawn finger, about 400 transistors against 100 in the schematics, and the large bench took 90 s in place of 17 s. The chip-level configurations simulate the sign-off tool's own extraction of each block with its parallel fingers merged by pex/merge.tcl into one device of the summed width, finger count, junction areas and perimeters. Every extracted capacitor is kept, and the tool matches the merged netlist against the schematic before it simulates it. The large bench then takes 13 s at tt, where it read 11.18 dBm, against 11.21 dBm from the unmerged driver and stack with the bias still on its schematic.
+
+### Breakpoints cost four steps each
+A pace source with a corner every 8 ps made ngspice cut its step after every breakpoint, about four accepted points for each one, so a detector run on the extracted core took 10 minutes. With no pacing the tone's own steps were too coarse, and level 1 read 0.4 dB under the 8 ps run. The detector and calibration decks pace at 16 ps (0.1 dB from the 8 ps run, the same in both, so the law absorbs it), and the enable-edge decks, whose tone runs throughout, give the transient a largest step of 16 ps and no breakpoints.
+
 ### Stress across the enable edges too slow for sign-off
-The stress run with the tone on while en falls and rises needed 1.2 us of tone at an 8 ps step and took 7 minutes at tt, over the 3 minutes allowed for one run, and writing every node for the peak of every device would have taken gigabytes. The run is now two benches, one for each edge, of 0.8 us at a 16 ps step (25 points a period). The deck has meas/peaks.tcl write a control file from its own netlist after the transient, and ngspice prints the peak terminal voltages of every device itself, so the raw file holds only the drive and the bias nodes.
+The stress run with the tone on while en falls and rises needed 1.2 us of tone at an 8 ps step and took 7 minutes at tt, over the 3 minutes allowed for one run, and writing every node for the peak of every device would have taken gigabytes. The run is now two benches, one for each edge, of 0.8 us with a largest step of 16 ps (25 points a period). The deck has meas/peaks.tcl write a control file from its own netlist after the transient, and ngspice prints the peak terminal voltages of every device itself, so the raw file holds only the drive and the bias nodes.
 
 ## Layout
 
