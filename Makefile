@@ -61,11 +61,22 @@ unit:
 logic:
 	tclsh verif/run_logic.tcl
 
+# the configurations run side by side, each into its own log, which is
+# printed whole once all have ended
 signoff: all
+	@mkdir -p $(BUILD)/logs
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status ) & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat $(BUILD)/logs/$$name.log; \
+	  test "$$(cat $(BUILD)/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 test: unit logic signoff
 
