@@ -20,7 +20,7 @@ The plan was reviewed before design work by readers who had no part in it and wh
    * - R2
      - The lossless 160 ohm load line gave about 9.2 dBm once the Q 10 network loss and the choke's DC drop were counted.
      - serious
-     - Load recomputed at the 3.0 V slow corners. A 3.7 nH series coil and the 0.49 pF drain shunt present about 112 ohm in parallel at the drain (load-line sweep).
+     - Load recomputed at the 3.0 V slow corners and set by the load-line sweep on the extracted core: a 3.2 nH series coil and the 0.49 pF drain shunt present about 109 ohm in parallel at the drain.
      - output_power row at ss_cold and ss_hot; make loadline sweeps the series coil at tt, ss_cold and ss_hot and writes doc/loadline.txt
    * - R3
      - With vg2 at 0.65 vpa, body effect on M2 left M1's drain at 1.0 V and M2 at 5.4 V at the drain peak at 3.6 V.

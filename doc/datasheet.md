@@ -1,15 +1,15 @@
 # foghorn-drive datasheet
 
-foghorn-drive amplifies a 2.44 GHz tone from a 50 ohm source to 10 dBm into a 50 ohm load at 1 dB compression or better. The output stack is a thin-oxide nfet_01v8 common-source device of 100 fingers (W 500 um, L 0.15 um) under a g5v0d10v5 common-gate cascode of 100 fingers (W 800 um, L 0.5 um). Its cascode gate vg2 follows 0.72 vpa, so the thin device's drain stays near 1.65 V at the drain peak at 3.6 V. A two-finger replica of the stack, fed 90 uA from a vpa mirror of the reference, is held by a five-transistor OTA at a drain voltage of 0.47 vpa. The OTA drives the replica gate and, through 5 kohm, the main gate, so the quiescent current is a current density (about 5 mA) and not a voltage. A 16-finger common-source driver on vdd with a 7.5 nH tank provides about 26 dB of small-signal gain for the chain at typical.
+foghorn-drive amplifies a 2.44 GHz tone from a 50 ohm source to 10 dBm into a 50 ohm load at 1 dB compression or better. The output stack is a thin-oxide nfet_01v8 common-source device of 100 fingers (W 500 um, L 0.15 um) under a g5v0d10v5 common-gate cascode of 100 fingers (W 800 um, L 0.5 um). Its cascode gate vg2 follows 0.72 vpa, so the thin device's drain stays near 1.65 V at the drain peak at 3.6 V. A two-finger replica of the stack, fed 70 uA from a vpa mirror of the reference, is held by a five-transistor OTA at a drain voltage of 0.47 vpa. The OTA drives the replica gate and, through 5 kohm, the main gate, so the quiescent current is a current density (about 3.9 mA) and not a voltage. A 16-finger common-source driver on vdd with a 7.5 nH tank provides about 22 dB of small-signal gain for the chain at typical.
 
-Unless a line says otherwise, every figure here comes from the transistor-level schematics with estimated wire and pad loads, simulated by the sign-off tool at the corner named. None comes from an extracted layout yet.
+pa_driver, pa_stack and pa_bias are drawn in Magic and simulated from their extracted layouts (capacitance extraction, parallel fingers merged). det_env, test_mux and the kit buffers stay on their schematics with estimated wire loads on the nets that reach them, and the pads carry an estimated 0.2 pF each. Unless a line says otherwise, every figure here comes from that netlist, simulated by the sign-off tool at the corner named.
 
 ## Ports
 
 | Port | Domain | Function |
 |---|---|---|
 | rfin | RF | input from 50 ohm, AC coupled on chip, S11 -16.5 dB at tt (sparam bench) |
-| rfout | RF | pad after the on-chip 10 pF DC block, to the 1 nH bond wire and a 3.7 nH series coil |
+| rfout | RF | pad after the on-chip 10 pF DC block, to the 1 nH bond wire and a 3.2 nH series coil |
 | vpa | 3.0 to 3.6 V | RF choke, output stack, bias OTA, vg2 divider and follower, sense mirror |
 | vdd | 1.62 to 1.98 V | driver, detector, mux, controller, mirrors |
 | vss | 0 V | common ground |
@@ -27,7 +27,7 @@ Unless a line says otherwise, every figure here comes from the transistor-level 
 | Core supply vdd | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Frequency | 2.44 GHz |
-| Off-chip match | 1 nH bond wire and 3.7 nH series coil, each of Q 10 |
+| Off-chip match | 1 nH bond wire and 3.2 nH series coil, each of Q 10 |
 | Coils in the macro's top level | driver tank 7.5 nH and RF choke 8 nH, each of Q 10 |
 
 The coils are lumped models with the loss resistance of Q 10 at 2.44 GHz, which they also show at DC.

@@ -16,6 +16,9 @@ A 4 nH tank put the interstage resonance at 3.2 GHz and left 8 dB of gain at 2.4
 ### Enable logic across the full core rail
 The driver's enable inverter and replica feed switch were thin-oxide devices across vdd. At 1.98 V their Vds read 1.98002 V in the stress run because of microvolt ripple on the inverter output. These devices are now g5v0d10v5. Thin devices elsewhere that sit across the rail (kit buffers, mux drivers, bias logic) read the same ripple, so the stress measurement reports peaks to 1 mV, which is below what the simulator resolves at its tolerances.
 
+### Series match coil shortened after extraction
+The plan took the load from 120 to 160 ohm. The load-line sweep (make loadline, doc/loadline.txt, extracted core) puts the 3.7 nH series coil at 121 to 123 ohm in parallel at the drain at tt, ss_cold and ss_hot, 10 ohm above the schematic's 112 ohm, because the extracted drain wiring adds capacitance on the shunt side of the network. Over the whole sweep, output power and PAE at the compression drive rise as the load falls: from 158 ohm to 104 ohm the output at tt gains 1.2 dB and PAE 5.8 points, and near 167 ohm the output misses 10 dBm at ss_cold (9.93 dBm). With 3.7 nH the crossing at ff, -40 C, 3.6 V with high resistors and capacitors read 20.2% PAE, and the one at ss, -40 C and 3.6 V read 20.9% (crossings configuration). The series coil is now 3.2 nH, about 109 ohm, which raised those two to 21.3% and 22.1% and ff_cold to 23.1% (scratch runs of the large bench). The lowest swept load was kept off, because the stack's current swing and the stress at 3.6 V grow as the load falls.
+
 ## Bias
 
 ### NMOS follower for vg2 could not reach 0.72 vpa
