@@ -41,7 +41,6 @@ echo "drive_dbm $&drive_dbm" >> edge_fall.meta
 tran 16p 0.8u 0 16p
 shell tclsh $ROOT/meas/peaks.tcl peaks.control
 source peaks.control
-linearize v(source) v(xdut.vg1) v(xdut.vg2)
 write edge_fall.raw v(source) v(xdut.vg1) v(xdut.vg2)
 echo "end of edge_fall bench"
 .endc

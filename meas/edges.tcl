@@ -46,8 +46,11 @@ rfmeas::guarded $bench {
     lassign [rfmeas::load_run $bench] meta raw
     set f [rfmeas::meta $meta frequency]
     set time [rfmeas::vector $raw time]
-    set source [rfmeas::harmonic $time [rfmeas::vector $raw v(source)] $f 16 [rfmeas::meta $meta tone_stop]]
-    rfmeas::check_drive [rfmeas::meta $meta drive_dbm] [rfmeas::dbm [rfmeas::available_power [rfmeas::magnitude $source] 50.0]]
+    # the largest step is 16 ps, so the drive is fitted at the simulator's
+    # own points rather than resampled
+    set stop [rfmeas::meta $meta tone_stop]
+    set source [rfmeas::tone_fit $time [rfmeas::vector $raw v(source)] $f [expr {$stop - 16 / $f}] $stop]
+    rfmeas::check_drive [rfmeas::meta $meta drive_dbm] [rfmeas::dbm [rfmeas::available_power $source 50.0]]
 
     set peaks [edges::read_peaks [file join [rfmeas::rundir] run.log]]
     foreach {figure key} {thin_vds_max thin_vds thin_vgs_max thin_vgs thick_vds_max thick_vds mim_v_max mim_across} {

@@ -233,6 +233,59 @@ proc rfmeas::harmonic {time value f periods tend {h 1}} {
     return [list [expr {2.0 * $re / $count}] [expr {2.0 * $im / $count}]]
 }
 
+# Amplitude of a tone of known frequency between t0 and t1, by a least-
+# squares fit of a cosine, a sine and an offset at the simulator's own time
+# points. Unlike harmonic it does not interpolate, so a coarse but exact
+# source waveform reads true.
+proc rfmeas::tone_fit {time value f t0 t1} {
+    variable pi
+    set sums [lrepeat 9 0.0]
+    set rhs [lrepeat 3 0.0]
+    set count 0
+    foreach t $time v $value {
+        if {$t < $t0 || $t > $t1} {
+            continue
+        }
+        set w [expr {2.0 * $pi * $f * $t}]
+        set basis [list [expr {cos($w)}] [expr {sin($w)}] 1.0]
+        for {set i 0} {$i < 3} {incr i} {
+            lset rhs $i [expr {[lindex $rhs $i] + [lindex $basis $i] * $v}]
+            for {set j 0} {$j < 3} {incr j} {
+                set at [expr {3 * $i + $j}]
+                lset sums $at [expr {[lindex $sums $at] + [lindex $basis $i] * [lindex $basis $j]}]
+            }
+        }
+        incr count
+    }
+    if {$count < 3 * ($t1 - $t0) * $f || $count < 12} {
+        error "only $count points between $t0 s and $t1 s to fit a tone"
+    }
+    lassign [solve3 $sums $rhs] a b
+    return [expr {hypot($a, $b)}]
+}
+
+proc rfmeas::det3 {m} {
+    lassign $m a b c d e f g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
+
+# Solves a 3 by 3 system, the matrix given row by row, by Cramer's rule.
+proc rfmeas::solve3 {matrix rhs} {
+    set determinant [det3 $matrix]
+    if {abs($determinant) < 1e-12 * (abs([lindex $matrix 0]) + 1.0) ** 3} {
+        error "singular fit"
+    }
+    set solution {}
+    for {set column 0} {$column < 3} {incr column} {
+        set replaced $matrix
+        for {set row 0} {$row < 3} {incr row} {
+            lset replaced [expr {3 * $row + $column}] [lindex $rhs $row]
+        }
+        lappend solution [expr {[det3 $replaced] / $determinant}]
+    }
+    return $solution
+}
+
 proc rfmeas::magnitude {complex} {
     lassign $complex re im
     return [expr {hypot($re, $im)}]

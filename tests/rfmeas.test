@@ -122,6 +122,23 @@ test worst-3 {a garbled corner figure fails} -body {
     rfmeas::worst {tt 11.2 ss_hot 9,4} -min
 } -returnCodes error -match glob -result {garbled number*}
 
+# tone fit at the simulator's own points
+
+test fit-1 {a coarse, uneven tone with an offset fits to its amplitude} -body {
+    set time {}
+    set value {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {($k + 0.4 * sin(3.0 * $k)) * 16e-12}]
+        lappend time $t
+        lappend value [expr {0.2 + 0.7 * sin(2.0 * acos(-1.0) * 2.44e9 * $t + 0.3)}]
+    }
+    format %.5f [rfmeas::tone_fit $time $value 2.44e9 0.5e-9 6.0e-9]
+} -result 0.70000
+
+test fit-2 {a window with too few points fails} -body {
+    rfmeas::tone_fit {0 1e-9 2e-9 3e-9} {0 1 0 -1} 2.44e9 0 3e-9
+} -returnCodes error -match glob -result {only 4 points*}
+
 # settling refusal
 
 test settled-1 {a steady tone passes} -body {

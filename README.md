@@ -21,35 +21,49 @@ foghorn-drive is a 2.44 GHz class-AB power-amplifier driver hard macro in SKY130
 
 ## Results
 
-Every figure below is from the transistor-level schematics with estimated wire and pad loads, not from an extracted layout, because no block is drawn yet. They come from one run of `signoff run signoff/foghorn_drive.toml` over the five corners of the specification (tt; ss at 1.62 V and 3.0 V, -40 C and 85 C; ff at 1.98 V and 3.6 V, -40 C and 85 C). The stress rows run at 3.6 V at every corner. Mismatch rows are fixed-seed samples at tt, eight for the detector and the quiescent power and thirty for the current copy.
+pa_driver, pa_stack and pa_bias are drawn and signed off in configurations of their own (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on each block alone). The figures below come from the extracted core: those three blocks simulated from their extracted layouts with capacitance, det_env, test_mux and the kit buffers on their schematics with estimated wire loads on the nets that reach them, and 0.2 pF on each pad. They are from one `make test` on a clean clone of commit 8bd4e45, which ran `signoff run` on each configuration in `signoff/`, over the five corners of the specification (tt; ss at 1.62 V and 3.0 V, -40 C and 85 C; ff at 1.98 V and 3.6 V, -40 C and 85 C). The stress rows run at 3.6 V at every corner. Mismatch rows are fixed-seed samples at tt, eight for the detector and the quiescent power and thirty for the current copy. The enable-edge rows at ss_hot (falling edge) and ff_hot (both edges) come from `signoff sim` runs of the same circuit with the drive fit of the next commit, because that `make test` refused their drive measurement.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Output power at the compression drive | at least 10 dBm | 10.82 dBm | 10.62 dBm, ss_cold | large bench, schematic |
-| Small-signal power gain | at least 12 dB | 26.1 dB | 22.4 dB, ff_hot | sparam bench, schematic |
-| PAE at the compression drive, driver and bias counted | at least 20% | 25.7% | 22.7%, ff_hot | large bench, schematic |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 55.6 | 44.3, ss_cold | sparam bench, schematic |
-| Greatest \|delta\|, 0.1 to 10 GHz | below 1 | 0.414 | 0.442, ss_hot | sparam bench, schematic |
-| Peak thin-oxide \|Vds\|, 3 dB over drive, 3.6 V | at most 1.98 V | 1.800 V | 1.980 V, ff corners | stress bench, schematic |
-| Peak thin-oxide \|Vgs\|, same drive | at most 1.98 V | 1.801 V | 1.980 V, ff corners | stress bench, schematic |
-| Peak g5v0d10v5 \|Vds\|, same drive | at most 5.5 V | 4.25 V | 4.30 V, ss_cold | stress bench, schematic |
-| Peak voltage across a MIM capacitor, same drive | at most 5 V | 3.55 V | 3.57 V, ff_cold | stress bench, schematic |
-| Quiescent power | at most 40 mW | 23.0 mW | 25.8 mW, mismatch sample 7 | quiescent bench, schematic |
-| Detector reading error at 0, 5 and 10 dBm | at most 1.5 dB | 0.09 dB | 0.67 dB, ss_hot | detector bench, schematic |
-| Whole circuit from PA enable, output power | at least 10 dBm | 10.87 dBm | 10.66 dBm, ss_cold | function bench, schematic |
-| Bias loop phase margin | at least 45 deg | 100 deg | 96 deg, ss_cold | loop bench, schematic |
-| Quiescent current settling after PA enable | at most 5 us | 0.61 us | 0.78 us, ss_cold | startup bench, schematic |
-| Test-pin current in mode iq against Idq/100 | within 10% | 2.0% | 4.3%, ss_cold | iqcopy bench, schematic |
-| Same, three sigma over 30 mismatch samples | within 10% | -8.4% to 4.1% | | iqcopy bench, schematic |
+| Output power at the compression drive | at least 10 dBm | 11.50 dBm | 11.08 dBm, ss_cold | large bench, extracted core |
+| Small-signal power gain | at least 12 dB | 22.2 dB | 19.3 dB, ff_hot | sparam bench, extracted core |
+| PAE at the compression drive, driver and bias counted | at least 20% | 25.1% | 23.1%, ff_cold | large bench, extracted core |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 38.9 | 30.3, ss_cold | sparam bench, extracted core |
+| Greatest \|delta\|, 0.1 to 10 GHz | below 1 | 0.451 | 0.480, ss_hot | sparam bench, extracted core |
+| Peak thin-oxide \|Vds\|, 3 dB over drive, 3.6 V | at most 1.98 V | 1.801 V | 1.980 V, ff corners | stress bench, extracted core |
+| Peak thin-oxide \|Vgs\|, same drive | at most 1.98 V | 1.800 V | 1.980 V, ff corners | stress bench, extracted core |
+| Peak g5v0d10v5 \|Vds\|, same drive | at most 5.5 V | 3.88 V | 3.90 V, ss_cold | stress bench, extracted core |
+| Peak voltage across a MIM capacitor, same drive | at most 5 V | 3.50 V | 3.53 V, ff_cold | stress bench, extracted core |
+| Quiescent power | at most 40 mW | 20.0 mW | 21.7 mW, mismatch sample 3 | quiescent bench, extracted core |
+| Detector reading error at 0, 5 and 10 dBm | at most 1.5 dB | 0.03 dB | 0.50 dB, ss_cold | detector bench, extracted core |
+| Same, eight mismatch samples | at most 1.5 dB | | 0.45 dB, sample 2 | detector bench, extracted core |
+| Whole circuit from PA enable, output power | at least 10 dBm | 11.54 dBm | 11.12 dBm, ss_cold | function bench, extracted core |
+| Bias loop phase margin | at least 45 deg | 101 deg | 96 deg, ss_cold | loop bench, extracted core |
+| Quiescent current settling after PA enable | at most 5 us | 0.36 us | 0.46 us, ss_cold | startup bench, extracted core |
+| Test-pin current in mode iq against Idq/100 | within 10% | 1.8% | 4.0%, ss_cold | iqcopy bench, extracted core |
+| Same, three sigma over 30 mismatch samples | within 10% | -9.0% to 5.7% | | iqcopy bench, extracted core |
+| Test-pin current while locked, pin at 0 V and vdd | at most 1 uA | 1.4 nA | 2.2 nA, ss_cold | locked bench, extracted core |
+| Peak thin-oxide \|Vds\| and \|Vgs\|, vpa up with vdd absent, 3.6 V | at most 1.98 V | 0.44 V | 0.52 V, ss_cold | order_absent bench, extracted core |
+| Peak g5v0d10v5 \|Vds\| and \|Vgs\|, same | at most 5.5 V | 3.60 V | 3.60 V | order_absent bench, extracted core |
+| Peak thin-oxide \|Vds\| and \|Vgs\|, vdd collapsing with vpa up, 3.6 V | at most 1.98 V | 1.80 V | 1.98 V, ff corners | order_collapse bench, extracted core |
+| Peak g5v0d10v5 \|Vds\| and \|Vgs\|, same | at most 5.5 V | 3.69 V | 3.71 V, ff_cold | order_collapse bench, extracted core |
+| Peak g5v0d10v5 \|Vds\| while en falls, tone 3 dB over, 3.6 V | at most 5.5 V | 4.43 V | 4.74 V, ff_cold | edge_fall bench, extracted core |
+| Peak g5v0d10v5 \|Vds\| while en rises, same | at most 5.5 V | 3.88 V | 4.09 V, ss_hot | edge_rise bench, extracted core |
+| Peak thin-oxide \|Vds\| while en falls, same | at most 1.98 V | 1.903 V | 2.098 V, ff_cold, missed | edge_fall bench, extracted core |
+| Peak thin-oxide \|Vgs\| while en falls, same | at most 1.98 V | 1.923 V | 2.142 V, ff_hot, missed | edge_fall bench, extracted core |
+| Peak thin-oxide \|Vds\| while en rises, same | at most 1.98 V | 1.927 V | 2.181 V, ff_hot, missed | edge_rise bench, extracted core |
+| Peak thin-oxide \|Vgs\| while en rises, same | at most 1.98 V | 2.031 V, missed | 2.338 V, ff_cold, missed | edge_rise bench, extracted core |
 | Controller bench failures, wrong-key routes, unknown outputs | 0 | 0, 0, 0 | | logic bench, RTL |
-| Power-down supply current, ff_hot | reported | | 21.5 uA | powerdown bench, schematic |
-| PAE at typical (stretch) | at least 30% | 25.7% | | large bench, schematic, missed |
+| Power-down supply current, all supplies, ff_hot | reported | | 22.1 uA | powerdown bench, extracted core |
+| PAE at typical (stretch) | at least 30% | 25.1%, missed | | large bench, extracted core |
 
-The model agreement, the ACPR stretch row and the controller's routed slack are not built yet. `signoff/pending` lists them with every other open item, and CI prints it.
+The crossings of the specification's ranges (slow process at the high supplies, fast process at the low supplies, and passives against transistors) run in CI as a configuration of their own, `signoff/crossings.toml`, on the same extracted core. Every row of the chain is met there, with the least output power 10.6 dBm at ff, -40 C, 1.62 V and 3.0 V, and the least PAE 21.3% at ff, -40 C, 3.6 V with high resistors and capacitors. The datasheet has the whole table.
+
+The thin-oxide rows across the enable edges are missed, the model agreement, the ACPR stretch row and the controller's routed slack are not built yet, and the PAE stretch row is missed. `signoff/pending` lists them with every other open item, and CI prints it.
 
 ## Use
 
-The project needs the sign-off tool `signoff`, with ngspice 45 (d_cosim), xschem, Verilator, Icarus Verilog, Tcl 8.6 with tcllib and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run ends in `SIGNOFF OPEN`.
+The project needs the sign-off tool `signoff`, with ngspice 45 (d_cosim), xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Tcl 8.6 with tcllib and the SKY130 kit under `$PDK_ROOT`. `make plots` also needs a Python with the klayout module (`$PYTHON_EXE`). Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run ends in `SIGNOFF OPEN`.
 
 | Command | What it does |
 |---|---|
