@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and who worked concrete cases through it by hand. A second review of the plan added cases S1 and S2. A review of the first circuit, which read the landed schematics, benches and measurement code and simulated some cases, added cases C1 to C7. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A case marked uncovered has no test yet and stands in the pending list.
+The plan was reviewed before design work by readers who had no part in it and who worked concrete cases through it by hand. A second review of the plan added cases S1 and S2. A review of the first circuit, which read the landed schematics, benches and measurement code and simulated some cases, added cases C1 to C7. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. Figures named as extracted come from make test on a clean clone of commit a487bec. A case marked uncovered has no test yet and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - With vg2 at 0.65 vpa, body effect on M2 left M1's drain at 1.0 V and M2 at 5.4 V at the drain peak at 3.6 V.
      - serious
      - vg2 at 0.72 vpa.
-     - rows thin_vds and thick_vds at every corner; the stress bench prints M1's drain at the drain peak (1.65 V at ff_cold)
+     - rows thin_vds and thick_vds at every corner; the stress bench prints M1's drain at the drain peak (1.91 V at ff_hot on the extracted core)
    * - R4
      - A fixed driver current through a res_high_po feed moved the driver drain from 0.54 to 1.22 V over the resistor corners, and a clipped tank then peaked at 2.4 V.
      - serious
      - Driver current set by vdd across a resistor built from the same unit as Rfeed, drain near one replica Vgs.
-     - row thin_vds at the ff corners; the stress bench prints the driver drain peak (1.24 V at tt)
+     - row thin_vds at the ff corners; the stress bench prints the driver drain peak (1.33 V at tt, 1.42 V at ff_hot, extracted core)
    * - R5
      - A divider fast enough for vg2 drew 5 to 6 mW and took PAE under 20% at ff_hot.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - A one-finger sense copy has a Vth sigma of 11 to 16 mV, so Idq/100 is only good to 10 to 14% at one sigma.
      - serious
      - 16-finger sense copy and a 16:1 mirror powered only in mode iq.
-     - iqcopy bench, rows quiescent_copy at every corner and quiescent_copy_mismatch (30 fixed-seed samples at tt, -8.4% to 4.1% at three sigma)
+     - iqcopy bench, rows quiescent_copy at every corner and quiescent_copy_mismatch (30 fixed-seed samples at tt, -9.0% to 5.7% at three sigma, extracted core)
    * - R7
      - The frame closed on the first test_clk after test_csn rose, which an ordinary SPI master never sends.
      - serious
@@ -76,17 +76,17 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - PAE is worst at 3.6 V, because the drive that compresses at 3.0 V leaves swing unused and bias power grows with vpa.
      - minor
      - PAE budgeted at the ff corners.
-     - pae row at ff_cold and ff_hot (22.7% at ff_hot)
+     - pae row at ff_cold and ff_hot (23.1% at ff_cold, extracted core)
    * - S1
      - The drain shunt capacitor sees over 6 V at 3.6 V with 3 dB of overdrive, above the 5 V rating of cap_mim_m3_1, and no row checked it.
      - serious
      - The drain shunt and the detector tap are each two equal MIMs in series, with res_high_po resistors sharing the DC.
-     - row mim_voltage, the peak across every cap_mim_m3_1 in the stress bench (3.57 V at worst)
+     - row mim_voltage, the peak across every cap_mim_m3_1 in the stress bench (3.53 V at worst, extracted core)
    * - S2
      - A PMOS sense mirror from vdd left the sense copy near 0.6 V, out of saturation, so the tester would read a low Idq.
      - serious
      - A pfet_g5v0d10v5 mirror on vpa, its output limited to vdd by a g5v0d10v5 cascode.
-     - iqcopy bench, row quiescent_copy at every corner (4.3% at worst)
+     - iqcopy bench, row quiescent_copy at every corner (4.0% at worst, extracted core)
    * - C1
      - With vdd absent and vpa at 3.6 V, every vpa-side clamp was off, the level shifter had no state, and leakage through MPFOL lifted vg2 to 3.45 V, which put M1's drain at 2.73 V at tt (operating point).
      - serious

@@ -21,7 +21,7 @@ foghorn-drive is a 2.44 GHz class-AB power-amplifier driver hard macro in SKY130
 
 ## Results
 
-pa_driver, pa_stack and pa_bias are drawn and signed off in configurations of their own (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on each block alone). The figures below come from the extracted core: those three blocks simulated from their extracted layouts with capacitance, det_env, test_mux and the kit buffers on their schematics with estimated wire loads on the nets that reach them, and 0.2 pF on each pad. They are from one `make test` on a clean clone of commit 8bd4e45, which ran `signoff run` on each configuration in `signoff/`, over the five corners of the specification (tt; ss at 1.62 V and 3.0 V, -40 C and 85 C; ff at 1.98 V and 3.6 V, -40 C and 85 C). The stress rows run at 3.6 V at every corner. Mismatch rows are fixed-seed samples at tt, eight for the detector and the quiescent power and thirty for the current copy. The enable-edge rows at ss_hot (falling edge) and ff_hot (both edges) come from `signoff sim` runs of the same circuit with the drive fit of the next commit, because that `make test` refused their drive measurement.
+pa_driver, pa_stack and pa_bias are drawn and signed off in configurations of their own (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on each block alone). The figures below come from the extracted core: those three blocks simulated from their extracted layouts with capacitance, det_env, test_mux and the kit buffers on their schematics with estimated wire loads on the nets that reach them, and 0.2 pF on each pad. They are from one `make test` on a clean clone of commit a487bec, which ran `signoff run` on each configuration in `signoff/`, over the five corners of the specification (tt; ss at 1.62 V and 3.0 V, -40 C and 85 C; ff at 1.98 V and 3.6 V, -40 C and 85 C). The stress rows run at 3.6 V at every corner. Mismatch rows are fixed-seed samples at tt, eight for the detector and the quiescent power and thirty for the current copy.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|

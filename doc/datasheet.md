@@ -34,7 +34,7 @@ The coils are lumped models with the loss resistance of Q 10 at 2.44 GHz, which 
 
 ## Electrical characteristics
 
-The figures are from one `make test` on a clean clone of commit 8bd4e45 (the enable-edge rows at ss_hot and ff_hot from `signoff sim` runs of the same circuit with the drive fit of the next commit), on the extracted core. The stress and supply rows run at 3.6 V at every corner.
+The figures are from one `make test` on a clean clone of commit a487bec, on the extracted core. The stress and supply rows run at 3.6 V at every corner.
 
 | Figure | Limit | tt | Worst of the five corners |
 |---|---|---|---|

@@ -58,7 +58,7 @@ At the fast low-supply crossings (ff, 1.62 V and 3.0 V) the output power at the 
 While en fell or rose, vg1 was clamped to ground for the whole RC delay while vg2 stood at 0.72 vpa, so M1 was off and its drain floated up to vg2 less a subthreshold Vgs of M2. At ff_hot and 3.6 V it reached 2.06 V on the falling edge and 1.96 V on the rising edge, where the driver's turn-on step also pulls the stack gate 0.3 V below ground through the interstage capacitors. The vg1 clamp now goes to an idle diode (MNIDLE, 60 um) fed 60 uA by MPIDLE from the pbias mirror, which M1 mirrors at about 0.5 mA while vg2 is up, so the stack conducts and its middle node stays near vg2 less a Vgs. A 1 uA diode helped the falling edge only, because it could not pull vg1 back up from the turn-on step. With 60 uA the peaks at ff_hot read 1.84 V and 1.85 V on the schematic (scratch runs of the edge benches with a 20 ps step). MNIDLEOFF grounds the idle node in power-down.
 
 ### Thin devices over their rating across the enable edges
-The edge benches print the peak of every device, and on the extracted core they found thin-oxide devices over 1.98 V at the fast corners once M1's drain was mended (make test on commit 8bd4e45, and signoff sim at ff_hot). While en falls, the NAND nfet of the enable logic reaches 2.10 V, because the 1 ns edge of en kicks its output past the rail through the gate capacitance, and the driver Mdrv reaches 2.14 V gate to source while its bias is clamped with the tone still on. While en rises, Mdrv reaches 2.18 V drain to source as it turns on into the tone, and the vg1 clamp MNVG1OFF reaches 2.34 V gate to source when the driver's turn-on step pulls vg1 and vg1_idle below ground. Likely mends are a thick-oxide vg1 clamp, an RC on en ahead of the thin enable logic, and holding the driver off until vg2 has settled, with its bias released slowly. None has been tried, and the four thin-oxide edge rows stand open.
+The edge benches print the peak of every device, and on the extracted core they found thin-oxide devices over 1.98 V at the fast corners once M1's drain was mended (make test on a clean clone of commit a487bec). While en falls, the NAND nfet of the enable logic reaches 2.10 V, because the 1 ns edge of en kicks its output past the rail through the gate capacitance, and the driver Mdrv reaches 2.14 V gate to source while its bias is clamped with the tone still on. While en rises, Mdrv reaches 2.18 V drain to source as it turns on into the tone, and the vg1 clamp MNVG1OFF reaches 2.34 V gate to source when the driver's turn-on step pulls vg1 and vg1_idle below ground. Likely mends are a thick-oxide vg1 clamp, an RC on en ahead of the thin enable logic, and holding the driver off until vg2 has settled, with its bias released slowly. None has been tried, and the four thin-oxide edge rows stand open.
 
 ## Test path
 
