@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] rfmeas.tcl]
 namespace eval edges {}
 
 # Peak lines that the run's peaks.control printed into its log, as a dict
-# of {path volts} lists by kind and terminal pair (thin_vds, thick_vgd, ...).
+# of {path volts} lists by kind and terminal pair (thin_vds, mim_across, ...).
 proc edges::read_peaks {log} {
     if {![file readable $log]} {
         error "no simulator log $log"

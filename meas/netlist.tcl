@@ -138,4 +138,20 @@ proc netlist::walk {subckts path cell map} {
     return $found
 }
 
+# The kind of a kit device and the terminal pairs whose voltage its rating
+# bounds, as {kind {name a b ...}}: thin or thick transistors by Vds and
+# Vgs, MIM capacitors across their plates, and resistors, which have none.
+proc netlist::stress_pairs {device} {
+    lassign $device path model nodes
+    switch -glob -- $model {
+        *fet_g5v0d10v5* {set kind thick}
+        *fet_01v8* {set kind thin}
+        *cap_mim_m3_1 {return [list mim [list across {*}[lrange $nodes 0 1]]]}
+        *res_high_po* {return [list resistor {}]}
+        default {error "device $path of model $model has no stress rule"}
+    }
+    lassign $nodes drain gate source
+    return [list $kind [list vds $drain $source vgs $gate $source]]
+}
+
 package provide netlist 1.0

@@ -19,24 +19,11 @@ proc peaks::lines {devices} {
     set lines [list "* peak terminal voltages, written by meas/peaks.tcl" .control]
     set index 0
     foreach device $devices {
-        lassign $device path model nodes
-        switch -glob -- $model {
-            *fet_g5v0d10v5* {set kind thick}
-            *fet_01v8* {set kind thin}
-            *cap_mim_m3_1 {set kind mim}
-            *res_high_po* {continue}
-            default {error "device $path of model $model has no stress rule"}
-        }
-        if {$kind eq "mim"} {
-            set pairs [list across [lrange $nodes 0 1]]
-        } else {
-            lassign $nodes drain gate source
-            set pairs [list vds [list $drain $source] vgs [list $gate $source] vgd [list $gate $drain]]
-        }
-        foreach {terminal pair} $pairs {
+        lassign [netlist::stress_pairs $device] kind pairs
+        foreach {terminal a b} $pairs {
             incr index
-            lappend lines "let peak$index = vecmax([across {*}$pair])"
-            lappend lines "echo \"peak $kind $terminal $path \$&peak$index\""
+            lappend lines "let peak$index = vecmax([across $a $b])"
+            lappend lines "echo \"peak $kind $terminal [lindex $device 0] \$&peak$index\""
         }
     }
     lappend lines "echo \"peaks written $index\"" .endc

@@ -21,37 +21,17 @@ proc stress::devices {dir} {
 }
 
 # Peak terminal voltages of every device over the window, as a dict of
-# {path volts} lists: thin_vds, thin_vgs and thin_vgd of the thin-oxide
-# devices, thick_vds, thick_vgs and thick_vgd of the g5v0d10v5 devices, and
-# mim across each capacitor.
+# {path volts} lists under kind_terminal: thin_vds, thin_vgs, thick_vds,
+# thick_vgs and mim_across.
 proc stress::peaks {raw devices tstart tstop} {
     set found [dict create]
-    foreach key {thin_vds thin_vgs thin_vgd thick_vds thick_vgs thick_vgd mim} {
+    foreach key {thin_vds thin_vgs thick_vds thick_vgs mim_across} {
         dict set found $key {}
     }
     foreach device $devices {
-        lassign $device path model nodes
-        switch -glob -- $model {
-            *fet_g5v0d10v5* {
-                lassign $nodes drain gate source
-                dict lappend found thick_vds $path [across $raw $drain $source $tstart $tstop]
-                dict lappend found thick_vgs $path [across $raw $gate $source $tstart $tstop]
-                dict lappend found thick_vgd $path [across $raw $gate $drain $tstart $tstop]
-            }
-            *fet_01v8* {
-                lassign $nodes drain gate source
-                dict lappend found thin_vds $path [across $raw $drain $source $tstart $tstop]
-                dict lappend found thin_vgs $path [across $raw $gate $source $tstart $tstop]
-                dict lappend found thin_vgd $path [across $raw $gate $drain $tstart $tstop]
-            }
-            *cap_mim_m3_1 {
-                lassign $nodes top bottom
-                dict lappend found mim $path [across $raw $top $bottom $tstart $tstop]
-            }
-            *res_high_po* {}
-            default {
-                error "device $path of model $model has no stress rule"
-            }
+        lassign [netlist::stress_pairs $device] kind pairs
+        foreach {terminal a b} $pairs {
+            dict lappend found ${kind}_$terminal [lindex $device 0] [across $raw $a $b $tstart $tstop]
         }
     }
     return $found
@@ -70,7 +50,7 @@ rfmeas::guarded stress {
 
     set peaks [stress::peaks $raw [stress::devices [rfmeas::rundir]] $tstart $tstop]
     foreach {figure key} {thin_vds_max thin_vds thin_vgs_max thin_vgs \
-            thick_vds_max thick_vds mim_v_max mim} {
+            thick_vds_max thick_vds mim_v_max mim_across} {
         lassign [rfmeas::worst [dict get $peaks $key] -max] path value
         rfmeas::figure $figure $value
         puts [format "stress: %s %.3f V at %s" $figure $value $path]
