@@ -18,7 +18,7 @@ xframes test_clk test_csn test_din 0 frames_ref_det
 ratest atest 0 10meg
 
 * mode ref from 0.86 us, mode det from 1.86 us, then three tone levels of
-* 130 ns each from 2 us, over five of the reading's time constant at ss_hot
+* 130 ns each from 2 us, over five times the reading's time constant at ss_hot
 * on the extracted core; the amplitudes are set after the gain step
 vlevel1 level1 0 dc 0
 vlevel2 level2 0 dc 0
