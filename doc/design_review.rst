@@ -121,4 +121,4 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - Across the edges of en at 3.6 V, M1 was held off while vg2 stood at 0.72 vpa, so its drain floated up toward vg2 less a subthreshold Vgs: 2.06 V at ff_hot on the falling edge and 1.96 V on the rising edge, where the driver's turn-on step also pulled the stack gate negative.
      - serious
      - While vg2 is up and vg1 is held, vg1 is clamped to an idle diode (MNIDLE, MPIDLE) that M1 mirrors at about 0.5 mA, so the stack conducts and its middle node stays near vg2 less a Vgs.
-     - edge_fall and edge_rise benches at every corner, which print the peaks of every device from inside ngspice; rows edge_fall_thick_vds and edge_rise_thick_vds are met (4.74 V at worst). M1's drain is mended, but other thin-oxide devices (the enable logic, the driver and the vg1 clamp) exceed 1.98 V at the fast corners, so rows edge_fall_thin_vds, edge_fall_thin_vgs, edge_rise_thin_vds and edge_rise_thin_vgs are open (see the design notes).
+     - edge_fall and edge_rise benches at every corner, which print the peaks of every device from inside ngspice; rows edge_fall_thick_vds and edge_rise_thick_vds are met (4.74 V at worst). M1's drain is mended, but other thin-oxide devices (the enable logic, the driver and the vg1 clamp) exceed 1.98 V at the fast corners, so rows edge_fall_thin_vds, edge_fall_thin_vgs, edge_rise_thin_vds and edge_rise_thin_vgs are open after three attempts on the schematic (see the design notes).

@@ -122,7 +122,7 @@ The quiescent current is read in mode iq with atest held at 0.9 V, where the pin
 
 The two supplies may come up or go down in either order. With vdd absent, a vdd sense of g5v0d10v5 devices on vpa clamps vg2 and vg1 and sets the bias level shifter off, so M1's drain sits at 0.12 V at tt, and every device stays within its rating with vpa rising to 3.6 V while vdd is absent and with vdd collapsing under a running PA (order benches). When en rises, vg2 comes up first and vg1 is released after an RC delay of about 0.4 us; when en falls, the driver bias and vg1 go first and vg2 follows after the delay. While vg2 is up and vg1 is held, vg1 sits on an idle bias at which M1 carries about 0.5 mA, so the stack's middle node cannot float up toward vg2.
 
-Across the edges of en with the tone 3 dB above the compression drive at 3.6 V, every g5v0d10v5 device stays under 4.8 V, but thin-oxide devices exceed 1.98 V at the fast corners (edge benches): the enable logic's NAND nfet reaches 2.10 V as the 1 ns edge of en kicks its output past the rail, the driver reaches 2.18 V across its drain and 2.14 V across its gate while it turns on or off with the tone present, and the vg1 clamp reaches 2.34 V gate to source when the driver's turn-on step pulls vg1 below ground. These rows are open.
+Across the edges of en with the tone 3 dB above the compression drive at 3.6 V, every g5v0d10v5 device stays under 4.8 V, but thin-oxide devices exceed 1.98 V at the fast corners (edge benches): the enable logic's NAND nfet reaches 2.10 V when its floating series node is pulled below ground, the driver reaches 2.18 V across its drain and 2.14 V across its gate while it turns on or off with the tone present, and the vg1 clamp reaches 2.34 V gate to source when the driver's turn-on step pulls vg1 below ground. These rows are open. The core supply at the fast corners equals the thin-oxide limit, so a thin device at a rail exceeds it with any coupled edge, and the design notes give the three variants tried.
 
 ## Power-down
 

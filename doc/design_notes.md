@@ -58,7 +58,14 @@ At the fast low-supply crossings (ff, 1.62 V and 3.0 V) the output power at the 
 While en fell or rose, vg1 was clamped to ground for the whole RC delay while vg2 stood at 0.72 vpa, so M1 was off and its drain floated up to vg2 less a subthreshold Vgs of M2. At ff_hot and 3.6 V it reached 2.06 V on the falling edge and 1.96 V on the rising edge, where the driver's turn-on step also pulls the stack gate 0.3 V below ground through the interstage capacitors. The vg1 clamp now goes to an idle diode (MNIDLE, 60 um) fed 60 uA by MPIDLE from the pbias mirror, which M1 mirrors at about 0.5 mA while vg2 is up, so the stack conducts and its middle node stays near vg2 less a Vgs. A 1 uA diode helped the falling edge only, because it could not pull vg1 back up from the turn-on step. With 60 uA the peaks at ff_hot read 1.84 V and 1.85 V on the schematic (scratch runs of the edge benches with a 20 ps step). MNIDLEOFF grounds the idle node in power-down.
 
 ### Thin devices over their rating across the enable edges
-The edge benches print the peak of every device, and on the extracted core they found thin-oxide devices over 1.98 V at the fast corners once M1's drain was mended (make test on a clean clone of commit a487bec). While en falls, the NAND nfet of the enable logic reaches 2.10 V, because the 1 ns edge of en kicks its output past the rail through the gate capacitance, and the driver Mdrv reaches 2.14 V gate to source while its bias is clamped with the tone still on. While en rises, Mdrv reaches 2.18 V drain to source as it turns on into the tone, and the vg1 clamp MNVG1OFF reaches 2.34 V gate to source when the driver's turn-on step pulls vg1 and vg1_idle below ground. Likely mends are a thick-oxide vg1 clamp, an RC on en ahead of the thin enable logic, and holding the driver off until vg2 has settled, with its bias released slowly. None has been tried, and the four thin-oxide edge rows stand open.
+The edge benches print the peak of every device, and on the extracted core they found thin-oxide devices over 1.98 V at the fast corners once M1's drain was mended (make test on a clean clone of commit a487bec). While en falls, the NAND nfet of the enable logic reaches 2.10 V, because its series node is left floating and is pulled 0.12 V below ground when the delayed input falls, and the driver Mdrv reaches 2.14 V between gate and drain while it is off with the tone on its gate (the extractor names that diffusion the source, so the row counts it as gate to source). While en rises, Mdrv reaches 2.18 V drain to source as it turns on into the tone, and the vg1 clamp MNVG1OFF reaches 2.34 V gate to source when the driver's turn-on step (its drain falls about 1.2 V in a few nanoseconds) pulls vg1 and vg1_idle 0.35 V below ground through the interstage capacitors.
+
+Three variants were tried on the schematic, each adding to the one before, with signoff sim of the two edge benches at ff_hot and ff_cold from commit 2e63bc9:
+1. A soft start for the driver (100 kohm and 1 pF on its enable line, a ramp of about 150 ns), with the NAND's inputs swapped so that the early input sits next to ground. MNVG1OFF fell from 2.275 V to 2.006 V (rise, ff_hot). The series node no longer went below ground, but the delayed line that now drives the upper device was kicked to 2.096 V by the NAND output (fall, ff_cold, 2.120 V before). The driver drain was unchanged (2.038 V on the rise at ff_hot) and stood at 1.996 V with the driver off and the tone on.
+2. The enable logic of pa_bias and every switch it drives (NAND, NOR, inverters, reference pass gate, clamps) as g5v0d10v5 devices of 0.5 um length. No logic node took its thin devices over the limit any more. The worst were then the driver drain (1.997 V falling, 2.037 V rising, ff_hot) and an output device of det_env (2.051 V rising, ff_cold). The PA no longer turned on at ss_cold (function read -66.6 dBm), because the thick logic does not switch cleanly from a 1.62 V supply as sized.
+3. The driver Mdrv and its replica as g5v0d10v5 devices of 0.5 um length. The schematic kept 18.2 dB of small-signal gain, 11.39 dBm and 27.7% PAE at tt and 11.03 dBm at ss_cold. At ff_hot the worst thin devices read 1.982 V falling (det_env) and 1.998 V rising (the detector bias mirror MPDOUT in pa_bias).
+
+At the fast corners the core supply is 1.98 V, equal to the thin-oxide limit, so every thin device that holds one terminal at a rail and takes a coupled edge or rf ripple on another exceeds it by millivolts. Meeting the four rows needs every thin device that switches, or sits at a rail while en moves with the tone on, in pa_driver, pa_bias and det_env to be g5v0d10v5, with the logic resized to switch from 1.62 V and the two drawn blocks redrawn. That is larger than the three attempts, and the rows stay open with the extracted figures of the a487bec run as their best.
 
 ## Test path
 
