@@ -5,6 +5,7 @@ set folder [file normalize [lindex $argv 0]]
 if {$folder eq ""} {
     error "usage: make_cases.tcl FOLDER"
 }
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 file mkdir $folder
 cd $folder
 
@@ -71,3 +72,44 @@ set channel [open garbled.raw w]
 puts $channel [join [lreplace $lines $index $index "\t2.5.1e-01"] \n]
 close $channel
 file rename -force tone.log tone_run.log
+
+# envelope runs for the ACPR measurement, two tones through a cubic law
+source [file join $root meas acpr.tcl]
+set cubic {
+bi i_out 0 v = v(i_in) * (1 - 5 * (v(i_in) * v(i_in) + v(q_in) * v(q_in)))
+bq q_out 0 v = v(q_in) * (1 - 5 * (v(i_in) * v(i_in) + v(q_in) * v(q_in)))}
+lassign [acpr::tones 4096 {{-0.45e6 0.1} {0.65e6 0.1}}] i q
+acpr::run acpr_cubic [acpr::deck acpr_cubic $i $q $cubic]
+
+# the same run on half the sample rate, so its time grid is wrong
+set acpr::oversampling 8
+acpr::run acpr_slow [acpr::deck acpr_slow $i $q $cubic]
+set acpr::oversampling 16
+
+# run stopped by an undefined cell, which leaves a log and no raw file
+catch {acpr::run acpr_aborted [acpr::deck acpr_aborted $i $q "xcubic i_in q_in i_out q_out missing_cell"]}
+
+# raw file cut at two thirds, one garbled value, one infinite value, and a
+# log without its closing line, each beside an otherwise good file
+set channel [open acpr_cubic.raw r]
+set lines [split [string trimright [read $channel] \n] \n]
+close $channel
+set channel [open acpr_cubic.log r]
+set log [read $channel]
+close $channel
+proc write_case {name text} {
+    set channel [open $name w]
+    puts -nonewline $channel $text
+    close $channel
+}
+# a point takes six lines, so 404 lines past the first value is v(i_out) of point 67
+set index [expr {[lsearch -regexp $lines {^\t-?[0-9]\.[0-9]+e[-+][0-9]+$}] + 404}]
+write_case acpr_cut.raw [join [lrange $lines 0 [expr {[llength $lines] * 2 / 3}]] \n]
+write_case acpr_garbled.raw [join [lreplace $lines $index $index "\t2.5.1e-01"] \n]\n
+write_case acpr_infinite.raw [join [lreplace $lines $index $index "\tinf"] \n]\n
+foreach name {acpr_cut acpr_garbled acpr_infinite} {
+    write_case $name.log $log
+}
+file copy -force acpr_cubic.raw acpr_unfinished.raw
+write_case acpr_unfinished.log [string map [list $acpr::marker ""] $log]
+file delete acpr_cubic.sp acpr_slow.sp acpr_aborted.sp
