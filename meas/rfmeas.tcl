@@ -8,10 +8,11 @@ namespace eval rfmeas {
 # raw file reader
 
 proc rfmeas::number {text where} {
-    if {![string is double -strict $text]} {
+    if {![string is double -strict $text]
+            || [catch {expr {double($text)}} value] || abs($value) == Inf} {
         error "garbled number '$text' in $where"
     }
-    return [expr {double($text)}]
+    return $value
 }
 
 # Reads an ngspice ASCII raw file and returns a dict with plot, points and

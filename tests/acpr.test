@@ -221,7 +221,7 @@ test output-3 {a garbled value fails} -body {
 
 test output-4 {an infinite value fails} -body {
     read_case acpr_infinite
-} -returnCodes error -match glob -result {* holds Inf}
+} -returnCodes error -match glob -result {garbled number 'inf' in *}
 
 test output-5 {a run stopped by an error fails} -body {
     read_case acpr_aborted

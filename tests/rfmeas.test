@@ -34,6 +34,14 @@ proc tone_wave {amplitude f periods {phase 0.0} {shape {}}} {
 
 # fundamental
 
+test number-1 {an infinite or undefined value from the simulator is refused} -body {
+    set refused 0
+    foreach text {inf -Inf 1e309 nan} {
+        incr refused [catch {rfmeas::number $text test}]
+    }
+    list $refused [rfmeas::number 2.5e-3 test]
+} -result {4 0.0025}
+
 test harmonic-1 {amplitude of a clean tone} -body {
     lassign [tone_wave 0.7 2.44e9 20] time value
     set amplitude [rfmeas::magnitude [rfmeas::harmonic $time $value 2.44e9 10 [lindex $time end]]]
