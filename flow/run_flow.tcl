@@ -36,13 +36,15 @@ if {![info exists env(PDK_ROOT)]} {
 file delete -force $work
 file mkdir $work
 
-# A calling make's flags and overrides are kept from the flow's own make, and
-# the image writer's runtime folder stays under the work folder.
+# A calling make's flags and overrides are kept from the flow's own make.
+# KLayout and the image writer keep their settings and runtime folders under
+# the work folder, so a run reads no user's settings and writes nowhere else.
 foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
     unset -nocomplain env($name)
 }
+set env(HOME) [file join $work home]
 set env(XDG_RUNTIME_DIR) [file join $work runtime]
-file mkdir $env(XDG_RUNTIME_DIR)
+file mkdir $env(HOME) $env(XDG_RUNTIME_DIR)
 file attributes $env(XDG_RUNTIME_DIR) -permissions 0700
 
 set log [file join $work flow.log]
