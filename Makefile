@@ -13,8 +13,8 @@ GDS := $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 PEX := $(LAYOUTS:%=$(BUILD)/pex/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rtl layout pex unit logic signoff test characterise calibrate loadline plots clean
-all: netlist rtl layout pex
+.PHONY: all netlist rtl layout pex model unit logic signoff test characterise calibrate loadline plots clean
+all: netlist rtl layout pex model
 
 netlist: $(NETLISTS)
 
@@ -53,6 +53,12 @@ $(BUILD)/rtl/test_ctrl_pins.so: rtl/test_ctrl_pins.sv rtl/test_ctrl.sv
 	cd $(BUILD)/rtl && ngspice -- vlnggen $(addprefix $(CURDIR)/,$^) < /dev/null > vlnggen.log 2>&1
 	@test -f $(BUILD)/rtl/.so || { cat $(BUILD)/rtl/vlnggen.log; exit 1; }
 	mv $(BUILD)/rtl/.so $@
+
+model: $(BUILD)/model/foghorn_drive.osdi
+
+$(BUILD)/model/foghorn_drive.osdi: model/foghorn_drive.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 unit:
 	tclsh tests/cases/make_cases.tcl $(BUILD)/tests/cases
