@@ -9,7 +9,9 @@ namespace eval model {
     variable periods 32
     variable bias {xdut.vg1 xdut.vg2}
 
-    # largest rms residuals of a fit that is kept
+    # largest rms residuals of a fit that is kept. The gain expansion of the
+    # class-AB stack ahead of compression leaves about 0.25 dB that no Rapp
+    # law follows, so the am-am bound is the agreement the model must reach.
     variable amam_limit_db 0.5
     variable ampm_limit_deg 3.0
 }
