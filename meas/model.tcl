@@ -99,6 +99,10 @@ proc model::read_sweep {dir offsets periods bias} {
     return [list $meta $points]
 }
 
+proc model::agreement {model_dbm transistor_dbm} {
+    return [expr {abs($model_dbm - $transistor_dbm)}]
+}
+
 # compiled model
 
 # Open-circuit peak amplitude of a source behind 50 ohm that has the given
@@ -233,7 +237,7 @@ proc model::main {} {
     write_params [file join $dir model_params.txt] $law $compression
     write_sweep [file join $dir model_sweep.txt] $points $results $law
 
-    rfmeas::figure error_db [expr {abs($model_dbm - $transistor_dbm)}]
+    rfmeas::figure error_db [agreement $model_dbm $transistor_dbm]
     rfmeas::figure model_pout_dbm $model_dbm
     rfmeas::figure transistor_pout_dbm $transistor_dbm
     foreach name {gain vsat smooth phase_alpha phase_beta} {

@@ -86,7 +86,7 @@ test fit-7 {a garbled output amplitude fails} -body {
 
 # simulator sweeps
 
-test sweep-1 {an rc low-pass at its corner reads half the available swing at -45 degrees} -body {
+test sweep-1 {an rc low-pass at its corner reads 0.7071 of the source amplitude at -45 degrees} -body {
     lassign [model::read_sweep [file join $cases sweep] {-6 -3 0} 16 {}] meta points
     lmap point $points {
         list [format %.3f [dict get $point drive_dbm]] \
@@ -122,6 +122,12 @@ test sweep-7 {a sweep that ran fewer points than asked fails} -body {
 test sweep-8 {a sweep missing its bias nodes fails} -body {
     model::read_sweep [file join $cases sweep] {-6 -3 0} 16 {xdut.vg1}
 } -returnCodes error -match glob -result {*no vector v(xdut.vg1)*}
+
+# agreement
+
+test agreement-1 {model power above or below the transistors gives the same positive error} -body {
+    list [format %.3f [model::agreement 11.32 11.50]] [format %.3f [model::agreement 11.50 11.32]]
+} -result {0.180 0.180}
 
 # compiled model
 
