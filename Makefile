@@ -95,9 +95,11 @@ calibrate: all
 loadline: all
 	tclsh meas/loadline.tcl
 
-# layout views for the datasheet, through the python that has klayout
+# datasheet plots: layout views through the python that has klayout, and
+# curves by gnuplot from the records of make characterise and make calibrate
 plots: layout
 	$(PYTHON_EXE) doc/plots/layout.py $(BUILD)/layout doc/plots
+	tclsh doc/plots/plots.tcl doc $(BUILD)/characterise/model/spec/model/tt/acpr_spectrum.txt doc/plots
 
 clean:
 	rm -rf $(BUILD)

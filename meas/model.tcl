@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] rfmeas.tcl]
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
+source [file join [file dirname [file normalize [info script]]] acpr.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -237,12 +238,21 @@ proc model::main {} {
     write_params [file join $dir model_params.txt] $law $compression
     write_sweep [file join $dir model_sweep.txt] $points $results $law
 
+    # pi/4-DQPSK 6 dB under the compression drive
+    set parameters [dict create]
+    foreach name {gain vsat smooth phase_alpha phase_beta} {
+        dict set parameters $name [dict get $law $name]
+    }
+    set acpr [acpr::figures [file join $root build model foghorn_drive.osdi] $parameters $compression $dir]
+
     rfmeas::figure error_db [agreement $model_dbm $transistor_dbm]
     rfmeas::figure model_pout_dbm $model_dbm
     rfmeas::figure transistor_pout_dbm $transistor_dbm
     foreach name {gain vsat smooth phase_alpha phase_beta} {
         rfmeas::figure $name [dict get $law $name]
     }
+    rfmeas::figure acpr_dbc [dict get $acpr acpr_dbc]
+    rfmeas::figure acpr_input_dbc [dict get $acpr acpr_input_dbc]
     rfmeas::figure amam_rms_db [dict get $law rms_db]
     rfmeas::figure ampm_rms_deg [expr {[dict get $law rms_rad] * 180.0 / $fit::pi}]
     puts [format "model: compression drive %.2f dBm, small-signal gain %.2f dB, %d points" \
