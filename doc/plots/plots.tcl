@@ -37,6 +37,7 @@ set title 'Power sweep at tt, extracted core'
 set xlabel 'available input power (dBm)'
 set ylabel 'output power (dBm), gain (dB)'
 set y2label 'PAE (%)'
+set yrange \[-10:35\]
 set ytics nomirror
 set y2tics
 set grid

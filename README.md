@@ -56,22 +56,28 @@ pa_driver, pa_stack and pa_bias are drawn and signed off in configurations of th
 | Controller bench failures, wrong-key routes, unknown outputs | 0 | 0, 0, 0 | | logic bench, RTL |
 | Power-down supply current, all supplies, ff_hot | reported | | 22.1 uA | powerdown bench, extracted core |
 | PAE at typical (stretch) | at least 30% | 25.1%, missed | | large bench, extracted core |
+| Model output power against the transistors at the compression drive | at most 0.5 dB | 0.18 dB | 0.18 dB, tt | model bench, model against extracted core |
+| ACPR, pi/4-DQPSK at 6 dB back-off (stretch) | at most -30 dBc | -48.4 dBc | -43.9 dBc, ss_hot | model bench, model |
+| Model output power at the compression drive | at least 10 dBm | 11.32 dBm | 10.96 dBm, ss_cold | model bench, model |
+| Controller setup slack, slow and fast Liberty, 5% derate | at least 0 ns | | 5.53 ns, slow | flow bench, routed controller |
+| Controller hold slack, same | at least 0 ns | | 0.25 ns, fast | flow bench, routed controller |
+| Controller detailed-route violations | 0 | | 0 | flow bench, routed controller |
 
 The crossings of the specification's ranges (slow process at the high supplies, fast process at the low supplies, and passives against transistors) run in CI as a configuration of their own, `signoff/crossings.toml`, on the same extracted core. Every row of the chain is met there, with the least output power 10.6 dBm at ff, -40 C, 1.62 V and 3.0 V, and the least PAE 21.3% at ff, -40 C, 3.6 V with high resistors and capacitors. The datasheet has the whole table.
 
-The thin-oxide rows across the enable edges are missed, the model agreement, the ACPR stretch row and the controller's routed slack are not built yet, and the PAE stretch row is missed. `signoff/pending` lists them with every other open item, and CI prints it.
+The model and flow rows are from `signoff sim` of the model bench at each corner and of the flow bench on commit d68e6b2; the model is fitted at each corner to a drive sweep of the extracted core. The four thin-oxide rows across the enable edges are missed after three attempts, and the PAE stretch row is missed. `signoff/pending` lists them, and CI prints it. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every figure with its source and run, the plots, the register map and the test procedure.
 
 ## Use
 
-The project needs the sign-off tool `signoff`, with ngspice 45 (d_cosim), xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Tcl 8.6 with tcllib and the SKY130 kit under `$PDK_ROOT`. `make plots` also needs a Python with the klayout module (`$PYTHON_EXE`). Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run ends in `SIGNOFF OPEN`.
+The project needs the sign-off tool `signoff`, with ngspice 45 (d_cosim), OpenVAF, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME`, Tcl 8.6 with tcllib and the SKY130 kit under `$PDK_ROOT`. `make plots` also needs a Python with the klayout module (`$PYTHON_EXE`) and gnuplot (Debian's gnuplot-nox). Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run ends in `SIGNOFF OPEN`.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the netlists, the controller library, the layouts and their extracted netlists, runs the measurement tests and the controller bench, then `signoff run` on each configuration in `signoff/` |
-| `make characterise` | power sweep at typical, written to `doc/sweep_tt.txt` with the 1 dB compression point |
+| `make test` | builds the netlists, the controller library, the compiled model, the layouts and their extracted netlists, runs the measurement tests and the controller bench, then `signoff run` on each configuration in `signoff/` |
+| `make characterise` | power sweep at typical, written to `doc/sweep_tt.txt` with the 1 dB compression point, and the model bench at typical, whose sweep goes to `doc/model_tt.txt` |
 | `make calibrate` | detector law at typical, written to `meas/detector_law.txt` |
 | `make loadline` | drain load line against the series match coil at tt, ss_cold and ss_hot, written to `doc/loadline.txt` |
-| `make plots` | layout views of the drawn blocks, rendered from the built GDS into `doc/plots/` |
+| `make plots` | layout views of the drawn blocks from the built GDS, and the datasheet's curves from the records of `make characterise` and `make calibrate`, into `doc/plots/` |
 | `signoff sim signoff/foghorn_drive.toml BENCH --corner tt` | one bench at one corner while designing |
 
 `.ci/run` installs what it needs and runs `make test`.
@@ -81,14 +87,16 @@ The project needs the sign-off tool `signoff`, with ngspice 45 (d_cosim), xschem
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: pa_driver, pa_stack, pa_bias, det_env, test_mux |
+| `model/` | complex-baseband envelope model in Verilog-A |
+| `flow/` | OpenROAD flow script, settings and constraints of the test controller |
 | `layout/` | Magic scripts that draw pa_driver, pa_stack and pa_bias from the kit's device generators |
 | `pex/` | merge of the parallel fingers in the extracted netlists that the chip-level benches simulate |
 | `spice/` | top level (foghorn_core, foghorn_drive), coil model, bench load, controller co-simulation |
 | `rtl/` | test controller in SystemVerilog and its co-simulation wrapper |
 | `verif/` | controller testbench and its runner |
 | `benches/` | ngspice decks, one for each sign-off bench, and the serial frames they send |
-| `meas/` | Tcl measurement code, characterisation and calibration scripts, detector law |
+| `meas/` | Tcl measurement code (tone, stress, detector, model fit, ACPR), characterisation and calibration scripts, detector law |
 | `char/` | characterisation configurations and decks, run by make targets only |
 | `tests/` | measurement tests, their cases and the planted faults |
 | `signoff/` | sign-off configurations (the whole circuit, the crossings of the ranges, and one for each drawn block), the copied limits and the pending list |
-| `doc/` | datasheet, design review, design notes, power sweep and load-line tables, layout views and their script |
+| `doc/` | datasheet, design review, design notes, power sweep, model sweep and load-line tables, the datasheet's table script, plots and their scripts |

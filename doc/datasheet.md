@@ -1,8 +1,38 @@
 # foghorn-drive datasheet
 
-foghorn-drive amplifies a 2.44 GHz tone from a 50 ohm source to 10 dBm into a 50 ohm load at 1 dB compression or better. The output stack is a thin-oxide nfet_01v8 common-source device of 100 fingers (W 500 um, L 0.15 um) under a g5v0d10v5 common-gate cascode of 100 fingers (W 800 um, L 0.5 um). Its cascode gate vg2 follows 0.72 vpa, so the thin device's drain stays between 1.68 V (ss_cold) and 1.91 V (ff_hot) at the drain peak at 3.6 V with 3 dB of overdrive (stress bench). A two-finger replica of the stack, fed 70 uA from a vpa mirror of the reference, is held by a five-transistor OTA at a drain voltage of 0.47 vpa. The OTA drives the replica gate and, through 5 kohm, the main gate, so the quiescent current is a current density (about 3.9 mA) and not a voltage. A 16-finger common-source driver on vdd with a 7.5 nH tank provides about 22 dB of small-signal gain for the chain at typical.
+foghorn-drive amplifies a 2.44 GHz signal from a 50 ohm source to 10 dBm into a 50 ohm load at 1 dB compression or better, for a low-power pi/4-DQPSK transmitter. The output stack is a thin-oxide nfet_01v8 common-source device of 100 fingers (W 500 um, L 0.15 um) under a g5v0d10v5 common-gate cascode of 100 fingers (W 800 um, L 0.5 um). Its cascode gate vg2 follows 0.72 vpa, so the thin device's drain stays between 1.68 V (ss_cold) and 1.91 V (ff_hot) at the drain peak at 3.6 V with 3 dB of overdrive. A two-finger replica of the stack, fed 70 uA from a vpa mirror of the reference, is held by a five-transistor OTA at a drain voltage of 0.47 vpa. The OTA drives the replica gate and, through 5 kohm, the main gate, so the quiescent current is set as a current density (about 3.9 mA) and not as a voltage. A 16-finger common-source driver on vdd with a 7.5 nH tank gives the chain about 22 dB of small-signal gain at typical.
 
-pa_driver, pa_stack and pa_bias are drawn in Magic and simulated from their extracted layouts (capacitance extraction, parallel fingers merged). det_env, test_mux and the kit buffers stay on their schematics with estimated wire loads on the nets that reach them, and the pads carry an estimated 0.2 pF each. Unless a line says otherwise, every figure here comes from that netlist, simulated by the sign-off tool at the corner named.
+For a DC-only production tester, a source-follower envelope detector with a matched idle replica and a 1/100 copy of the quiescent current reach the analog test pin atest through a transmission-gate mux. A serial test controller opens the mux only after an 8-bit key, and the pin is high impedance while it is locked.
+
+pa_driver, pa_stack and pa_bias are drawn in Magic and simulated from their extracted layouts (capacitance extraction, parallel fingers merged). det_env, test_mux and the kit buffers stay on their schematics with estimated wire loads on the nets that reach them, and each pad carries an estimated 0.2 pF. This netlist is called the extracted core below. Every figure names its source (extracted core, model or RTL) and the run that made it.
+
+## Block diagram
+
+```
+            vdd (1.8 V)                               vpa (3.0 to 3.6 V)
+              |                                         |
+        Rfeed + tank coil                          choke (8 nH)
+              |                                         |
+ rfin --Cin--[pa_driver]--Cc--[pa_stack: g5v0d10v5 cascode over nfet_01v8]--drain--Cblock-- rfout
+                                  | vg1 via Rb     | vg2        replica and       |  shunt C
+                                  |                |            sense copy        |
+                          [pa_bias: replica OTA loop, vg2 follower, enable sequencing] <-- iref, en
+                                                                                  |
+                          [det_env: detector and idle replica] <--- MIM tap ------+
+                                  | det, ref                 | sense
+                          [test_mux: three transmission gates, vpa sense mirror] ---- atest
+                                  | sel_det sel_ref sel_iq (kit buffers)
+                          [test_ctrl: serial register, 8-bit key] <-- test_clk test_csn test_din test_rst_n, en
+```
+
+| Block | Contents |
+|---|---|
+| pa_driver | 50 ohm input termination, common-source nfet_01v8 driver with its one-finger replica bias, tank feed and interstage coupling |
+| pa_stack | output device M1, cascode M2, the replica (M1r, M2r) at their centroid, the sense copy, vg1 and vg2 decoupling, drain shunt and DC block |
+| pa_bias | reference mirrors, five-transistor OTA, vg2 divider and follower, enable delay and clamps, vdd sense on vpa |
+| det_env | source-follower envelope detector, its idle replica and their bias |
+| test_mux | three transmission gates to atest and the vpa mirror of the sense copy |
+| test_ctrl | serial register with the unlock key (SystemVerilog, routed in sky130hd) |
 
 ## Ports
 
@@ -32,31 +62,77 @@ pa_driver, pa_stack and pa_bias are drawn in Magic and simulated from their extr
 
 The coils are lumped models with the loss resistance of Q 10 at 2.44 GHz, which they also show at DC.
 
+The sign-off corners are the five of the specification and six crossings of its ranges.
+
+| Corner | Process | vdd | vpa | Temperature | Resistors and capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 3.3 V | 25 C | typical |
+| ss_cold | ss | 1.62 V | 3.0 V | -40 C | high |
+| ss_hot | ss | 1.62 V | 3.0 V | 85 C | high |
+| ff_cold | ff | 1.98 V | 3.6 V | -40 C | low |
+| ff_hot | ff | 1.98 V | 3.6 V | 85 C | low |
+| ss_cold_high | ss | 1.98 V | 3.6 V | -40 C | high |
+| ss_hot_high | ss | 1.98 V | 3.6 V | 85 C | high |
+| ff_cold_low | ff | 1.62 V | 3.0 V | -40 C | low |
+| ff_hot_low | ff | 1.62 V | 3.0 V | 85 C | low |
+| ss_hot_rclow | ss | 1.62 V | 3.0 V | 85 C | low |
+| ff_cold_rchigh | ff | 1.98 V | 3.6 V | -40 C | high |
+
+The stress, supply-order and enable-edge rows take vpa at 3.6 V at every corner.
+
 ## Electrical characteristics
 
-The figures are from one `make test` on a clean clone of commit a487bec, on the extracted core. The stress and supply rows run at 3.6 V at every corner.
+Each row gives the least, typical and greatest value over the five corners and the six crossings, from the extracted core. The crossings run the chain's rows only, so the whole-circuit, supply-order, edge and locked-pin rows are over the five corners. The figures are from one `make test` on a clean clone of commit a487bec, and the table was written by `doc/tables.tcl` from that run's values files (build/signoff/foghorn_drive/spec/values.csv and build/signoff/crossings/spec/values.csv). No later change to the circuit or its benches moves a figure, and the same run of commit 71f171f read the same values. Units are those of the limit column, and mismatch rows follow the table.
 
-| Figure | Limit | tt | Worst of the five corners |
+| Figure | Limit | Min | Typ | Max | Bench |
+|---|---|---|---|---|---|
+| Output power at the compression drive | at least 10 dBm | 10.62 (ff_cold_low) | 11.50 | 11.99 (ss_hot_high) | large |
+| Small-signal power gain at 2.44 GHz | at least 12 dB | 18.2 (ff_hot_low) | 22.2 | 25.0 (ff_cold_rchigh) | sparam |
+| PAE at the compression drive, driver and bias counted | at least 20% | 21.3 (ff_cold_rchigh) | 25.1 | 28.2 (ss_hot_rclow) | large |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 27.9 (ss_cold_high) | 38.9 | 75.8 (ff_hot_low) | sparam |
+| Greatest \|delta\|, 0.1 to 10 GHz | below 1 | 0.428 (ff_cold_low) | 0.451 | 0.480 (ss_hot) | sparam |
+| Peak thin-oxide \|Vds\|, 3 dB over the drive, 3.6 V | at most 1.98 V | 1.688 (ss_cold) | 1.801 | 1.980 (ff_cold) | stress |
+| Peak thin-oxide \|Vgs\|, same | at most 1.98 V | 1.620 (ss_cold) | 1.800 | 1.980 (ff_cold) | stress |
+| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.73 (ff_hot_low) | 3.88 | 3.94 (ss_cold_high) | stress |
+| Peak voltage across a MIM capacitor, same | at most 5 V | 3.46 (ss_hot_high) | 3.50 | 3.53 (ff_cold_low) | stress |
+| Quiescent power | at most 40 mW | 17.7 (ss_hot_rclow) | 20.0 | 22.4 (ff_cold_rchigh) | quiescent |
+| Detector error at 0, 5 and 10 dBm | at most 1.5 dB | 0.03 | 0.03 | 0.63 (ff_cold_rchigh) | detector |
+| Whole circuit from PA enable, output power | at least 10 dBm | 11.12 (ss_cold) | 11.54 | 11.69 (ff_hot) | function |
+| Bias loop phase margin | at least 45 deg | 89 (ff_cold_rchigh) | 101 | 104 (ff_hot_low) | loop |
+| Quiescent current settling after PA enable | at most 5 us | 0.27 (ff_cold) | 0.36 | 0.46 (ss_cold) | startup |
+| Test-pin copy error in mode iq | at most 10% | 0.5 (ff_cold_rchigh) | 1.8 | 5.1 (ss_cold_high) | iqcopy |
+| Test-pin current while locked | at most 1 uA | 0.0012 (ff_cold) | 0.0014 | 0.0022 (ss_cold) | locked |
+| Peak thin-oxide \|Vds\| while en falls, tone on, 3.6 V | at most 1.98 V | 1.731 (ss_cold) | 1.903 | 2.098 (ff_cold) | edge_fall |
+| Peak thin-oxide \|Vgs\|, same | at most 1.98 V | 1.731 (ss_cold) | 1.923 | 2.142 (ff_hot) | edge_fall |
+| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 4.11 (ss_hot) | 4.43 | 4.74 (ff_cold) | edge_fall |
+| Peak thin-oxide \|Vds\| while en rises, tone on, 3.6 V | at most 1.98 V | 1.750 (ss_cold) | 1.927 | 2.181 (ff_hot) | edge_rise |
+| Peak thin-oxide \|Vgs\|, same | at most 1.98 V | 1.798 (ss_hot) | 2.031 | 2.338 (ff_cold) | edge_rise |
+| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.88 (tt) | 3.88 | 4.09 (ss_hot) | edge_rise |
+| Peak thin-oxide voltage, vpa up with vdd absent | at most 1.98 V | 0.418 (ss_hot) | 0.440 | 0.519 (ss_cold) | order_absent |
+| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.60 (tt) | 3.60 | 3.60 (tt) | order_absent |
+| Peak thin-oxide voltage, vdd collapsing under a running PA | at most 1.98 V | 1.620 (ss_cold) | 1.800 | 1.980 (ff_cold) | order_collapse |
+| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.67 (ss_hot) | 3.69 | 3.71 (ff_cold) | order_collapse |
+
+The four thin-oxide rows across the enable edges are missed at the fast corners. Every other row is met.
+
+| Figure | Limit | Value | Source and run |
 |---|---|---|---|
-| Output power at the compression drive | at least 10 dBm | 11.50 dBm | 11.08 dBm, ss_cold |
-| Small-signal power gain | at least 12 dB | 22.2 dB | 19.3 dB, ff_hot |
-| PAE at the compression drive, driver and bias counted | at least 20% | 25.1% | 23.1%, ff_cold |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 38.9 | 30.3, ss_cold |
-| Greatest \|delta\|, 0.1 to 10 GHz | below 1 | 0.451 | 0.480, ss_hot |
-| Peak thin-oxide \|Vds\| and \|Vgs\|, 3 dB over drive | at most 1.98 V | 1.801 V | 1.980 V, ff corners (devices across the rail) |
-| M1 drain at the drain peak, same drive | | 1.79 V | 1.91 V, ff_hot |
-| Peak g5v0d10v5 \|Vds\|, same drive | at most 5.5 V | 3.88 V | 3.90 V, ss_cold |
-| Peak voltage across a MIM capacitor, same drive | at most 5 V | 3.50 V | 3.53 V, ff_cold |
-| Quiescent power | at most 40 mW | 20.0 mW (stack 4.1 mA) | 21.7 mW, mismatch sample 3 |
-| Detector reading error at 0, 5 and 10 dBm | at most 1.5 dB | 0.03 dB | 0.50 dB, ss_cold; 0.45 dB over eight mismatch samples |
-| Whole circuit from PA enable, output power | at least 10 dBm | 11.54 dBm | 11.12 dBm, ss_cold |
-| Bias loop phase margin | at least 45 deg | 101 deg | 96 deg, ss_cold |
-| Quiescent current settling after PA enable | at most 5 us | 0.36 us | 0.46 us, ss_cold |
-| Power-down supply current, all supplies | reported | | 22.1 uA, ff_hot |
+| Quiescent power, eight mismatch samples at tt | at most 40 mW | 21.7 mW, sample 3 | quiescent bench, extracted core, a487bec |
+| Detector error, eight mismatch samples at tt | at most 1.5 dB | 0.45 dB, sample 2 | detector bench, extracted core, a487bec |
+| Test-pin copy error in mode iq, 30 mismatch samples at tt | within 10% at three sigma | -9.0% to 5.7% | iqcopy bench, extracted core, a487bec |
+| Power-down supply current, all supplies, ff_hot | reported | 22.1 uA | powerdown bench, extracted core, a487bec |
+| PAE at the compression drive at tt (stretch) | at least 30% | 25.1%, missed | large bench, extracted core, a487bec |
+| Model output power against the transistors at the compression drive | at most 0.5 dB | 0.18 dB at worst (tt) | model bench, model and extracted core, d68e6b2 |
+| ACPR at 6 dB back-off (stretch) | at most -30 dBc | -43.9 dBc at worst (ss_hot) | model bench, model, d68e6b2 |
+| Controller setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 5.53 ns setup, 0.25 ns hold at worst | flow bench, routed controller, d68e6b2 |
+| Controller detailed-route violations | 0 | 0 | flow bench, routed controller, d68e6b2 |
+| Controller bench failures, wrong-key routes, unknown outputs after reset | 0 | 0, 0, 0 | logic bench, RTL, a487bec |
+
+The model and flow runs are `signoff sim` of the model bench at each of the five corners and of the flow bench, on commit d68e6b2.
 
 ## Crossings of the ranges
 
-The same rows were run at corners that the specification's ranges allow but the five corners leave out (configuration `crossings`, same `make test`, extracted core). Every row is met.
+The same rows were run at corners that the specification's ranges allow but the five corners leave out (configuration `crossings`, in the same `make test` of commit a487bec, extracted core). Every row is met.
 
 | Row | tt | ss, -40 C, 1.98 V, 3.6 V | ss, 85 C, 1.98 V, 3.6 V | ff, -40 C, 1.62 V, 3.0 V | ff, 85 C, 1.62 V, 3.0 V | ss, 85 C, low R and C | ff, -40 C, high R and C |
 |---|---|---|---|---|---|---|---|
@@ -76,7 +152,9 @@ The supply columns give vdd and then vpa. The stress rows take vpa at 3.6 V at e
 
 ## Power sweep at typical
 
-`make characterise` sweeps the available input power in 2 dB steps at tt (3.3 V, 1.8 V, 25 C) on the extracted core and writes `doc/sweep_tt.txt`.
+`make characterise` sweeps the available input power in 2 dB steps at tt (3.3 V, 1.8 V, 25 C) on the extracted core and writes `doc/sweep_tt.txt` (the last run of it was on commit d68e6b2, with the same figures as the a487bec run).
+
+![Power sweep at tt](plots/sweep_tt.png)
 
 | Available input (dBm) | Output (dBm) | Gain (dB) | PAE (%) | Supply power (mW) |
 |---|---|---|---|---|
@@ -101,9 +179,45 @@ The gain rises by 0.7 dB before it compresses, as a class-AB stack does, and the
 
 `make loadline` sweeps the series match coil from 3.0 to 5.7 nH at tt, ss_cold and ss_hot on the extracted core and writes `doc/loadline.txt`, with the parallel load that the drain sees (104 to 183 ohm). Output power and PAE at the compression drive both rise as the load falls over the whole range, and near 167 ohm the output falls under 10 dBm at ss_cold. The series coil is 3.2 nH, about 109 ohm at the drain.
 
+## Envelope model
+
+The complex-baseband model `model/foghorn_drive.va` is written in Verilog-A and compiled by OpenVAF. It takes the complex envelope (peak volts) of the source's open-circuit voltage behind 50 ohm on i_in and q_in, so the available input power is (i^2 + q^2) / 400 W, and drives the complex envelope of the voltage across the 50 ohm load on i_out and q_out, so the output power is (i^2 + q^2) / 100 W. With A the input amplitude, the output amplitude follows Rapp's law, gain A / (1 + (gain A / vsat)^(2 smooth))^(1 / (2 smooth)), and the output phase turns by phase_alpha A^2 / (1 + phase_beta A^2), Saleh's form of AM-PM. The model has no memory.
+
+At each corner the model bench drives the extracted core at eight points from 20 dB below to 4 dB above the compression drive, fits both laws in Tcl (`meas/fit.tcl`), runs the compiled model at the same points in ngspice, and compares the output power at the compression drive. The AM-AM fit leaves 0.12 to 0.25 dB rms, because the class-AB stack's gain rises by about 0.7 dB before it compresses and a Rapp law cannot follow that rise. The figures below are from `signoff sim` of the model bench on commit d68e6b2.
+
+| Corner | gain | vsat (V) | smooth | phase_alpha (rad/V^2) | phase_beta (1/V^2) | Fit rms, AM-AM and AM-PM | Model (dBm) | Transistors (dBm) | Difference (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.709 | 1.597 | 4.53 | 13.15 | 53.7 | 0.22 dB, 0.18 deg | 11.32 | 11.50 | 0.18 |
+| ss_cold | 7.407 | 1.478 | 4.41 | 13.29 | 30.8 | 0.13 dB, 0.24 deg | 10.96 | 11.08 | 0.12 |
+| ss_hot | 5.113 | 1.331 | 5.49 | 11.76 | 26.0 | 0.25 dB, 0.07 deg | 11.31 | 11.31 | 0.00 |
+| ff_cold | 8.655 | 1.635 | 3.68 | 2.25 | 34.2 | 0.12 dB, 0.20 deg | 11.17 | 11.28 | 0.11 |
+| ff_hot | 4.926 | 1.657 | 4.36 | 6.96 | 43.7 | 0.25 dB, 0.23 deg | 11.48 | 11.66 | 0.17 |
+
+The limit on the difference is 0.5 dB. `make characterise` writes the sweep at tt to `doc/model_tt.txt`, from which the plot below is drawn.
+
+![Model against transistors at tt](plots/model_tt.png)
+
+## Adjacent-channel power
+
+The ACPR figure is computed on the model at each corner with its own fitted law (`meas/acpr.tcl`). The signal is pi/4-DQPSK at 1 Msym/s with Gray-coded phase steps, 2048 symbols from a Park-Miller generator with the fixed seed 24400, shaped by a raised-cosine pulse (the raised cosine itself, not its root) of alpha 0.5 over 16 symbols, at 16 samples a symbol. Its average available power is 6 dB below the compression drive. The spectrum is the mean of Hann-windowed periodograms of 1024 samples with half overlap (15.6 kHz resolution). The main channel is 1.5 MHz wide about the carrier, each adjacent channel is 1.5 MHz wide at 2 MHz offset, and the ACPR is the greater adjacent channel against the main channel. The undistorted signal's own ACPR is -88.2 dBc.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ACPR (dBc) | -48.4 | -48.4 | -43.9 | -65.8 | -50.2 |
+
+The limit of the stretch row is -30 dBc. With the AM-PM law removed, the tt figure falls to -88.0 dBc, so the regrowth at this back-off comes from AM-PM, which the stack shows as about 11 degrees of phase change up to 4 dB over the compression drive.
+
+![ACPR spectrum at tt](plots/acpr_tt.png)
+
 ## Test controller
 
-The controller shifts test_din in on each rising edge of test_clk while test_csn is low, most significant bit first. A frame has exactly 16 bits: the 8-bit key, the 2-bit mode and six zero bits. The rising edge of test_csn closes the frame, and no trailing clock is needed. A frame whose key is 0xA5 and whose pad bits are zero loads its mode. Any other frame, including one of 15 or 17 bits, sets the mode off. The mode register is held off while test_rst_n or en is low.
+The controller shifts test_din in on each rising edge of test_clk while test_csn is low, most significant bit first. A frame has exactly 16 bits, and the rising edge of test_csn closes it with no trailing clock. A frame whose key is 0xA5 and whose pad bits are zero loads its mode into the mode register. Any other frame, including one of 15 or 17 bits, sets the mode off. The mode register is held off while test_rst_n or en is low, and test_rst_n has an on-chip pull-down, so a tester that leaves it open keeps the pin locked. The benches clock frames at 25 MHz.
+
+| Frame bits | Field | Value |
+|---|---|---|
+| 15 to 8 | key | 0xA5 to unlock |
+| 7 to 6 | mode | see the register below |
+| 5 to 0 | pad | 0 |
 
 | mode[1:0] | Mode | Routed to atest |
 |---|---|---|
@@ -112,17 +226,29 @@ The controller shifts test_din in on each rising edge of test_clk while test_csn
 | 10 | ref | idle replica of the detector |
 | 11 | iq | current of Idq/100 into a pin held at 0.9 V |
 
-The mux gates break before they make, with 10 to 20 ns between one gate opening and the next closing.
+The mux gates break before they make, with 10 to 20 ns between one gate opening and the next closing. A wrong key never reaches the pin, which the controller bench checks in RTL over every frame it sends (logic bench) and the locked bench checks on the transistors.
+
+The controller is routed by the stock OpenROAD flow for sky130hd (`flow/run_flow.tcl`, flow bench) and timed by OpenSTA with each Liberty alone, at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V), the nearest that the kit ships to the specification's core supply range. test_clk is a 40 ns clock and test_csn a clock of its own for the frame marker, with a derate of 0.95 early and 1.05 late. The figures below are from `signoff sim` of the flow bench on commit d68e6b2.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Setup slack | 5.53 ns | 5.78 ns |
+| Hold slack | 0.91 ns | 0.25 ns |
+| Detailed-route violations | 0 | |
+| Cells | 114 and 46 taps, 25 registers, 22 clock buffers | |
+| Cell area and die | 1,469 um2 on 3,860 um2 | |
 
 ## Production test
 
-The quiescent current is read in mode iq with atest held at 0.9 V, where the pin sources Idq/100 (40.5 uA against 41.2 uA at tt). The copy is within 4.0% of Idq/100 at every corner and within -9.0% to 5.7% at three sigma over 30 mismatch samples at tt (iqcopy bench). The output power is read in mode det and then in mode ref, and the reading is det less ref. The reading is turned into dBm by the law in `meas/detector_law.txt`, measured at tt by `make calibrate` on the extracted core and scaled by the reading at 10 dBm. The detector's worst error against the true output power at 0, 5 and 10 dBm is 0.50 dB at ss_cold over the five corners, 0.45 dB over eight mismatch samples at tt and 0.63 dB over the crossings (detector bench). While the controller is locked, after a frame with one key bit wrong and after a reset with no frame, the pin draws at most 2.2 nA with atest forced to 0 V or to vdd (locked bench).
+The quiescent current is read in mode iq with atest held at 0.9 V, where the pin sources Idq/100 (40.5 uA against 41.2 uA at tt). The copy is within 4.0% of Idq/100 at every corner and within -9.0% to 5.7% at three sigma over 30 mismatch samples at tt (iqcopy bench). The output power is read in mode det and then in mode ref, and the reading is det less ref. The reading is turned into dBm by the law in `meas/detector_law.txt`, measured at tt by `make calibrate` on the extracted core and scaled by the reading at 10 dBm. The detector's worst error against the true output power at 0, 5 and 10 dBm is 0.50 dB at ss_cold over the five corners, 0.45 dB over eight mismatch samples at tt and 0.63 dB over the crossings (detector bench). While the controller is locked, after a frame with one key bit wrong and after a reset with no frame, the pin draws at most 2.2 nA with atest forced to 0 V or to vdd (locked bench). These figures are from the `make test` of commit a487bec.
 
-## Supplies and enable
+![Detector law](plots/detector_law.png)
+
+## Power-up sequence
 
 The two supplies may come up or go down in either order. With vdd absent, a vdd sense of g5v0d10v5 devices on vpa clamps vg2 and vg1 and sets the bias level shifter off, so M1's drain sits at 0.12 V at tt, and every device stays within its rating with vpa rising to 3.6 V while vdd is absent and with vdd collapsing under a running PA (order benches). When en rises, vg2 comes up first and vg1 is released after an RC delay of about 0.4 us; when en falls, the driver bias and vg1 go first and vg2 follows after the delay. While vg2 is up and vg1 is held, vg1 sits on an idle bias at which M1 carries about 0.5 mA, so the stack's middle node cannot float up toward vg2.
 
-Across the edges of en with the tone 3 dB above the compression drive at 3.6 V, every g5v0d10v5 device stays under 4.8 V, but thin-oxide devices exceed 1.98 V at the fast corners (edge benches): the enable logic's NAND nfet reaches 2.10 V when its floating series node is pulled below ground, the driver reaches 2.18 V across its drain and 2.14 V across its gate while it turns on or off with the tone present, and the vg1 clamp reaches 2.34 V gate to source when the driver's turn-on step pulls vg1 below ground. These rows are open. The core supply at the fast corners equals the thin-oxide limit, so a thin device at a rail exceeds it with any coupled edge, and the design notes give the three variants tried.
+Across the edges of en with the tone 3 dB above the compression drive at 3.6 V, every g5v0d10v5 device stays under 4.8 V, but thin-oxide devices exceed 1.98 V at the fast corners (edge benches): the enable logic's NAND nfet reaches 2.10 V when its floating series node is pulled below ground, the driver reaches 2.18 V from drain to source as it turns on into the tone and 2.14 V from gate to drain while it is off with the tone present, and the vg1 clamp reaches 2.34 V gate to source when the driver's turn-on step pulls vg1 below ground. These rows are open. The core supply at the fast corners equals the thin-oxide limit, so a thin device at a rail exceeds it with any coupled edge, and the design notes give the three variants tried.
 
 ## Power-down
 
@@ -130,13 +256,13 @@ With en low the OTA, mirrors, follower, dividers, detector bias, sense mirror an
 
 ## Layout
 
-pa_driver, pa_stack and pa_bias are drawn by one Magic script each (`layout/`), which places the kit's device generators and draws the straps. Each passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in LVS, in a sign-off configuration of its own that also holds one row on the block alone. The views below are rendered from the built GDS by `doc/plots/layout.py` (`make plots`).
+pa_driver, pa_stack and pa_bias are drawn by one Magic script each (`layout/`), which places the kit's device generators and draws the straps. Each passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in LVS, in a sign-off configuration of its own that also holds one row on the block alone. The views below are rendered from the built GDS by `doc/plots/layout.py` (`make plots`, which also draws the curves of this datasheet by gnuplot through `doc/plots/plots.tcl`).
 
 | Block | Size | Area | Extracted wiring capacitance | Row on the block alone |
 |---|---|---|---|---|
 | pa_driver | 97.4 um by 88.0 um | 8,564 um2 | 551 fF | driver gain into the stack's gate, at least 8.6 dB |
 | pa_stack | 164.0 um by 124.0 um | 20,336 um2 | 1,879 fF | drain current over replica current, 47.5 to 52.5 |
-| pa_bias | 110.1 um by 98.5 um | 10,945 um2 | 1,196 fF | vg2 over vpa, 0.70 to 0.74 |
+| pa_bias | 110.6 um by 99.0 um | 10,945 um2 | 1,196 fF | vg2 over vpa, 0.70 to 0.74 |
 
 In pa_stack the thin row holds, from one end to the other, a dummy, half of M1, half of the sense copy, the replica, the other half of the sense copy, the other half of M1 and a dummy, and the cascode row above repeats the order, so the replica sits at the centroid of the output devices and the sense copy is symmetric about it. Each row has its own substrate ring. The MIMs of the DC block, the vg1 and vg2 decoupling and the drain shunt fill the area above the array.
 

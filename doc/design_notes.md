@@ -117,6 +117,43 @@ A pace source with a corner every 8 ps made ngspice cut its step after every bre
 ### Stress across the enable edges too slow for sign-off
 The stress run with the tone on while en falls and rises needed 1.2 us of tone at an 8 ps step and took 7 minutes at tt, over the 3 minutes allowed for one run, and writing every node for the peak of every device would have taken gigabytes. The run is now two benches, one for each edge, of 0.8 us with a largest step of 16 ps (25 points a period). The deck has meas/peaks.tcl write a control file from its own netlist after the transient, and ngspice prints the peak terminal voltages of every device itself, so the raw file holds only the drive and the bias nodes.
 
+### Infinite values passed the raw-file reader
+Tcl reads "inf" as a number, so a raw file holding an infinite value passed the reader, and only the ACPR code looked for it. The number check that every raw and meta file goes through now refuses infinite and undefined values (test number-1).
+
+## Model
+
+### Transistor gain 1.3 dB low in the model sweep
+The first model sweep read 20.89 dB of small-signal gain at tt against 22.18 dB from the sparam bench, and ngspice ran on several threads. The header that signoff gives a command bench carries the kit's models but not the kit's ngspice settings (ngbehavior=hsa), so nf was read against W differently. The bench now writes its own .spiceinit with those settings and one thread, and runs ngspice with OMP_NUM_THREADS=1.
+
+### Kit buffer missing from the sweep netlist
+A command bench's netlist holds only the cells listed in its cell key, so the kit buffers that drive the mux selects were undefined. sky130_fd_sc_hd__buf_2 is listed beside the five blocks.
+
+### Sweep over its time budget
+Nine drive points took 3 min 22 s at tt on the extracted core. Eight points (-20, -8, -5, -3, -1.5, 0, +2 and +4 dB about the compression drive) take 2.5 to 3 minutes at each corner, and move the difference at the compression drive by at most 0.04 dB from the nine-point fit.
+
+### Rapp residual set by the gain expansion
+The stack's gain rises by about 0.7 dB before it compresses, which no Rapp law follows, so the AM-AM fit leaves up to 0.25 dB rms. A fit is refused above 0.5 dB rms, the agreement that the model must reach, and above 3 degrees rms for AM-PM.
+
+### ACPR run time grew with the square of the record
+One ngspice run of the whole 32768-sample record spent 12.4 s in ngspice alone, because a PWL source's point list is scanned at every step. The record runs as eight pieces of 4096 samples from time zero, which is exact because the model has no memory.
+
+### Solver tolerance showed as distortion
+ngspice's default tolerances left about 0.1% error on the model's output, which moved the ACPR by 0.05 dB. The ACPR deck sets reltol=1e-7 and vntol=1e-12, and the output then agrees with the law to about 1e-7.
+
+## Controller flow
+
+### Delay buffers broke placement after the clock tree
+The tree builder took the 25 data loads of test_csn as macro sinks and padded the register branch with about 150 delay buffers, and placement after the tree failed (DPL-0036). The controller has no macro, so the tree is built with -no_insertion_delay.
+
+### False hold misses from tester skew on test_csn
+Tester skew was first given as early and late source latency on the test_csn clock, which counted twice on paths inside that clock and gave hold misses of -2.3 and -3.4 ns. The skew is now a 2 ns uncertainty between test_clk and test_csn only.
+
+### Global placement on every core
+With all eight cores, global placement spun at about 590% CPU for 22 s. The flow runs on one thread (NUM_CORES = 1), with the same result.
+
+### Tools writing outside the work folder
+KLayout and the image writer wrote into HOME, and Qt into /tmp. The flow script sets HOME and XDG_RUNTIME_DIR under build/flow and clears the calling make's MAKEFLAGS.
+
 ## Layout
 
 ### Generator coordinates doubled
