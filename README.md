@@ -21,7 +21,7 @@ foghorn-drive is a 2.44 GHz class-AB power-amplifier driver hard macro in SKY130
 
 ## Results
 
-pa_driver, pa_stack and pa_bias are drawn and signed off in configurations of their own (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on each block alone). The figures below come from the extracted core: those three blocks simulated from their extracted layouts with capacitance, det_env, test_mux and the kit buffers on their schematics with estimated wire loads on the nets that reach them, and 0.2 pF on each pad. They are from one `make test` on a clean clone of commit a487bec, which ran `signoff run` on each configuration in `signoff/`, over the five corners of the specification (tt; ss at 1.62 V and 3.0 V, -40 C and 85 C; ff at 1.98 V and 3.6 V, -40 C and 85 C). The stress rows run at 3.6 V at every corner. Mismatch rows are fixed-seed samples at tt, eight for the detector and the quiescent power and thirty for the current copy.
+pa_driver, pa_stack and pa_bias are drawn and signed off in configurations of their own (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on each block alone). The figures below come from the extracted core: those three blocks simulated from their extracted layouts with capacitance, det_env, test_mux and the kit buffers on their schematics with estimated wire loads on the nets that reach them, and 0.2 pF on each pad. They are from one `make test` on a clean clone of commit 9029c0b (2,648 s), which ran `signoff run` on each configuration in `signoff/`, over the five corners of the specification (tt; ss at 1.62 V and 3.0 V, -40 C and 85 C; ff at 1.98 V and 3.6 V, -40 C and 85 C). The stress rows run at 3.6 V at every corner. Mismatch rows are fixed-seed samples at tt, eight for the detector and the quiescent power and thirty for the current copy.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -65,7 +65,7 @@ pa_driver, pa_stack and pa_bias are drawn and signed off in configurations of th
 
 The crossings of the specification's ranges (slow process at the high supplies, fast process at the low supplies, and passives against transistors) run in CI as a configuration of their own, `signoff/crossings.toml`, on the same extracted core. Every row of the chain is met there, with the least output power 10.6 dBm at ff, -40 C, 1.62 V and 3.0 V, and the least PAE 21.3% at ff, -40 C, 3.6 V with high resistors and capacitors. The datasheet has the whole table.
 
-The model and flow rows are from `signoff sim` of the model bench at each corner and of the flow bench on commit d68e6b2; the model is fitted at each corner to a drive sweep of the extracted core. The four thin-oxide rows across the enable edges are missed after three attempts, and the PAE stretch row is missed. `signoff/pending` lists them, and CI prints it. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every figure with its source and run, the plots, the register map and the test procedure.
+The earlier clean-clone runs of commits a487bec and 71f171f read the same values for every row of the circuit. The model is fitted at each corner to a drive sweep of the extracted core in the same run. The four thin-oxide rows across the enable edges are missed after three attempts, and the PAE stretch row is missed. `signoff/pending` lists them, and CI prints it. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every figure with its source and run, the plots, the register map and the test procedure.
 
 ## Use
 

@@ -82,7 +82,7 @@ The stress, supply-order and enable-edge rows take vpa at 3.6 V at every corner.
 
 ## Electrical characteristics
 
-Each row gives the least, typical and greatest value over the five corners and the six crossings, from the extracted core. The crossings run the chain's rows only, so the whole-circuit, supply-order, edge and locked-pin rows are over the five corners. The figures are from one `make test` on a clean clone of commit a487bec, and the table was written by `doc/tables.tcl` from that run's values files (build/signoff/foghorn_drive/spec/values.csv and build/signoff/crossings/spec/values.csv). No later change to the circuit or its benches moves a figure, and the same run of commit 71f171f read the same values. Units are those of the limit column, and mismatch rows follow the table.
+Each row gives the least, typical and greatest value over the five corners and the six crossings, from the extracted core. The crossings run the chain's rows only, so the whole-circuit, supply-order, edge and locked-pin rows are over the five corners. The figures are from one `make test` on a clean clone of commit 9029c0b, and the table was written by `doc/tables.tcl` from that run's values files (build/signoff/foghorn_drive/spec/values.csv and build/signoff/crossings/spec/values.csv). The earlier runs of commits a487bec and 71f171f read the same values for every row of the circuit. Units are those of the limit column, and mismatch rows follow the table.
 
 | Figure | Limit | Min | Typ | Max | Bench |
 |---|---|---|---|---|---|
@@ -117,22 +117,22 @@ The four thin-oxide rows across the enable edges are missed at the fast corners.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
-| Quiescent power, eight mismatch samples at tt | at most 40 mW | 21.7 mW, sample 3 | quiescent bench, extracted core, a487bec |
-| Detector error, eight mismatch samples at tt | at most 1.5 dB | 0.45 dB, sample 2 | detector bench, extracted core, a487bec |
-| Test-pin copy error in mode iq, 30 mismatch samples at tt | within 10% at three sigma | -9.0% to 5.7% | iqcopy bench, extracted core, a487bec |
-| Power-down supply current, all supplies, ff_hot | reported | 22.1 uA | powerdown bench, extracted core, a487bec |
-| PAE at the compression drive at tt (stretch) | at least 30% | 25.1%, missed | large bench, extracted core, a487bec |
-| Model output power against the transistors at the compression drive | at most 0.5 dB | 0.18 dB at worst (tt) | model bench, model and extracted core, d68e6b2 |
-| ACPR at 6 dB back-off (stretch) | at most -30 dBc | -43.9 dBc at worst (ss_hot) | model bench, model, d68e6b2 |
-| Controller setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 5.53 ns setup, 0.25 ns hold at worst | flow bench, routed controller, d68e6b2 |
-| Controller detailed-route violations | 0 | 0 | flow bench, routed controller, d68e6b2 |
-| Controller bench failures, wrong-key routes, unknown outputs after reset | 0 | 0, 0, 0 | logic bench, RTL, a487bec |
+| Quiescent power, eight mismatch samples at tt | at most 40 mW | 21.7 mW, sample 3 | quiescent bench, extracted core, 9029c0b |
+| Detector error, eight mismatch samples at tt | at most 1.5 dB | 0.45 dB, sample 2 | detector bench, extracted core, 9029c0b |
+| Test-pin copy error in mode iq, 30 mismatch samples at tt | within 10% at three sigma | -9.0% to 5.7% | iqcopy bench, extracted core, 9029c0b |
+| Power-down supply current, all supplies, ff_hot | reported | 22.1 uA | powerdown bench, extracted core, 9029c0b |
+| PAE at the compression drive at tt (stretch) | at least 30% | 25.1%, missed | large bench, extracted core, 9029c0b |
+| Model output power against the transistors at the compression drive | at most 0.5 dB | 0.18 dB at worst (tt) | model bench, model and extracted core, 9029c0b |
+| ACPR at 6 dB back-off (stretch) | at most -30 dBc | -43.9 dBc at worst (ss_hot) | model bench, model, 9029c0b |
+| Controller setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 5.53 ns setup, 0.25 ns hold at worst | flow bench, routed controller, 9029c0b |
+| Controller detailed-route violations | 0 | 0 | flow bench, routed controller, 9029c0b |
+| Controller bench failures, wrong-key routes, unknown outputs after reset | 0 | 0, 0, 0 | logic bench, RTL, 9029c0b |
 
-The model and flow runs are `signoff sim` of the model bench at each of the five corners and of the flow bench, on commit d68e6b2.
+The model and flow figures come from the same run, whose model bench fits the law at each corner to a drive sweep of the extracted core.
 
 ## Crossings of the ranges
 
-The same rows were run at corners that the specification's ranges allow but the five corners leave out (configuration `crossings`, in the same `make test` of commit a487bec, extracted core). Every row is met.
+The same rows were run at corners that the specification's ranges allow but the five corners leave out (configuration `crossings`, in the same `make test` of commit 9029c0b, extracted core). Every row is met.
 
 | Row | tt | ss, -40 C, 1.98 V, 3.6 V | ss, 85 C, 1.98 V, 3.6 V | ff, -40 C, 1.62 V, 3.0 V | ff, 85 C, 1.62 V, 3.0 V | ss, 85 C, low R and C | ff, -40 C, high R and C |
 |---|---|---|---|---|---|---|---|
@@ -152,7 +152,7 @@ The supply columns give vdd and then vpa. The stress rows take vpa at 3.6 V at e
 
 ## Power sweep at typical
 
-`make characterise` sweeps the available input power in 2 dB steps at tt (3.3 V, 1.8 V, 25 C) on the extracted core and writes `doc/sweep_tt.txt` (the last run of it was on commit d68e6b2, with the same figures as the a487bec run).
+`make characterise` sweeps the available input power in 2 dB steps at tt (3.3 V, 1.8 V, 25 C) on the extracted core and writes `doc/sweep_tt.txt` (last run on commit d68e6b2).
 
 ![Power sweep at tt](plots/sweep_tt.png)
 
@@ -183,7 +183,7 @@ The gain rises by 0.7 dB before it compresses, as a class-AB stack does, and the
 
 The complex-baseband model `model/foghorn_drive.va` is written in Verilog-A and compiled by OpenVAF. It takes the complex envelope (peak volts) of the source's open-circuit voltage behind 50 ohm on i_in and q_in, so the available input power is (i^2 + q^2) / 400 W, and drives the complex envelope of the voltage across the 50 ohm load on i_out and q_out, so the output power is (i^2 + q^2) / 100 W. With A the input amplitude, the output amplitude follows Rapp's law, gain A / (1 + (gain A / vsat)^(2 smooth))^(1 / (2 smooth)), and the output phase turns by phase_alpha A^2 / (1 + phase_beta A^2), Saleh's form of AM-PM. The model has no memory.
 
-At each corner the model bench drives the extracted core at eight points from 20 dB below to 4 dB above the compression drive, fits both laws in Tcl (`meas/fit.tcl`), runs the compiled model at the same points in ngspice, and compares the output power at the compression drive. The AM-AM fit leaves 0.12 to 0.25 dB rms, because the class-AB stack's gain rises by about 0.7 dB before it compresses and a Rapp law cannot follow that rise. The figures below are from `signoff sim` of the model bench on commit d68e6b2.
+At each corner the model bench drives the extracted core at eight points from 20 dB below to 4 dB above the compression drive, fits both laws in Tcl (`meas/fit.tcl`), runs the compiled model at the same points in ngspice, and compares the output power at the compression drive. The AM-AM fit leaves 0.12 to 0.25 dB rms, because the class-AB stack's gain rises by about 0.7 dB before it compresses and a Rapp law cannot follow that rise. The figures below are from the model bench in the `make test` of commit 9029c0b.
 
 | Corner | gain | vsat (V) | smooth | phase_alpha (rad/V^2) | phase_beta (1/V^2) | Fit rms, AM-AM and AM-PM | Model (dBm) | Transistors (dBm) | Difference (dB) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -228,7 +228,7 @@ The controller shifts test_din in on each rising edge of test_clk while test_csn
 
 The mux gates break before they make, with 10 to 20 ns between one gate opening and the next closing. A wrong key never reaches the pin, which the controller bench checks in RTL over every frame it sends (logic bench) and the locked bench checks on the transistors.
 
-The controller is routed by the stock OpenROAD flow for sky130hd (`flow/run_flow.tcl`, flow bench) and timed by OpenSTA with each Liberty alone, at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V), the nearest that the kit ships to the specification's core supply range. test_clk is a 40 ns clock and test_csn a clock of its own for the frame marker, with a derate of 0.95 early and 1.05 late. The figures below are from `signoff sim` of the flow bench on commit d68e6b2.
+The controller is routed by the stock OpenROAD flow for sky130hd (`flow/run_flow.tcl`, flow bench) and timed by OpenSTA with each Liberty alone, at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V), the nearest that the kit ships to the specification's core supply range. test_clk is a 40 ns clock and test_csn a clock of its own for the frame marker, with a derate of 0.95 early and 1.05 late. The figures below are from the flow bench in the `make test` of commit 9029c0b.
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -240,7 +240,7 @@ The controller is routed by the stock OpenROAD flow for sky130hd (`flow/run_flow
 
 ## Production test
 
-The quiescent current is read in mode iq with atest held at 0.9 V, where the pin sources Idq/100 (40.5 uA against 41.2 uA at tt). The copy is within 4.0% of Idq/100 at every corner and within -9.0% to 5.7% at three sigma over 30 mismatch samples at tt (iqcopy bench). The output power is read in mode det and then in mode ref, and the reading is det less ref. The reading is turned into dBm by the law in `meas/detector_law.txt`, measured at tt by `make calibrate` on the extracted core and scaled by the reading at 10 dBm. The detector's worst error against the true output power at 0, 5 and 10 dBm is 0.50 dB at ss_cold over the five corners, 0.45 dB over eight mismatch samples at tt and 0.63 dB over the crossings (detector bench). While the controller is locked, after a frame with one key bit wrong and after a reset with no frame, the pin draws at most 2.2 nA with atest forced to 0 V or to vdd (locked bench). These figures are from the `make test` of commit a487bec.
+The quiescent current is read in mode iq with atest held at 0.9 V, where the pin sources Idq/100 (40.5 uA against 41.2 uA at tt). The copy is within 4.0% of Idq/100 at every corner and within -9.0% to 5.7% at three sigma over 30 mismatch samples at tt (iqcopy bench). The output power is read in mode det and then in mode ref, and the reading is det less ref. The reading is turned into dBm by the law in `meas/detector_law.txt`, measured at tt by `make calibrate` on the extracted core and scaled by the reading at 10 dBm. The detector's worst error against the true output power at 0, 5 and 10 dBm is 0.50 dB at ss_cold over the five corners, 0.45 dB over eight mismatch samples at tt and 0.63 dB over the crossings (detector bench). While the controller is locked, after a frame with one key bit wrong and after a reset with no frame, the pin draws at most 2.2 nA with atest forced to 0 V or to vdd (locked bench). These figures are from the `make test` of commit 9029c0b.
 
 ![Detector law](plots/detector_law.png)
 
