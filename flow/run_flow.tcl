@@ -86,7 +86,7 @@ if {$listed != $rule_errors} {
 }
 set violations [expr {$rule_errors + $antenna_nets}]
 
-# slack, one OpenSTA session for each corner, with the Liberty that the
+# slack, one OpenSTA run for each corner, with the Liberty that the
 # flow's final step read
 set final_log [read_text [file join $logs 6_report.log]]
 foreach corner {slow fast} {

@@ -1,6 +1,7 @@
 # Power sweep at the typical corner: output power, gain and efficiency at
 # each drive step, and the 1 dB compression point, written to
-# doc/sweep_tt.txt.
+# doc/sweep_tt.txt. The model bench at tt follows, and its sweep goes to
+# doc/model_tt.txt.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
