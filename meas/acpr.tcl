@@ -282,30 +282,14 @@ proc acpr::deck {name i q device {osdi {}}} {
 # Writes STEM.sp and runs it in its folder, leaving STEM.raw and STEM.log.
 # Earlier results are removed first, so a failed run cannot pass on them.
 proc acpr::run {stem deck} {
+    variable marker
     set stem [file normalize $stem]
-    set folder [file dirname $stem]
-    set name [file tail $stem]
-    file mkdir $folder
+    file mkdir [file dirname $stem]
     file delete -force $stem.raw $stem.log
     set channel [open $stem.sp w]
     puts $channel $deck
     close $channel
-    set here [pwd]
-    cd $folder
-    try {
-        set failed [catch {exec ngspice -b $name.sp >& $name.log} message]
-    } finally {
-        cd $here
-    }
-    if {$failed} {
-        set reason [string trim $message]
-        if {[file readable $stem.log]} {
-            set channel [open $stem.log r]
-            regexp -line {^.*[Ee]rror.*$} [read $channel] reason
-            close $channel
-        }
-        error "ngspice run $stem.sp failed: [string trim $reason]"
-    }
+    rfmeas::run_deck $stem.sp $marker
     return $stem
 }
 

@@ -45,17 +45,6 @@ proc model::spiceinit {dir} {
     close $channel
 }
 
-proc model::simulate {deck marker} {
-    set dir [file dirname $deck]
-    set log [file rootname $deck].log
-    set status [catch {
-        exec env OMP_NUM_THREADS=1 sh -c {cd "$1" && exec ngspice -b "$2"} sh $dir [file tail $deck] >& $log
-    } message]
-    if {$status} {
-        error "ngspice failed on [file tail $deck]: $message"
-    }
-    rfmeas::check_log $log $marker
-}
 
 # sweep
 
@@ -136,7 +125,7 @@ proc model::run_law {dir osdi parameters amplitudes} {
     }
     file delete [file join $dir model_law.out]
     set deck [fill [file join $model::root benches model_law.sp] [file join $dir model_law.sp] $substitutions]
-    simulate $deck "end of model law"
+    rfmeas::run_deck $deck "end of model law"
 
     set values [rfmeas::readmeta [file join $dir model_law.out]]
     set results {}
@@ -223,7 +212,7 @@ proc model::main {} {
     spiceinit $dir
     set deck [fill [file join $root benches model_sweep.sp] [file join $dir model_sweep.sp] [list \
         @header $::env(SIGNOFF_HEADER) @netlist $::env(SIGNOFF_NETLIST) @root $root @offsets $offsets]]
-    simulate $deck "end of model sweep"
+    rfmeas::run_deck $deck "end of model sweep"
     lassign [read_sweep $dir $offsets $model::periods $model::bias] meta points
     set compression [rfmeas::meta $meta drive_dbm]
 

@@ -178,6 +178,29 @@ proc rfmeas::check_log {path marker} {
     return 1
 }
 
+# Runs a deck in its own folder on one thread, leaving its log beside it
+# with the deck's root name. A failed run reports the log's first error
+# line, and a run whose log lacks the marker did not finish.
+proc rfmeas::run_deck {deck marker} {
+    set folder [file dirname [file normalize $deck]]
+    set name [file tail $deck]
+    set log [file join $folder [file rootname $name].log]
+    file delete -force $log
+    if {[catch {
+        exec env OMP_NUM_THREADS=1 sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder $name >& $log
+    } message]} {
+        set reason [string trim $message]
+        if {[file readable $log]} {
+            set channel [open $log r]
+            regexp -line {^.*[Ee]rror.*$} [read $channel] reason
+            close $channel
+        }
+        error "ngspice failed on $name: [string trim $reason]"
+    }
+    check_log $log $marker
+    return $log
+}
+
 # waveform arithmetic
 
 # Linear interpolation of (time, value) at t, with time ascending.

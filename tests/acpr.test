@@ -245,7 +245,7 @@ test output-9 {a failing deck stops the run with its error} -setup {
     acpr::run [file join $folder broken] [acpr::deck broken {0.0 0.1} {0.0 0.0} "xbroken i_in q_in i_out q_out missing_cell"]
 } -cleanup {
     removeDirectory acpr_run
-} -returnCodes error -match glob -result {ngspice run *broken.sp failed: Error: unknown subckt*}
+} -returnCodes error -match glob -result {ngspice failed on broken.sp: Error: unknown subckt*}
 
 # refused inputs
 

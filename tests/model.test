@@ -173,7 +173,7 @@ test deck-2 {a deck that stops on an undefined cell fails its run} -setup {
     set deck [makeFile "broken deck\nxload a 0 missing_cell\n.control\nop\necho \"end of model law\"\n.endc\n.end" \
         broken.sp $dir]
 } -body {
-    model::simulate $deck "end of model law"
+    rfmeas::run_deck $deck "end of model law"
 } -cleanup {
     removeDirectory broken
 } -returnCodes error -match glob -result {ngspice failed on broken.sp*}
