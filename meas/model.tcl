@@ -45,7 +45,6 @@ proc model::spiceinit {dir} {
     close $channel
 }
 
-
 # sweep
 
 # Reads the points of a drive sweep: the available drive (dBm), the input
