@@ -28,9 +28,10 @@ bdrive source 0 v = (v(level1) * min(max((time - 2.00u) / 2n, 0), 1)
 + + (v(level3) - v(level2)) * min(max((time - 2.26u) / 2n, 0), 1)) * sin(2 * pi * 2.44e9 * time)
 vport1 rfin source dc 0 ac 1 portnum 1 z0 50
 
-* breakpoints every 16 ps once the tone starts hold the time step
-vpace pace 0 pwl(0 0 16p 1 32p 0) r=0 td=1.99u
-rpace pace 0 1k
+* a 7.7 GHz sine across a lone capacitor holds ngspice's truncation-error
+* step near 10 ps once the tone starts, with no breakpoints to cut it
+vpace pace 0 sin(0 1 7.7g 1.99u)
+cpace pace 0 1p
 xdut rfin rfout vpa vdd 0 iref en atest test_clk test_csn test_din test_rst_n foghorn_drive
 xmatch rfout load 0 bench_match
 vport2 load 0 dc 0 ac 0 portnum 2 z0 50

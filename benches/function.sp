@@ -22,10 +22,11 @@ ratest atest 0 10meg
 vamplitude amplitude 0 dc 0
 bdrive source 0 v = v(amplitude) * min(max((time - 1.5u) / 3n, 0), 1) * sin(2 * pi * 2.44e9 * time)
 
-* breakpoints every 4 ps once the tone starts hold the time step, which
-* stays coarse over the power-up before it
-vpace pace 0 pwl(0 0 4p 1 8p 0) r=0 td=1.49u
-rpace pace 0 1k
+* a 30 GHz sine across a lone capacitor holds ngspice's truncation-error
+* step near 2.5 ps once the tone starts, with no breakpoints to cut it,
+* and leaves it coarse over the power-up before it
+vpace pace 0 sin(0 1 30g 1.49u)
+cpace pace 0 1p
 vport1 rfin source dc 0 ac 1 portnum 1 z0 50
 xdut rfin rfout vpa vdd 0 iref en atest test_clk test_csn test_din test_rst_n foghorn_drive
 xmatch rfout load 0 bench_match

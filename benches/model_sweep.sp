@@ -35,12 +35,14 @@ set compression = "$&drive_dbm"
 destroy all
 
 * each point starts from the operating point, as the large bench does
+* with a largest step of 8 ps (51 points a period), which reads 0.04 dB
+* under a 4 ps step at tt in half the time
 set index = 0
 foreach offset @offsets
   let point_dbm = $compression + $offset
   let open_circuit = sqrt(8 * 50 * 1e-3 * 10^(point_dbm / 10))
   alter vamplitude dc = $&open_circuit
-  tran 2p 40n 24n 4p
+  tran 4p 40n 24n 8p
   linearize v(source) v(load) v(vdd) vdd#branch v(vpa) vpa#branch v(refsup) vref#branch v(xdut.vg1) v(xdut.vg2)
   write model_point_{$index}.raw v(source) v(load) v(vdd) vdd#branch v(vpa) vpa#branch v(refsup) vref#branch v(xdut.vg1) v(xdut.vg2)
   echo "drive_$index $&point_dbm" >> model_sweep.meta
