@@ -21,7 +21,7 @@ foghorn-drive is a 2.44 GHz class-AB power-amplifier driver hard macro in SKY130
 
 ## Results
 
-pa_driver, pa_stack and pa_bias are drawn and signed off in configurations of their own (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on each block alone). The figures below come from the extracted core: those three blocks simulated from their extracted layouts with capacitance, det_env, test_mux and the kit buffers on their schematics with estimated wire loads on the nets that reach them, and 0.2 pF on each pad. They are from one `make test` on a clean clone of commit 9029c0b (2,648 s), which ran `signoff run` on each configuration in `signoff/`, over the five corners of the specification (tt; ss at 1.62 V and 3.0 V, -40 C and 85 C; ff at 1.98 V and 3.6 V, -40 C and 85 C). The stress rows run at 3.6 V at every corner. Mismatch rows are fixed-seed samples at tt, eight for the detector and the quiescent power and thirty for the current copy.
+pa_driver, pa_stack and pa_bias are drawn and signed off in configurations of their own (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on each block alone). The figures below come from the extracted core: those three blocks simulated from their extracted layouts with capacitance, det_env, test_mux and the kit buffers on their schematics with estimated wire loads on the nets that reach them, and 0.2 pF on each pad. They are from one `make test` on a clean clone of commit d214f21 (2,648 s), which ran `signoff run` on each configuration in `signoff/`, over the five corners of the specification (tt; ss at 1.62 V and 3.0 V, -40 C and 85 C; ff at 1.98 V and 3.6 V, -40 C and 85 C). The stress rows run at 3.6 V at every corner. Mismatch rows are fixed-seed samples at tt, eight for the detector and the quiescent power and thirty for the current copy.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -35,9 +35,9 @@ pa_driver, pa_stack and pa_bias are drawn and signed off in configurations of th
 | Peak g5v0d10v5 \|Vds\|, same drive | at most 5.5 V | 3.88 V | 3.90 V, ss_cold | stress bench, extracted core |
 | Peak voltage across a MIM capacitor, same drive | at most 5 V | 3.50 V | 3.53 V, ff_cold | stress bench, extracted core |
 | Quiescent power | at most 40 mW | 20.0 mW | 21.7 mW, mismatch sample 3 | quiescent bench, extracted core |
-| Detector reading error at 0, 5 and 10 dBm | at most 1.5 dB | 0.03 dB | 0.50 dB, ss_cold | detector bench, extracted core |
+| Detector reading error at 0, 5 and 10 dBm | at most 1.5 dB | 0.04 dB | 0.49 dB, ss_cold | detector bench, extracted core |
 | Same, eight mismatch samples | at most 1.5 dB | | 0.45 dB, sample 2 | detector bench, extracted core |
-| Whole circuit from PA enable, output power | at least 10 dBm | 11.54 dBm | 11.12 dBm, ss_cold | function bench, extracted core |
+| Whole circuit from PA enable, output power | at least 10 dBm | 11.51 dBm | 11.10 dBm, ss_cold | function bench, extracted core |
 | Bias loop phase margin | at least 45 deg | 101 deg | 96 deg, ss_cold | loop bench, extracted core |
 | Quiescent current settling after PA enable | at most 5 us | 0.36 us | 0.46 us, ss_cold | startup bench, extracted core |
 | Test-pin current in mode iq against Idq/100 | within 10% | 1.8% | 4.0%, ss_cold | iqcopy bench, extracted core |
@@ -58,7 +58,7 @@ pa_driver, pa_stack and pa_bias are drawn and signed off in configurations of th
 | PAE at typical (stretch) | at least 30% | 25.1%, missed | | large bench, extracted core |
 | Model output power against the transistors at the compression drive | at most 0.5 dB | 0.18 dB | 0.18 dB, tt | model bench, model against extracted core |
 | ACPR, pi/4-DQPSK at 6 dB back-off (stretch) | at most -30 dBc | -48.4 dBc | -43.9 dBc, ss_hot | model bench, model |
-| Model output power at the compression drive | at least 10 dBm | 11.32 dBm | 10.96 dBm, ss_cold | model bench, model |
+| Model output power at the compression drive | at least 10 dBm | 11.29 dBm | 10.92 dBm, ss_cold | model bench, model |
 | Controller setup slack, slow and fast Liberty, 5% derate | at least 0 ns | | 5.53 ns, slow | flow bench, routed controller |
 | Controller hold slack, same | at least 0 ns | | 0.25 ns, fast | flow bench, routed controller |
 | Controller detailed-route violations | 0 | | 0 | flow bench, routed controller |

@@ -82,7 +82,7 @@ The stress, supply-order and enable-edge rows take vpa at 3.6 V at every corner.
 
 ## Electrical characteristics
 
-Each row gives the least, typical and greatest value over the five corners and the six crossings, from the extracted core. The crossings run the chain's rows only, so the whole-circuit, supply-order, edge and locked-pin rows are over the five corners. The figures are from one `make test` on a clean clone of commit 9029c0b, and the table was written by `doc/tables.tcl` from that run's values files (build/signoff/foghorn_drive/spec/values.csv and build/signoff/crossings/spec/values.csv). The earlier runs of commits a487bec and 71f171f read the same values for every row of the circuit. Units are those of the limit column, and mismatch rows follow the table.
+Each row gives the least, typical and greatest value over the five corners and the six crossings, from the extracted core. The crossings run the chain's rows only, so the whole-circuit, supply-order, edge and locked-pin rows are over the five corners. The figures are from one `make test` on a clean clone of commit d214f21, and the table was written by `doc/tables.tcl` from that run's values files (build/signoff/foghorn_drive/spec/values.csv and build/signoff/crossings/spec/values.csv). The earlier runs of commits a487bec and 71f171f read the same values for every row of the circuit. Units are those of the limit column, and mismatch rows follow the table.
 
 | Figure | Limit | Min | Typ | Max | Bench |
 |---|---|---|---|---|---|
@@ -96,8 +96,8 @@ Each row gives the least, typical and greatest value over the five corners and t
 | Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.73 (ff_hot_low) | 3.88 | 3.94 (ss_cold_high) | stress |
 | Peak voltage across a MIM capacitor, same | at most 5 V | 3.46 (ss_hot_high) | 3.50 | 3.53 (ff_cold_low) | stress |
 | Quiescent power | at most 40 mW | 17.7 (ss_hot_rclow) | 20.0 | 22.4 (ff_cold_rchigh) | quiescent |
-| Detector error at 0, 5 and 10 dBm | at most 1.5 dB | 0.03 | 0.03 | 0.63 (ff_cold_rchigh) | detector |
-| Whole circuit from PA enable, output power | at least 10 dBm | 11.12 (ss_cold) | 11.54 | 11.69 (ff_hot) | function |
+| Detector error at 0, 5 and 10 dBm | at most 1.5 dB | 0.04 | 0.04 | 0.62 (ff_cold_rchigh) | detector |
+| Whole circuit from PA enable, output power | at least 10 dBm | 11.10 (ss_cold) | 11.51 | 11.67 (ff_hot) | function |
 | Bias loop phase margin | at least 45 deg | 89 (ff_cold_rchigh) | 101 | 104 (ff_hot_low) | loop |
 | Quiescent current settling after PA enable | at most 5 us | 0.27 (ff_cold) | 0.36 | 0.46 (ss_cold) | startup |
 | Test-pin copy error in mode iq | at most 10% | 0.5 (ff_cold_rchigh) | 1.8 | 5.1 (ss_cold_high) | iqcopy |
@@ -117,22 +117,22 @@ The four thin-oxide rows across the enable edges are missed at the fast corners.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
-| Quiescent power, eight mismatch samples at tt | at most 40 mW | 21.7 mW, sample 3 | quiescent bench, extracted core, 9029c0b |
-| Detector error, eight mismatch samples at tt | at most 1.5 dB | 0.45 dB, sample 2 | detector bench, extracted core, 9029c0b |
-| Test-pin copy error in mode iq, 30 mismatch samples at tt | within 10% at three sigma | -9.0% to 5.7% | iqcopy bench, extracted core, 9029c0b |
-| Power-down supply current, all supplies, ff_hot | reported | 22.1 uA | powerdown bench, extracted core, 9029c0b |
-| PAE at the compression drive at tt (stretch) | at least 30% | 25.1%, missed | large bench, extracted core, 9029c0b |
-| Model output power against the transistors at the compression drive | at most 0.5 dB | 0.18 dB at worst (tt) | model bench, model and extracted core, 9029c0b |
-| ACPR at 6 dB back-off (stretch) | at most -30 dBc | -43.9 dBc at worst (ss_hot) | model bench, model, 9029c0b |
-| Controller setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 5.53 ns setup, 0.25 ns hold at worst | flow bench, routed controller, 9029c0b |
-| Controller detailed-route violations | 0 | 0 | flow bench, routed controller, 9029c0b |
-| Controller bench failures, wrong-key routes, unknown outputs after reset | 0 | 0, 0, 0 | logic bench, RTL, 9029c0b |
+| Quiescent power, eight mismatch samples at tt | at most 40 mW | 21.7 mW, sample 3 | quiescent bench, extracted core, d214f21 |
+| Detector error, eight mismatch samples at tt | at most 1.5 dB | 0.45 dB, sample 2 | detector bench, extracted core, d214f21 |
+| Test-pin copy error in mode iq, 30 mismatch samples at tt | within 10% at three sigma | -9.0% to 5.7% | iqcopy bench, extracted core, d214f21 |
+| Power-down supply current, all supplies, ff_hot | reported | 22.1 uA | powerdown bench, extracted core, d214f21 |
+| PAE at the compression drive at tt (stretch) | at least 30% | 25.1%, missed | large bench, extracted core, d214f21 |
+| Model output power against the transistors at the compression drive | at most 0.5 dB | 0.18 dB at worst (tt) | model bench, model and extracted core, d214f21 |
+| ACPR at 6 dB back-off (stretch) | at most -30 dBc | -43.9 dBc at worst (ss_hot) | model bench, model, d214f21 |
+| Controller setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 5.53 ns setup, 0.25 ns hold at worst | flow bench, routed controller, d214f21 |
+| Controller detailed-route violations | 0 | 0 | flow bench, routed controller, d214f21 |
+| Controller bench failures, wrong-key routes, unknown outputs after reset | 0 | 0, 0, 0 | logic bench, RTL, d214f21 |
 
 The model and flow figures come from the same run, whose model bench fits the law at each corner to a drive sweep of the extracted core.
 
 ## Crossings of the ranges
 
-The same rows were run at corners that the specification's ranges allow but the five corners leave out (configuration `crossings`, in the same `make test` of commit 9029c0b, extracted core). Every row is met.
+The same rows were run at corners that the specification's ranges allow but the five corners leave out (configuration `crossings`, in the same `make test` of commit d214f21, extracted core). Every row is met.
 
 | Row | tt | ss, -40 C, 1.98 V, 3.6 V | ss, 85 C, 1.98 V, 3.6 V | ff, -40 C, 1.62 V, 3.0 V | ff, 85 C, 1.62 V, 3.0 V | ss, 85 C, low R and C | ff, -40 C, high R and C |
 |---|---|---|---|---|---|---|---|
@@ -152,7 +152,7 @@ The supply columns give vdd and then vpa. The stress rows take vpa at 3.6 V at e
 
 ## Power sweep at typical
 
-`make characterise` sweeps the available input power in 2 dB steps at tt (3.3 V, 1.8 V, 25 C) on the extracted core and writes `doc/sweep_tt.txt` (last run on commit d68e6b2).
+`make characterise` sweeps the available input power in 2 dB steps at tt (3.3 V, 1.8 V, 25 C) on the extracted core and writes `doc/sweep_tt.txt` (last run on commit d214f21).
 
 ![Power sweep at tt](plots/sweep_tt.png)
 
@@ -183,17 +183,17 @@ The gain rises by 0.7 dB before it compresses, as a class-AB stack does, and the
 
 The complex-baseband model `model/foghorn_drive.va` is written in Verilog-A and compiled by OpenVAF. It takes the complex envelope (peak volts) of the source's open-circuit voltage behind 50 ohm on i_in and q_in, so the available input power is (i^2 + q^2) / 400 W, and drives the complex envelope of the voltage across the 50 ohm load on i_out and q_out, so the output power is (i^2 + q^2) / 100 W. With A the input amplitude, the output amplitude follows Rapp's law, gain A / (1 + (gain A / vsat)^(2 smooth))^(1 / (2 smooth)), and the output phase turns by phase_alpha A^2 / (1 + phase_beta A^2), Saleh's form of AM-PM. The model has no memory.
 
-At each corner the model bench drives the extracted core at eight points from 20 dB below to 4 dB above the compression drive, fits both laws in Tcl (`meas/fit.tcl`), runs the compiled model at the same points in ngspice, and compares the output power at the compression drive. The AM-AM fit leaves 0.12 to 0.25 dB rms, because the class-AB stack's gain rises by about 0.7 dB before it compresses and a Rapp law cannot follow that rise. The figures below are from the model bench in the `make test` of commit 9029c0b.
+At each corner the model bench drives the extracted core at eight points from 20 dB below to 4 dB above the compression drive, fits both laws in Tcl (`meas/fit.tcl`), runs the compiled model at the same points in ngspice, and compares the output power at the compression drive. The AM-AM fit leaves 0.13 to 0.26 dB rms, because the class-AB stack's gain rises by about 0.7 dB before it compresses and a Rapp law cannot follow that rise. The figures below are from the model bench in the `make test` of commit d214f21.
 
 | Corner | gain | vsat (V) | smooth | phase_alpha (rad/V^2) | phase_beta (1/V^2) | Fit rms, AM-AM and AM-PM | Model (dBm) | Transistors (dBm) | Difference (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6.709 | 1.597 | 4.53 | 13.15 | 53.7 | 0.22 dB, 0.18 deg | 11.32 | 11.50 | 0.18 |
-| ss_cold | 7.407 | 1.478 | 4.41 | 13.29 | 30.8 | 0.13 dB, 0.24 deg | 10.96 | 11.08 | 0.12 |
-| ss_hot | 5.113 | 1.331 | 5.49 | 11.76 | 26.0 | 0.25 dB, 0.07 deg | 11.31 | 11.31 | 0.00 |
-| ff_cold | 8.655 | 1.635 | 3.68 | 2.25 | 34.2 | 0.12 dB, 0.20 deg | 11.17 | 11.28 | 0.11 |
-| ff_hot | 4.926 | 1.657 | 4.36 | 6.96 | 43.7 | 0.25 dB, 0.23 deg | 11.48 | 11.66 | 0.17 |
+| tt | 6.681 | 1.593 | 4.60 | 13.14 | 53.6 | 0.22 dB, 0.18 deg | 11.29 | 11.46 | 0.18 |
+| ss_cold | 7.367 | 1.474 | 4.48 | 13.25 | 30.8 | 0.13 dB, 0.24 deg | 10.92 | 11.04 | 0.12 |
+| ss_hot | 5.085 | 1.327 | 5.54 | 11.67 | 25.8 | 0.25 dB, 0.08 deg | 11.27 | 11.27 | 0.00 |
+| ff_cold | 8.628 | 1.629 | 3.75 | 2.26 | 33.8 | 0.13 dB, 0.19 deg | 11.14 | 11.25 | 0.11 |
+| ff_hot | 4.912 | 1.652 | 4.42 | 6.99 | 43.7 | 0.26 dB, 0.22 deg | 11.46 | 11.63 | 0.17 |
 
-The limit on the difference is 0.5 dB. `make characterise` writes the sweep at tt to `doc/model_tt.txt`, from which the plot below is drawn.
+The limit on the difference is 0.5 dB. `make characterise` writes the sweep at tt to `doc/model_tt.txt` (last run on commit d214f21), from which the plot below is drawn.
 
 ![Model against transistors at tt](plots/model_tt.png)
 
@@ -205,7 +205,9 @@ The ACPR figure is computed on the model at each corner with its own fitted law 
 |---|---|---|---|---|---|
 | ACPR (dBc) | -48.4 | -48.4 | -43.9 | -65.8 | -50.2 |
 
-The limit of the stretch row is -30 dBc. With the AM-PM law removed, the tt figure falls to -88.0 dBc, so the regrowth at this back-off comes from AM-PM, which the stack shows as about 11 degrees of phase change up to 4 dB over the compression drive.
+The figures are from the model bench in the `make test` of commit d214f21.
+
+The limit of the stretch row is -30 dBc. With the AM-PM law removed (phase_alpha set to zero in the tt law of the same run, through `meas/acpr.tcl` alone), the tt figure falls to -88.1 dBc, so the regrowth at this back-off comes from AM-PM, which the stack shows as about 11 degrees of phase change up to 4 dB over the compression drive.
 
 ![ACPR spectrum at tt](plots/acpr_tt.png)
 
@@ -228,7 +230,7 @@ The controller shifts test_din in on each rising edge of test_clk while test_csn
 
 The mux gates break before they make, with 10 to 20 ns between one gate opening and the next closing. A wrong key never reaches the pin, which the controller bench checks in RTL over every frame it sends (logic bench) and the locked bench checks on the transistors.
 
-The controller is routed by the stock OpenROAD flow for sky130hd (`flow/run_flow.tcl`, flow bench) and timed by OpenSTA with each Liberty alone, at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V), the nearest that the kit ships to the specification's core supply range. test_clk is a 40 ns clock and test_csn a clock of its own for the frame marker, with a derate of 0.95 early and 1.05 late. The figures below are from the flow bench in the `make test` of commit 9029c0b.
+The controller is routed by the stock OpenROAD flow for sky130hd (`flow/run_flow.tcl`, flow bench) and timed by OpenSTA with each Liberty alone, at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V), the nearest that the kit ships to the specification's core supply range. test_clk is a 40 ns clock and test_csn a clock of its own for the frame marker, with a derate of 0.95 early and 1.05 late. The figures below are from the flow bench in the `make test` of commit d214f21.
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -240,7 +242,7 @@ The controller is routed by the stock OpenROAD flow for sky130hd (`flow/run_flow
 
 ## Production test
 
-The quiescent current is read in mode iq with atest held at 0.9 V, where the pin sources Idq/100 (40.5 uA against 41.2 uA at tt). The copy is within 4.0% of Idq/100 at every corner and within -9.0% to 5.7% at three sigma over 30 mismatch samples at tt (iqcopy bench). The output power is read in mode det and then in mode ref, and the reading is det less ref. The reading is turned into dBm by the law in `meas/detector_law.txt`, measured at tt by `make calibrate` on the extracted core and scaled by the reading at 10 dBm. The detector's worst error against the true output power at 0, 5 and 10 dBm is 0.50 dB at ss_cold over the five corners, 0.45 dB over eight mismatch samples at tt and 0.63 dB over the crossings (detector bench). While the controller is locked, after a frame with one key bit wrong and after a reset with no frame, the pin draws at most 2.2 nA with atest forced to 0 V or to vdd (locked bench). These figures are from the `make test` of commit 9029c0b.
+The quiescent current is read in mode iq with atest held at 0.9 V, where the pin sources Idq/100 (40.5 uA against 41.2 uA at tt). The copy is within 4.0% of Idq/100 at every corner and within -9.0% to 5.7% at three sigma over 30 mismatch samples at tt (iqcopy bench). The output power is read in mode det and then in mode ref, and the reading is det less ref. The reading is turned into dBm by the law in `meas/detector_law.txt`, measured at tt by `make calibrate` on the extracted core (measured again with the decks of commit d214f21) and scaled by the reading at 10 dBm. The detector's worst error against the true output power at 0, 5 and 10 dBm is 0.49 dB at ss_cold over the five corners, 0.45 dB over eight mismatch samples at tt and 0.62 dB over the crossings (detector bench). While the controller is locked, after a frame with one key bit wrong and after a reset with no frame, the pin draws at most 2.2 nA with atest forced to 0 V or to vdd (locked bench). These figures are from the `make test` of commit d214f21.
 
 ![Detector law](plots/detector_law.png)
 

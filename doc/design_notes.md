@@ -115,7 +115,7 @@ The extracted netlists hold one device for each drawn finger, about 400 transist
 A pace source with a corner every 8 ps made ngspice cut its step after every breakpoint, about four accepted points for each one, so a detector run on the extracted core took 10 minutes. With no pacing the tone's own steps were too coarse, and level 1 read 0.4 dB under the 8 ps run. The detector and calibration decks pace at 16 ps (0.1 dB from the 8 ps run, the same in both, so the law absorbs it), and the enable-edge decks, whose tone runs throughout, give the transient a largest step of 16 ps and no breakpoints.
 
 ### Breakpoint pacing held most of the sign-off time
-After each breakpoint ngspice also falls back to a first-order step, so the 16 ps pace cost four steps for each corner and read level 1 about 0.1 dB under a converged run; with 20 detector runs, the whole sign-off took 36 to 46 minutes. The pace is now a sine across a lone 1 pF capacitor, whose charge sets the truncation-error step without a breakpoint. Detector runs at tt, side by side on the eight cores: a 30 GHz pace (steps near 2.5 ps) read level 1 at 0.11 dBm output and 0.0264 V, as the 8 ps breakpoint pace did (0.11 dBm, 0.0265 V), so both are taken as converged; the 16 ps breakpoint pace read 0.02 dBm and 0.0257 V in 291 s; a 7.7 GHz pace reads 0.00 dBm and 0.0255 V in 179 s, and 6 GHz and 4.5 GHz paces read 0.16 dB and 0.29 dB under the converged output power. The detector and calibration decks use the 7.7 GHz pace, the law was measured again with it (make calibrate), and the function bench, which paced at 4 ps, uses a 30 GHz pace: 61 s against 146 s, 11.51 dBm against 11.54 dBm at tt. The model sweep's largest step went from 4 ps to 8 ps (51 points a period): 111 s against 216 s at tt, transistor output power at the compression drive 11.46 dBm against 11.50 dBm, and the model's error 0.176 dB against 0.178 dB.
+After each breakpoint ngspice also falls back to a first-order step, so the 16 ps pace cost four steps for each corner and read level 1 about 0.1 dB under a converged run; with 20 detector runs, the whole sign-off took 36 to 46 minutes. The pace is now a sine across a lone 1 pF capacitor, whose charge sets the truncation-error step without a breakpoint. Detector runs at tt, side by side on the eight cores: a 30 GHz pace (steps near 2.5 ps) read level 1 at 0.11 dBm output and 0.0264 V, as the 8 ps breakpoint pace did (0.11 dBm, 0.0265 V), so both are taken as converged; the 16 ps breakpoint pace read 0.02 dBm and 0.0257 V in 291 s; a 7.7 GHz pace reads 0.00 dBm and 0.0255 V in 179 s, and 6 GHz and 4.5 GHz paces read 0.16 dB and 0.29 dB under the converged output power. The detector and calibration decks use the 7.7 GHz pace, the law was measured again with it (make calibrate), and the function bench, which paced at 4 ps, uses a 30 GHz pace: 61 s against 146 s, 11.51 dBm against 11.54 dBm at tt. The model sweep's largest step went from 4 ps to 8 ps (51 points a period): 111 s against 216 s at tt, transistor output power at the compression drive 11.46 dBm against 11.50 dBm, and the model's error 0.176 dB against 0.178 dB. The whole `.ci/run` on a clean clone of commit d214f21, with an empty HOME, then took 1,219 s, with the same verdict for every row and fault.
 
 ### Stress across the enable edges too slow for sign-off
 The stress run with the tone on while en falls and rises needed 1.2 us of tone at an 8 ps step and took 7 minutes at tt, over the 3 minutes allowed for one run, and writing every node for the peak of every device would have taken gigabytes. The run is now two benches, one for each edge, of 0.8 us with a largest step of 16 ps (25 points a period). The deck has meas/peaks.tcl write a control file from its own netlist after the transient, and ngspice prints the peak terminal voltages of every device itself, so the raw file holds only the drive and the bias nodes.
