@@ -34,9 +34,9 @@ echo "drive_dbm $&drive_dbm" >> model_sweep.meta
 set compression = "$&drive_dbm"
 destroy all
 
-* each point starts from the operating point, as the large bench does
-* with a largest step of 8 ps (51 points a period), which reads 0.04 dB
-* under a 4 ps step at tt in half the time
+* each point starts from the operating point, as the large bench does;
+* the largest step is 8 ps (51 points a period), where the large bench
+* takes 4 ps: 0.04 dB lower at tt in half the time
 set index = 0
 foreach offset @offsets
   let point_dbm = $compression + $offset
