@@ -81,40 +81,9 @@ array set geometry {
 drc off
 load pa_bias -silent
 
-# Boxes are always given in um, because the generators can rescale Magic's
-# internal units during the run.
-proc grid {value} { return [format %.3fum [expr {round($value / 0.005) * 0.005}]] }
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-proc place {x y} { box [grid $x] [grid $y] [grid $x] [grid $y] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc mcon {x y} {
-    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
+proc place {x y} { box [um $x] [um $y] [um $x] [um $y] }
 
 # terminal on m3, joined to its track later
 proc terminal {net x y} {
@@ -126,9 +95,9 @@ proc terminal {net x y} {
 proc ring_tie {net xring x y} {
     rect li [expr {min($xring, $x) - 0.085}] [expr {$y - 0.085}] \
         [expr {max($xring, $x) + 0.085}] [expr {$y + 0.085}]
-    mcon $x $y
-    via1 $x $y
-    via2 $x $y
+    contact mcon $x $y
+    contact via1 $x $y
+    contact via2 $x $y
     terminal $net $x $y
 }
 
@@ -177,13 +146,13 @@ proc mos {name type size x y terms} {
                 set high $stub
                 for {set strip $first} {$strip <= $fingers} {incr strip 2} {
                     set xs [expr {$center + ($strip - $fingers / 2.0) * $pitch}]
-                    via1 $xs $level
+                    contact via1 $xs $level
                     set low [expr {min($low, $xs)}]
                     set high [expr {max($high, $xs)}]
                 }
                 rect m2 [expr {$low - 0.14}] [expr {$level - 0.2}] \
                     [expr {$high + 0.14}] [expr {$level + 0.2}]
-                via2 $stub $level
+                contact via2 $stub $level
                 terminal $net $stub $level
             }
             G {
@@ -193,8 +162,8 @@ proc mos {name type size x y terms} {
                 set level [expr {$top + $gate_pad + 0.13}]
                 rect m1 [expr {min($left, $stub - 0.18)}] [expr {$top + $gate_pad}] \
                     [expr {max($right, $stub + 0.18)}] [expr {$top + $gate_pad + 0.23}]
-                via1 $stub $level
-                via2 $stub $level
+                contact via1 $stub $level
+                contact via2 $stub $level
                 terminal $net $stub $level
             }
             B {
@@ -238,13 +207,13 @@ proc res {name size x y terms} {
         set end [expr {[string index $term 0] eq "t" ? 1 : -1}]
         set xs [expr {$first + [string trim [string range $term 1 end] +] * 0.83}]
         set level [expr {$middle + $end * ($length / 2.0 + 1.0)}]
-        via1 $xs $level
+        contact via1 $xs $level
         set stub $xs
         if {[string index $term end] eq "+"} {
             set stub [expr {$xs + $stub_pitch}]
             rect m2 [expr {$xs - 0.13}] [expr {$level - 0.2}] [expr {$stub + 0.14}] [expr {$level + 0.2}]
         }
-        via2 $stub $level
+        contact via2 $stub $level
         terminal $net $stub $level
     }
 }
@@ -345,7 +314,7 @@ proc stubs {name} {
         set low [expr {min($y, $level) - 0.165}]
         set high [expr {max($low + 0.6, max($y, $level) + 0.165)}]
         rect m3 [expr {$x - 0.21}] $low [expr {$x + 0.21}] $high
-        via3 $x $level
+        contact via3 $x $level
         lappend track_span($name,$net) $x
     }
 }
@@ -395,7 +364,7 @@ lappend track_span(E,delay_rc) [expr {$cap_left + 1.5}]
 set ear_y $track_y(E,vss)
 set ear_x [expr {$cap_left - 0.6}]
 rect m3 [expr {$ear_x - 0.21}] [expr {$ear_y - 0.16}] [expr {$cap_left + 0.2}] [expr {$ear_y + 0.16}]
-via3 $ear_x $ear_y
+contact via3 $ear_x $ear_y
 lappend track_span(E,vss) $ear_x
 
 # band D: thin-oxide logic, level shifter and vg2 clamp
@@ -517,7 +486,7 @@ foreach net $spine_nets {
         if {$net in $band_nets($name)} {
             lappend levels $track_y($name,$net)
             lappend track_span($name,$net) $spine_x
-            via3 $spine_x $track_y($name,$net)
+            contact via3 $spine_x $track_y($name,$net)
         }
     }
     rect m3 [expr {$spine_x - 0.21}] [expr {[tcl::mathfunc::min {*}$levels] - 0.16}] \
@@ -532,19 +501,12 @@ if {$spine_x + 1.0 > $device_left} {
 set block_right [expr {max($block_right, $cap_right)}]
 set outer [list 0.2 0.2 [expr {$block_right + 1.0}] [expr {$band_top(A) + 0.8}]]
 lassign $outer outer_left outer_bottom outer_right outer_top
-foreach side [list \
-    [list $outer_left $outer_bottom $outer_right [expr {$outer_bottom + 0.17}]] \
-    [list $outer_left [expr {$outer_top - 0.17}] $outer_right $outer_top] \
-    [list $outer_left $outer_bottom [expr {$outer_left + 0.17}] $outer_top] \
-    [list [expr {$outer_right - 0.17}] $outer_bottom $outer_right $outer_top] ] {
-    lassign $side x1 y1 x2 y2
-    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    sky130::subconn_draw
-}
+ring p [expr {$outer_left + 0.085}] [expr {$outer_bottom + 0.085}] \
+    [expr {$outer_right - 0.085}] [expr {$outer_top - 0.085}]
 set level [expr {$outer_bottom + 0.085}]
-mcon $spine(vss) $level
-via1 $spine(vss) $level
-via2 $spine(vss) $level
+contact mcon $spine(vss) $level
+contact via1 $spine(vss) $level
+contact via2 $spine(vss) $level
 rect m3 [expr {$spine(vss) - 0.21}] [expr {$level - 0.165}] \
     [expr {$spine(vss) + 0.21}] [expr {$track_y(E,vss) + 0.16}]
 
@@ -558,9 +520,7 @@ foreach name $bands {
         set level $track_y($name,$net)
         rect m4 [expr {$left - 0.17}] [expr {$level - 0.17}] [expr {$right + 0.17}] [expr {$level + 0.17}]
         if {$net in $ports} {
-            box [grid $left] [grid [expr {$level - 0.17}]] [grid [expr {$left + 0.3}]] [grid [expr {$level + 0.17}]]
-            label $net c m4
-            port make
+            pin $net m4 $left [expr {$level - 0.17}] [expr {$left + 0.3}] [expr {$level + 0.17}]
             set ports [lsearch -all -inline -not $ports $net]
         }
     }
