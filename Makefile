@@ -13,7 +13,7 @@ GDS := $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 PEX := $(LAYOUTS:%=$(BUILD)/pex/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rtl layout pex model unit logic signoff test characterise calibrate loadline plots clean
+.PHONY: all netlist rtl layout pex rcx model unit logic signoff test characterise calibrate loadline resistance plots clean
 all: netlist rtl layout pex model
 
 netlist: $(NETLISTS)
@@ -45,6 +45,14 @@ $(BUILD)/pex/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice pex/merge.tc
 	signoff extract -D parasitics=c signoff/$*.toml $*
 	@mkdir -p $(@D)
 	tclsh pex/merge.tcl $(BUILD)/extracted/$*.spice $@
+
+# the stack and driver with wire resistance and every finger apart, as
+# their own configurations extract them, for make resistance
+RCX := $(BUILD)/rcx/pa_stack.spice $(BUILD)/rcx/pa_driver.spice
+rcx: $(RCX)
+
+$(BUILD)/rcx/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice
+	signoff extract signoff/$*.toml $* --to $(@D) --out $(BUILD)/signoff/rcx.$*
 
 # d_cosim library through ngspice's vlnggen, built in its own folder because
 # the script refuses to run beside header files and names its output from a
@@ -95,6 +103,9 @@ calibrate: all
 
 loadline: all
 	tclsh meas/loadline.tcl
+
+resistance: all rcx
+	tclsh meas/resistance.tcl
 
 # datasheet plots: layout views through the python that has klayout, and
 # curves by gnuplot from the records of make characterise and make calibrate
