@@ -23,24 +23,13 @@ set row_gap 2.0
 set column 5.0
 set cap_gap 1.3
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 load pa_stack
 snap internal
 
-proc on_grid {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer left bottom right top} {
-    box values [expr {round($left * 200)}] [expr {round($bottom * 200)}] [expr {round($right * 200)}] [expr {round($top * 200)}]
-    paint $layer
-}
-
-proc pin {name layer left bottom right top} {
-    rect $layer $left $bottom $right $top
-    label $name c $layer
-    port make
-}
-
 proc place {cell name x y {orient 0}} {
-    getcell $cell $orient child 0 0 parent [on_grid $x]um [on_grid $y]um
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
     identify $name
 }
 
@@ -49,28 +38,7 @@ proc bbox {cell} {
     select top cell
     set values [box values]
     load pa_stack
-    return [lmap v $values {expr {$v / 200.0}}]
-}
-
-# via between adjacent metals, metals grown around the cut area
-proc via {cut left bottom right top} {
-    array set below {via1 m1 via2 m2 via3 m3}
-    array set above {via1 m2 via2 m3 via3 m4}
-    rect $below($cut) [expr {$left - 0.06}] [expr {$bottom - 0.06}] [expr {$right + 0.06}] [expr {$top + 0.06}]
-    rect $above($cut) [expr {$left - 0.06}] [expr {$bottom - 0.06}] [expr {$right + 0.06}] [expr {$top + 0.06}]
-    rect $cut $left $bottom $right $top
-}
-
-# stack from metal 1 up to the given metal, with metal 3 pads large enough for the area rule
-proc stack {x y top} {
-    via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    if {$top >= 3} {
-        via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    }
-    if {$top >= 4} {
-        via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-        rect m3 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
-    }
+    return [lmap v $values {magic::i2u $v}]
 }
 
 # via1 column on a source or drain strip, widening the strip only along it
@@ -79,26 +47,20 @@ proc strip_via {x bottom top} {
     rect via1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
 }
 
-# substrate ring on its contact centre line, metal 1 on the left and right sides
-proc ring {diff cont surround left bottom right top} {
-    set hc 0.085
-    set hd [expr {$hc + $surround}]
-    set inset 0.395
-    rect $diff [expr {$left - $hd}] [expr {$bottom - $hd}] [expr {$right + $hd}] [expr {$bottom + $hd}]
-    rect $diff [expr {$left - $hd}] [expr {$top - $hd}] [expr {$right + $hd}] [expr {$top + $hd}]
-    rect $diff [expr {$left - $hd}] [expr {$bottom - $hd}] [expr {$left + $hd}] [expr {$top + $hd}]
-    rect $diff [expr {$right - $hd}] [expr {$bottom - $hd}] [expr {$right + $hd}] [expr {$top + $hd}]
-    rect locali [expr {$left - $hc}] [expr {$bottom - $hc}] [expr {$right + $hc}] [expr {$bottom + $hc}]
-    rect locali [expr {$left - $hc}] [expr {$top - $hc}] [expr {$right + $hc}] [expr {$top + $hc}]
-    rect locali [expr {$left - $hc}] [expr {$bottom - $hc}] [expr {$left + $hc}] [expr {$top + $hc}]
-    rect locali [expr {$right - $hc}] [expr {$bottom - $hc}] [expr {$right + $hc}] [expr {$top + $hc}]
-    rect $cont [expr {$left + $inset}] [expr {$bottom - $hc}] [expr {$right - $inset}] [expr {$bottom + $hc}]
-    rect $cont [expr {$left + $inset}] [expr {$top - $hc}] [expr {$right - $inset}] [expr {$top + $hc}]
-    foreach x [list $left $right] {
-        rect $cont [expr {$x - $hc}] [expr {$bottom + $inset}] [expr {$x + $hc}] [expr {$top - $inset}]
-        rect viali [expr {$x - $hc}] [expr {$bottom + $inset}] [expr {$x + $hc}] [expr {$top - $inset}]
-        rect m1 [expr {$x - 0.2}] [expr {$bottom + 0.3}] [expr {$x + 0.2}] [expr {$top - 0.3}]
+# stretches of left to right that miss every blocked pair
+proc free_spans {left right blocked} {
+    set spans {}
+    set x $left
+    foreach {a b} [lsort -real -stride 2 -index 0 $blocked] {
+        if {$a > $x} {
+            lappend spans $x $a
+        }
+        set x [expr {max($x, $b)}]
     }
+    if {$x < $right} {
+        lappend spans $x $right
+    }
+    return $spans
 }
 
 # device cells
@@ -168,12 +130,16 @@ for {set p [expr {-$main_end - $dummy_nf}]} {$p <= $main_end + $dummy_nf} {incr 
 set m1_left [expr {[thin_x [expr {-$main_end - $dummy_nf}]] - 0.145 - 0.5 - 0.085}]
 set m1_right [expr {[thin_x [expr {$main_end + $dummy_nf}]] + 0.145 + 0.5 + 0.085}]
 set m1_ring_y [expr {$thin_half + 0.9}]
-ring psubdiff psubdiffcont 0 $m1_left [expr {$thin_y - $m1_ring_y}] $m1_right [expr {$thin_y + $m1_ring_y}]
+ring p $m1_left [expr {$thin_y - $m1_ring_y}] $m1_right [expr {$thin_y + $m1_ring_y}]
 
-# thin row sources to vss, through both ring sides
-rect m2 [expr {$m1_left - 0.2}] [expr {$bot_lo - 0.03}] [expr {$m1_right + 0.2}] [expr {$bot_hi + 0.03}]
+# thin row sources on a metal 2 bar, joined to both ring sides
+set source_lo [expr {$bot_lo - 0.03}]
+set source_hi [expr {$bot_hi + 0.03}]
+set source_left [expr {$m1_left - 0.2}]
+set source_right [expr {$m1_right + 0.2}]
+rect m2 $source_left $source_lo $source_right $source_hi
 foreach x [list $m1_left $m1_right] {
-    rect via1 [expr {$x - 0.13}] $bot_lo [expr {$x + 0.13}] $bot_hi
+    via via1 [expr {$x - 0.13}] $bot_lo [expr {$x + 0.13}] $bot_hi
 }
 
 # thin row drains
@@ -240,7 +206,8 @@ foreach p $gate_jumpers {
 foreach p $vg1_jumpers {
     set x [thin_x $p]
     foreach y [list $y_top_stack $y_bot_stack] {
-        stack $x $y 3
+        via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
         rect m2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
     }
     rect m3 [expr {$x - 0.2}] [expr {[lindex $vg1_bus 0] + 0.05}] [expr {$x + 0.2}] [expr {$y_top_stack + 0.2}]
@@ -289,7 +256,7 @@ set m2_left [expr {[thick_x [expr {-$thick_dummy_at - 1}]] - 0.145 - 0.6 - 0.085
 set m2_right [expr {[thick_x [expr {$thick_dummy_at + 1}]] + 0.145 + 0.6 + 0.085}]
 set m2_ring_lo [expr {$thick_y - $thick_half - 0.885}]
 set m2_ring_hi [expr {$thick_y + $thick_half + 0.685}]
-ring mvpsubdiff mvpsubdiffcont 0.06 $m2_left $m2_ring_lo $m2_right $m2_ring_hi
+ring mvp $m2_left $m2_ring_lo $m2_right $m2_ring_hi
 
 # thick row gate bar
 set vg2_bar [list [expr {$thick_y - $thick_half - 0.5}] [expr {$thick_y - $thick_half - 0.16}]]
@@ -303,8 +270,11 @@ set vg2_ties {5 30 38 46}
 rect m3 [expr {$centre_x - [lindex $vg2_ties end] - 0.3}] [expr {$y_vg2 - 0.26}] \
     [expr {$centre_x + [lindex $vg2_ties end] + 0.3}] [expr {$y_vg2 + 0.26}]
 foreach x $vg2_ties {
-    stack [expr {$centre_x - $x}] $y_vg2 3
-    stack [expr {$centre_x + $x}] $y_vg2 3
+    foreach side {-1 1} {
+        set x_tie [expr {$centre_x + $side * $x}]
+        via via1 [expr {$x_tie - 0.13}] [expr {$y_vg2 - 0.13}] [expr {$x_tie + 0.13}] [expr {$y_vg2 + 0.13}]
+        via via2 [expr {$x_tie - 0.14}] [expr {$y_vg2 - 0.14}] [expr {$x_tie + 0.14}] [expr {$y_vg2 + 0.14}]
+    }
 }
 
 # thick dummies tied to the ring
@@ -339,10 +309,10 @@ rect m3 [expr {2 * $centre_x - $mid_b}] [lindex $mid_link 0] $mid_b [lindex $mid
 foreach side {-1 1} {
     set a [expr {$centre_x + $side * ($sense_a - $centre_x + 0.1)}]
     set b [expr {$centre_x + $side * ($sense_b - $centre_x - 0.1)}]
-    rect via2 [expr {min($a, $b)}] [expr {[lindex $sense_link 0] + 0.05}] [expr {max($a, $b)}] [expr {[lindex $sense_link 1] - 0.05}]
+    via via2 [expr {min($a, $b)}] [expr {[lindex $sense_link 0] + 0.05}] [expr {max($a, $b)}] [expr {[lindex $sense_link 1] - 0.05}] 0.05
     set a [expr {$centre_x + $side * ($mid_a - $centre_x + 0.1)}]
     set b [expr {$centre_x + $side * ($mid_b - $centre_x - 0.1)}]
-    rect via2 [expr {min($a, $b)}] [expr {[lindex $mid_link 0] + 0.05}] [expr {max($a, $b)}] [expr {[lindex $mid_link 1] - 0.05}]
+    via via2 [expr {min($a, $b)}] [expr {[lindex $mid_link 0] + 0.05}] [expr {max($a, $b)}] [expr {[lindex $mid_link 1] - 0.05}] 0.05
 }
 
 # drain plates on metals 2 to 4, sense link and rep_top riser
@@ -357,8 +327,8 @@ foreach side {-1 1} {
     set xa [expr {min($a, $b) - 0.13}]
     set xb [expr {max($a, $b) + 0.13}]
     rect m3 $xa $drn2_lo $xb $drn2_hi
-    rect via2 [expr {$xa + 0.05}] [expr {$drn2_lo + 0.05}] [expr {$xb - 0.05}] [expr {$drn2_hi - 0.05}]
-    rect via3 [expr {$xa + 0.07}] [expr {$drn2_lo + 0.07}] [expr {$xb - 0.07}] [expr {$drn2_hi - 0.07}]
+    via via2 [expr {$xa + 0.05}] [expr {$drn2_lo + 0.05}] [expr {$xb - 0.05}] [expr {$drn2_hi - 0.05}] 0.05
+    via via3 [expr {$xa + 0.07}] [expr {$drn2_lo + 0.07}] [expr {$xb - 0.07}] [expr {$drn2_hi - 0.07}] 0.07
     rect m4 $xa $drn2_lo $xb $y_band_hi
 }
 set y_drain_join [expr {$thick_y + $thick_half + 0.2}]
@@ -369,7 +339,7 @@ rect m3 [expr {2 * $centre_x - $a}] [lindex $sense_link2 0] $a [lindex $sense_li
 foreach side {-1 1} {
     set b [thick_x [expr {$side * ($thick_sense_at - $sense_half / 2 + 1)}]]
     set c [expr {$centre_x + $side * ($a - $centre_x)}]
-    rect via2 [expr {min($b, $c) + 0.05}] [expr {[lindex $sense_link2 0] + 0.05}] [expr {max($b, $c) - 0.05}] [expr {[lindex $sense_link2 1] - 0.05}]
+    via via2 [expr {min($b, $c) + 0.05}] [expr {[lindex $sense_link2 0] + 0.05}] [expr {max($b, $c) - 0.05}] [expr {[lindex $sense_link2 1] - 0.05}] 0.05
 }
 set x_sense [thick_x -$thick_sense_at]
 via via3 [expr {$x_sense - 0.16}] [expr {[lindex $sense_link2 0] + 0.1}] [expr {$x_sense + 0.16}] [expr {[lindex $sense_link2 1] - 0.1}]
@@ -380,11 +350,14 @@ rect m4 [expr {$centre_x - 0.3}] 0 [expr {$centre_x + 0.3}] [expr {$thick_y + 3.
 
 # vg2 feed to the side column
 set x_vg2 [expr {$centre_x - 40}]
-stack $x_vg2 $y_vg2 4
+via via1 [expr {$x_vg2 - 0.13}] [expr {$y_vg2 - 0.13}] [expr {$x_vg2 + 0.13}] [expr {$y_vg2 + 0.13}]
+stack m2 m4 [expr {$x_vg2 - 0.16}] [expr {$y_vg2 - 0.16}] [expr {$x_vg2 + 0.16}] [expr {$y_vg2 + 0.16}]
+rect m3 [expr {$x_vg2 - 0.26}] [expr {$y_vg2 - 0.26}] [expr {$x_vg2 + 0.26}] [expr {$y_vg2 + 0.26}]
 rect m4 2.3 [expr {$y_vg2 - 0.27}] [expr {$x_vg2 + 0.25}] [expr {$y_vg2 + 0.27}]
 
 # bias resistor
-set rb [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 w $rb_w l $rb_l guard 1]
+set rb [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 w $rb_w l $rb_l guard 1 \
+    viagb 60 viagt 60 viagl 90 viagr 90]
 place $rb rb $rb_x $rb_y 90
 foreach {side bus} [list -1 $vg1_bus 1 $gate_bus] {
     set x [expr {$rb_x + $side * $rb_end}]
@@ -399,20 +372,26 @@ via via1 [expr {$m2_left - 0.13}] [expr {$thick_y - 0.5}] [expr {$m2_left + 0.13
 rect m2 0.5 [expr {$thick_y - 0.6}] [expr {$m2_left + 0.2}] [expr {$thick_y + 0.6}]
 
 # sharing resistors above the thick row, rings shared
-set share [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $share_w l $share_l guard 1]
+set share [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $share_w l $share_l guard 1 \
+    viagb 60 viagt 60 viagl 90 viagr 90]
 set share_x [expr {$column + 1.5 + ($share_l + 5.8) / 2.0}]
 place $share rshare2 $share_x $share2_y 90
 place $share rshare1 $share_x $share1_y 90
 set share_end [expr {$share_l / 2.0 + 1.05}]
 set share_left [expr {$share_x - $share_end}]
 set share_right [expr {$share_x + $share_end}]
-stack $share_left $share1_y 4
-stack $share_left $share2_y 2
+via via1 [expr {$share_left - 0.13}] [expr {$share1_y - 0.13}] [expr {$share_left + 0.13}] [expr {$share1_y + 0.13}]
+stack m2 m4 [expr {$share_left - 0.16}] [expr {$share1_y - 0.16}] [expr {$share_left + 0.16}] [expr {$share1_y + 0.16}]
+rect m3 [expr {$share_left - 0.26}] [expr {$share1_y - 0.26}] [expr {$share_left + 0.26}] [expr {$share1_y + 0.26}]
+via via1 [expr {$share_left - 0.13}] [expr {$share2_y - 0.13}] [expr {$share_left + 0.13}] [expr {$share2_y + 0.13}]
 rect m2 0.5 [expr {$share2_y - 0.3}] [expr {$share_left + 0.2}] [expr {$share2_y + 0.3}]
-rect m1 [expr {$share_right - 0.125}] $share2_y [expr {$share_right + 0.125}] $share1_y
+
+# the shared ring side runs between the two right ends, so they are joined on metal 2
+foreach y [list $share2_y $share1_y] {
+    via via1 [expr {$share_right - 0.13}] [expr {$y - 0.13}] [expr {$share_right + 0.13}] [expr {$y + 0.13}]
+}
+rect m2 [expr {$share_right - 0.2}] [expr {$share2_y - 0.2}] [expr {$share_right + 0.2}] [expr {$share1_y + 0.2}]
 set y_share_ring [expr {$share2_y - 0.74}]
-rect viali [expr {$share_left + 1.7}] [expr {$y_share_ring - 0.085}] [expr {$share_left + 2.7}] [expr {$y_share_ring + 0.085}]
-rect m1 [expr {$share_left + 0.65}] [expr {$y_share_ring - 0.115}] [expr {$share_left + 2.75}] [expr {$y_share_ring + 0.115}]
 rect m1 [expr {$share_left + 0.65}] [expr {$y_share_ring - 0.115}] [expr {$share_left + 0.95}] $share2_y
 
 # MIM grid of five columns and three rows, shunt pair beside the array
@@ -468,12 +447,25 @@ proc bottom_tap {x y s {lo {}} {hi {}}} {
     via via2 $a $lo [expr {$a + 0.7}] $hi
     return [expr {$a + 0.35}]
 }
-foreach {r c s} [list 1 1 $block_cap 1 2 $block_cap 1 3 $block_cap 1 4 $block_cap 1 5 $block_cap 2 5 $block_cap] {
-    set x_rf [bottom_tap [col_x $c] [lindex $row_y $r] $s]
+
+# DC-block bottom plates to rfout on metal 5 through via4 on each plate's own metal 4
+# contact strip, which is widened into the gap to 0.4 um from the next top plate
+proc plate_strip {x y s} {
+    set a [expr {$x + $s / 2.0 + 0.43}]
+    set b [expr {$a + 1.77}]
+    set h [expr {$s / 2.0 + 0.14}]
+    rect m4 $a [expr {$y - $h}] $b [expr {$y + $h}]
+    via via4 [expr {$a + 0.12}] [expr {$y - $h + 0.24}] [expr {$b - 0.12}] [expr {$y + $h - 0.24}] 0.12
+    return $b
 }
-set y_rf [lindex $row_y 1]
-rect m2 [expr {[col_x 1] + $block_cap / 2.0 - 0.5}] [expr {$y_rf - 0.5}] [expr {$x_rf + 0.35}] [expr {$y_rf + 0.5}]
-rect m2 [expr {$x_rf - 0.35}] $y_rf [expr {$x_rf + 0.35}] [lindex $row_y 2]
+foreach {r c} {1 1 1 2 1 3 1 4 1 5 2 5} {
+    set x_out [plate_strip [col_x $c] [lindex $row_y $r] $block_cap]
+}
+set cell_half [expr {($block_cap + 1.86) / 2.0}]
+set row_half [expr {($block_cap + 0.4) / 2.0}]
+set out_lo [expr {[lindex $row_y 1] - $row_half}]
+set out_hi [expr {[lindex $row_y 2] + $row_half}]
+rect m5 [expr {[col_x 1] - $cell_half}] $out_lo $x_out [expr {[lindex $row_y 1] + $row_half}]
 foreach {r cols} {2 {1 2 3 4} 3 {1 2 3 4 5}} {
     foreach c $cols {
         set s [expr {$r == 3 && $c <= 3 ? $vg1_cap : $vg2_cap}]
@@ -511,7 +503,6 @@ place [dict get $caps $shunt_cap] cshunt2 $shunt2_x $shunt_y
 set h [expr {$shunt_cap / 2.0}]
 rect m4 [expr {$shunt1_x - 3.73}] [expr {$shunt_y + $h - 1}] [expr {$shunt1_x + 2.27}] [expr {$y_band_lo + 0.5}]
 rect m4 [expr {$shunt1_x + $h + 0.43}] [expr {$shunt_y - 3}] [expr {$shunt2_x - $h}] [expr {$shunt_y + 3}]
-stack $share_right $share2_y 2
 set x_mid [bottom_tap $shunt1_x $shunt_y $shunt_cap [expr {$thick_y + 1.0}] [expr {$shunt_y + $h - 1}]]
 rect m2 [expr {$share_right - 0.2}] [expr {$share2_y - 0.3}] [expr {$x_mid + 0.35}] [expr {$share2_y + 0.3}]
 rect m2 [expr {$x_mid - 0.35}] [expr {$thick_y + 1.0}] [expr {$x_mid + 0.35}] [expr {$share2_y + 0.3}]
@@ -522,21 +513,74 @@ via via1 [expr {$m2_right - 0.13}] [expr {$y_under - 0.4}] [expr {$m2_right + 0.
 rect m2 [expr {$m2_right - 0.2}] [expr {$y_under - 0.5}] [expr {$shunt2_x + $shunt_cap / 2.0 + 0.2}] [expr {$y_under + 0.5}]
 bottom_tap $shunt2_x $shunt_y $shunt_cap [expr {$y_under - 0.4}] [expr {$y_under + 0.4}]
 
+# cshunt2 returns on metal 5 along the bottom edge to the source plane
+set x_shunt_strip [plate_strip $shunt2_x $shunt_y $shunt_cap]
+set y_foot 5.0
+rect m5 [expr {$x_shunt_strip - 2.0}] 0 $x_shunt_strip [expr {$shunt_y + $h}]
+
+# source return over the thin row: metal 3 clear of the gate and vg1 jumpers,
+# metal 4 clear of the rep_top and sense risers, metal 5 over all
+set m3_blocked {}
+foreach p $gate_jumpers {
+    lappend m3_blocked [expr {[thin_x $p] - $half - 0.31}] [expr {[thin_x $p] + $half + 0.31}]
+}
+foreach p $vg1_jumpers {
+    lappend m3_blocked [expr {[thin_x $p] - 0.5}] [expr {[thin_x $p] + 0.5}]
+}
+set m4_blocked {}
+foreach x [list $x_sense $centre_x] {
+    lappend m4_blocked [expr {$x - 0.6}] [expr {$x + 0.6}]
+}
+set m3_spans [free_spans $source_left $source_right $m3_blocked]
+set m4_spans [free_spans $source_left $source_right $m4_blocked]
+set up_spans [free_spans $source_left $source_right [concat $m3_blocked $m4_blocked]]
+foreach {a b} $m3_spans {
+    via via2 [expr {$a + 0.06}] [expr {$source_lo + 0.06}] [expr {$b - 0.06}] [expr {$source_hi - 0.06}]
+}
+foreach {a b} $up_spans {
+    if {$b - $a < 0.5} { continue }
+    via via3 [expr {$a + 0.06}] [expr {$source_lo + 0.06}] [expr {$b - 0.06}] [expr {$source_hi - 0.06}]
+}
+foreach {a b} $m4_spans {
+    via via4 [expr {$a + 0.12}] [expr {$source_lo + 0.12}] [expr {$b - 0.12}] [expr {$source_hi - 0.12}] 0.12
+}
+
+# source plane down to the bottom edge, open below the rep_top, sense and gate pins
+set notch_left [expr {$x_sense - 0.3 - 1.6}]
+set notch_right [expr {$centre_x + 1 + 1.6}]
+set y_notch 3.0
+rect m5 $source_left $y_notch $source_right [expr {$source_hi + 0.12}]
+rect m5 $source_left 0 $notch_left $y_notch
+rect m5 $notch_right 0 $x_shunt_strip $y_foot
+
+# resistor rings closed in metal 1 over the generator's contact rows, which stop
+# short of the corners because full rows there break the mcon spacing
+foreach {x y half_x half_y} [list $rb_x $rb_y 7.395 0.91 $share_x $share2_y 56.145 0.74 $share_x $share1_y 56.145 0.74] {
+    set left [expr {$x - $half_x}]
+    set right [expr {$x + $half_x}]
+    set bottom [expr {$y - $half_y}]
+    set top [expr {$y + $half_y}]
+    foreach y_side [list $bottom $top] {
+        rect m1 [expr {$left - 0.115}] [expr {$y_side - 0.115}] [expr {$right + 0.115}] [expr {$y_side + 0.115}]
+    }
+    foreach x_side [list $left $right] {
+        rect m1 [expr {$x_side - 0.115}] [expr {$bottom - 0.115}] [expr {$x_side + 0.115}] [expr {$top + 0.115}]
+    }
+}
+
 # bias resistor ring to vss
-set y_rb_ring [expr {$rb_y + 0.91}]
-rect viali [expr {$rb_x - 2}] [expr {$y_rb_ring - 0.085}] [expr {$rb_x + 2}] [expr {$y_rb_ring + 0.085}]
-rect m1 [expr {$rb_x - 2.05}] [expr {$y_rb_ring - 0.115}] [expr {$rb_x + 2.05}] [expr {$y_rb_ring + 0.115}]
-stack $rb_x [expr {$y_rb_ring + 0.1}] 2
+set y_rb_ring [expr {$rb_y + 1.01}]
+via via1 [expr {$rb_x - 0.13}] [expr {$y_rb_ring - 0.13}] [expr {$rb_x + 0.13}] [expr {$y_rb_ring + 0.13}]
 
 # ports
 pin gate m2 [expr {$centre_x - 1}] [lindex $gate_bus 0] [expr {$centre_x + 1}] [lindex $gate_bus 1]
 pin vg1 m2 0.5 [lindex $vg1_bus 0] 2.5 [lindex $vg1_bus 1]
 pin vg2 m4 2.3 [expr {$y_vg2 - 0.27}] 3.5 [expr {$y_vg2 + 0.27}]
-pin drain m4 [expr {$centre_x - 2}] [expr {$y_band_hi - 1}] [expr {$centre_x + 2}] $y_band_hi
-pin rfout m3 [expr {[col_x 5] - 3}] [expr {[lindex $row_y 1] - 1}] [expr {[col_x 5] + 3}] [expr {[lindex $row_y 1] + 1}]
+pin drain m4 [expr {$centre_x - 3}] $y_band_lo [expr {$centre_x + 3}] $y_band_hi
+pin rfout m5 [expr {[col_x 5] - $cell_half}] $out_lo $x_out $out_hi
 pin rep_top m4 [expr {$centre_x - 0.3}] 0 [expr {$centre_x + 0.3}] 0.6
 pin sense m4 [expr {$x_sense - 0.3}] 0 [expr {$x_sense + 0.3}] 0.6
-pin vss m2 0.5 3.0 3.5 4.0
+pin vss m5 $notch_right 0 $source_right $y_foot
 
 select top cell
 gds write pa_stack.gds
