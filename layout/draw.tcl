@@ -18,8 +18,12 @@ proc cut_layers {cut} {
     return [dict get {mcon {li m1} via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}} $cut]
 }
 
-# cut area with both metals grown by margin on every side
-proc via {cut x1 y1 x2 y2 {margin 0.06}} {
+# Cut area with both metals grown by margin on every side. Metal 5 must
+# overlap via4 by 0.12 um, the lower cuts need 0.06 um.
+proc via {cut x1 y1 x2 y2 {margin {}}} {
+    if {$margin eq {}} {
+        set margin [expr {$cut eq "via4" ? 0.12 : 0.06}]
+    }
     foreach layer [cut_layers $cut] {
         rect $layer [expr {min($x1, $x2) - $margin}] [expr {min($y1, $y2) - $margin}] \
             [expr {max($x1, $x2) + $margin}] [expr {max($y1, $y2) + $margin}]
@@ -28,7 +32,7 @@ proc via {cut x1 y1 x2 y2 {margin 0.06}} {
 }
 
 # one via area on every level from the bottom layer to the top one
-proc stack {bottom top x1 y1 x2 y2 {margin 0.06}} {
+proc stack {bottom top x1 y1 x2 y2 {margin {}}} {
     set layers {li m1 m2 m3 m4 m5}
     set cuts {mcon via1 via2 via3 via4}
     for {set level [lsearch $layers $bottom]} {$level < [lsearch $layers $top]} {incr level} {

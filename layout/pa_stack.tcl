@@ -455,7 +455,7 @@ proc plate_strip {x y s} {
     set b [expr {$a + 1.77}]
     set h [expr {$s / 2.0 + 0.14}]
     rect m4 $a [expr {$y - $h}] $b [expr {$y + $h}]
-    via via4 [expr {$a + 0.12}] [expr {$y - $h + 0.24}] [expr {$b - 0.12}] [expr {$y + $h - 0.24}] 0.12
+    via via4 [expr {$a + 0.12}] [expr {$y - $h + 0.24}] [expr {$b - 0.12}] [expr {$y + $h - 0.24}]
     return $b
 }
 foreach {r c} {1 1 1 2 1 3 1 4 1 5 2 5} {
@@ -542,7 +542,7 @@ foreach {a b} $up_spans {
     via via3 [expr {$a + 0.06}] [expr {$source_lo + 0.06}] [expr {$b - 0.06}] [expr {$source_hi - 0.06}]
 }
 foreach {a b} $m4_spans {
-    via via4 [expr {$a + 0.12}] [expr {$source_lo + 0.12}] [expr {$b - 0.12}] [expr {$source_hi - 0.12}] 0.12
+    via via4 [expr {$a + 0.12}] [expr {$source_lo + 0.12}] [expr {$b - 0.12}] [expr {$source_hi - 0.12}]
 }
 
 # source plane down to the bottom edge, open below the rep_top, sense and gate pins
