@@ -148,7 +148,7 @@ set rfin_x [expr {$cin_x - 7.0}]
 set rfin_low [expr {$term_y + $term_pad_low}]
 set rfin_high [expr {$term_y + $term_pad_high}]
 rect m4 [expr {$rfin_x - 1.0}] [expr {$cin_y + $cin_w / 2.0 - 1.0}] [expr {$rfin_x + 1.0}] [expr {$rfin_high - 0.2}]
-stack m1 m4 [expr {$rfin_x - 0.8}] [expr {$rfin_low + 0.3}] [expr {$rfin_x + 0.8}] [expr {$rfin_high - 0.3}]
+stack m1 m4 [expr {$term_x - $term_head + 0.3}] [expr {$rfin_low + 0.2}] [expr {$term_x + $term_head - 0.3}] [expr {$rfin_high - 0.2}] 0.12
 rect m4 0 [expr {$rfin_low + 0.1}] [expr {$rfin_x + 1.0}] [expr {$rfin_high - 0.1}]
 
 # termination return on metal 5 over the input capacitor
