@@ -132,7 +132,8 @@ foreach {low high} [list 0.3 29.9 32.2 47.2 49.1 [expr {$unit_x + 4 * $unit_pitc
     stack m2 m4 $low 0.15 $high 1.05
 }
 stack m4 m5 0.3 0.25 [expr {$right - 0.3}] 2.0 0.12
-rect m5 0 0 $right 10.5
+rect m5 0 0 $right 2.4
+rect m5 [expr {$cin_edge + 0.1}] 0 $right 10.5
 
 # terminations: vss heads below, rfin heads above
 set term_pad_low [expr {$term_l / 2.0 - 0.025}]
@@ -151,12 +152,19 @@ rect m4 [expr {$rfin_x - 1.0}] [expr {$cin_y + $cin_w / 2.0 - 1.0}] [expr {$rfin
 stack m1 m4 [expr {$term_x - $term_head + 0.3}] [expr {$rfin_low + 0.2}] [expr {$term_x + $term_head - 0.3}] [expr {$rfin_high - 0.2}] 0.12
 rect m4 0 [expr {$rfin_low + 0.1}] [expr {$rfin_x + 1.0}] [expr {$rfin_high - 0.1}]
 
-# termination return on metal 5 over the input capacitor
+# termination return on metal 5
 set return_low [expr {$term_y - $term_pad_high + 0.2}]
 set return_high [expr {$term_y - $term_pad_low - 0.2}]
 stack m1 m5 [expr {$term_x - $term_head + 0.3}] $return_low [expr {$rfin_x - 1.5}] $return_high 0.12
 stack m1 m5 [expr {$rfin_x + 1.7}] $return_low [expr {$term_x + $term_head - 0.3}] $return_high 0.12
-rect m5 0 0 [expr {$cin_edge + 0.1}] [expr {$return_high + 0.3}]
+
+# The return runs down both sides of the input capacitor, because metal 5
+# over its top plate would load rfin with about 50 fF.
+rect m5 0 [expr {$return_low - 0.3}] [expr {$cin_edge + 1.7}] [expr {$return_high + 0.3}]
+rect m5 0 0 2.3 [expr {$return_high + 0.3}]
+rect m5 [expr {$cin_edge + 0.1}] 0 [expr {$cin_edge + 1.7}] [expr {$return_high + 0.3}]
+rect m4 0 0 2.2 [expr {$cin_y + $cin_w / 2.0 + 1.6}]
+stack m4 m5 0.25 2.4 1.95 [expr {$cin_y + $cin_w / 2.0 + 1.3}] 0.12
 
 # driver array
 # Fingers 1 to 16 are the driver and 17 the replica, with a dummy at each
@@ -244,7 +252,7 @@ stack m2 m4 [expr {$source_x1 + 0.1}] $source_low [expr {$source_x2 - 0.1}] $sou
 rect m2 $source_x1 0 $source_x2 $source_high
 rect m4 $source_x1 0 $source_x2 $source_high
 rect m4 [expr {$ring_left - 0.6}] 0 [expr {$ring_right - 1.4}] [expr {$ring_bottom - 0.5}]
-stack m4 m5 [expr {$ring_left - 0.3}] 2.4 [expr {$ring_right - 1.7}] [expr {$ring_bottom - 0.8}] 0.12
+stack m4 m5 [expr {$ring_left - 0.3}] 2.4 [expr {$ring_right - 1.7}] [expr {$ring_bottom - 0.82}] 0.12
 via via1 $source_x1 [expr {$ring_bottom - 0.13}] $source_x2 [expr {$ring_bottom + 0.13}] 0.03
 
 # drain up to the coupling capacitors on metal 4
@@ -432,7 +440,7 @@ pin drv_drain m4 $drain_x1 [expr {$top - 0.5}] $drain_x2 $top 3
 pin drv_tank m4 [unit_x 3] [expr {$top - 0.5}] [unit_x 4] $top 4
 pin en m1 [expr {$en_x - 0.25}] 0 [expr {$en_x + 0.25}] 0.5 5
 pin vdd m2 [expr {$right - 0.5}] $vdd_low $right $vdd_high 6
-pin vss m5 0 0 $right 10.5 7
+pin vss m5 0 0 $right 2.4 7
 
 select top cell
 gds write pa_driver.gds
