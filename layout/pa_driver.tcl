@@ -23,7 +23,7 @@ set inv_l 0.5
 set tank_w 30
 set couple_w 30
 
-# metal 1 on every side of a generator guard ring
+# contacts on every side of the generator guard rings
 set closed {viagl 90 viagr 90 viagt 90 viagb 90}
 
 proc device {generator instance args} {
@@ -127,6 +127,8 @@ foreach {x y half_x half_y} [list \
 rect m2 0 0 $right $rail
 rect m3 0 0 $right $rail
 rect m4 0 0 $right 2.2
+
+# bus cuts, clear of the ring ties' via1
 foreach {low high} [list 0.3 29.9 32.2 47.2 49.1 [expr {$unit_x + 4 * $unit_pitch - 0.4}] \
         [expr {$unit_x + 4 * $unit_pitch + 0.9}] [expr {$right - 0.3}]] {
     stack m2 m4 $low 0.15 $high 1.05
