@@ -133,7 +133,7 @@ foreach {low high} [list 0.3 29.9 32.2 47.2 49.1 [expr {$unit_x + 4 * $unit_pitc
         [expr {$unit_x + 4 * $unit_pitch + 0.9}] [expr {$right - 0.3}]] {
     stack m2 m4 $low 0.15 $high 1.05
 }
-stack m4 m5 0.3 0.25 [expr {$right - 0.3}] 2.0 0.12
+stack m4 m5 0.3 0.25 [expr {$right - 0.3}] 2.0
 rect m5 0 0 $right 2.4
 rect m5 [expr {$cin_edge + 0.1}] 0 $right 10.5
 
@@ -166,7 +166,7 @@ rect m5 0 [expr {$return_low - 0.3}] [expr {$cin_edge + 1.7}] [expr {$return_hig
 rect m5 0 0 2.3 [expr {$return_high + 0.3}]
 rect m5 [expr {$cin_edge + 0.1}] 0 [expr {$cin_edge + 1.7}] [expr {$return_high + 0.3}]
 rect m4 0 0 2.2 [expr {$cin_y + $cin_w / 2.0 + 1.6}]
-stack m4 m5 0.25 2.4 1.95 [expr {$cin_y + $cin_w / 2.0 + 1.3}] 0.12
+stack m4 m5 0.25 2.4 1.95 [expr {$cin_y + $cin_w / 2.0 + 1.3}]
 
 # driver array
 # Fingers 1 to 16 are the driver and 17 the replica, with a dummy at each
@@ -254,7 +254,7 @@ stack m2 m4 [expr {$source_x1 + 0.1}] $source_low [expr {$source_x2 - 0.1}] $sou
 rect m2 $source_x1 0 $source_x2 $source_high
 rect m4 $source_x1 0 $source_x2 $source_high
 rect m4 [expr {$ring_left - 0.6}] 0 [expr {$ring_right - 1.4}] [expr {$ring_bottom - 0.5}]
-stack m4 m5 [expr {$ring_left - 0.3}] 2.4 [expr {$ring_right - 1.7}] [expr {$ring_bottom - 0.82}] 0.12
+stack m4 m5 [expr {$ring_left - 0.3}] 2.4 [expr {$ring_right - 1.7}] [expr {$ring_bottom - 0.82}]
 via via1 $source_x1 [expr {$ring_bottom - 0.13}] $source_x2 [expr {$ring_bottom + 0.13}] 0.03
 
 # drain up to the coupling capacitors on metal 4
@@ -420,7 +420,7 @@ via via1 [expr {$unit_ring - 0.1}] 0.4 [expr {$unit_ring + 0.3}] 0.8 0.03
 set tank_strip [expr {$tank_x + $tank_w / 2.0 + 0.41}]
 set tank_plane_top [expr {$tank_y + $tank_w + 0.6}]
 rect m4 $tank_strip 0 [expr {$tank_strip + 1.5}] [expr {$tank_y + $tank_w + 1.6}]
-stack m4 m5 [expr {$tank_strip + 0.1}] 0.3 [expr {$tank_strip + 1.4}] [expr {$tank_plane_top - 0.2}] 0.12
+stack m4 m5 [expr {$tank_strip + 0.1}] 0.3 [expr {$tank_strip + 1.4}] [expr {$tank_plane_top - 0.2}]
 rect m5 [expr {$tank_x - $tank_half + 0.2}] 0 [expr {$tank_strip + 1.52}] $tank_plane_top
 
 # capacitor top plates bridged across the gap between units
