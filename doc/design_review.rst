@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and who worked concrete cases through it by hand. A second review of the plan added cases S1 and S2. A review of the first circuit, which read the landed schematics, benches and measurement code and simulated some cases, added cases C1 to C7. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. Figures named as extracted come from make test on a clean clone of commit a487bec. A case marked uncovered has no test yet and stands in the pending list.
+The plan was reviewed before design work by readers who had no part in it and who worked concrete cases through it by hand. A second review of the plan added cases S1 and S2. A review of the first circuit, which read the landed schematics, benches and measurement code and simulated some cases, added cases C1 to C7. A review of the extracted core, which read the drawn metal and simulated some cases, added cases E1 to E8, and a review of the package plan that followed it, by hand calculation only, added cases P1 to P5. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. Figures named as extracted come from make test on a clean clone of commit a487bec. A case marked open has no fix or no test yet and stands in the pending list with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,69 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - serious
      - While vg2 is up and vg1 is held, vg1 is clamped to an idle diode (MNIDLE, MPIDLE) that M1 mirrors at about 0.5 mA, so the stack conducts and its middle node stays near vg2 less a Vgs.
      - edge_fall and edge_rise benches at every corner, which print the peaks of every device from inside ngspice; rows edge_fall_thick_vds and edge_rise_thick_vds are met (4.74 V at worst). M1's drain is mended, but other thin-oxide devices (the enable logic, the driver and the vg1 clamp) exceed 1.98 V at the fast corners, so rows edge_fall_thin_vds, edge_fall_thin_vgs, edge_rise_thin_vds and edge_rise_thin_vgs are open after three attempts on the schematic (see the design notes).
+
+   * - E1
+     - With the macro's one ground returned to the board through 50 pH, K falls to 0.06 at tt, and through 0.1 to 0.25 nH the amplifier is potentially unstable near 2.1 GHz, with negative resistance at both ports. The shared ground carries the stack's RF current back under the driver's input, and 22 dB of gain closes the loop (sparam bench with a ground inductance, extracted core).
+     - serious
+     - Open. Grounds split by function into pins of their own, a package model in the benches and no more gain than the rows need are the next piece of work.
+     - open, listed in signoff/pending (review_E1)
+   * - E2
+     - M1's source current (about 15 mA average, 39 mA peak at the compression drive) left the array through one metal 2 tie 1 um wide, six times the metal's 2.8 mA/um, with about 4 ohm in M1's source that capacitance-only extraction left out. With 4.2 ohm added there, K fell from 38.9 to -25.8 at tt. The DC block reached rfout over 115 um of metal 2 1 um wide (about 14 ohm), and the driver's source ran 35 um along a 1.2 um rail (3.6 ohm). Extracted with wire resistance, the earlier drawing gave 14.5 dB of chip gain at tt and 12.2 dB at ff_hot, against 22.2 and 19.3 dB capacitance-only (sparam bench of make resistance at commit 9577961, extracted core).
+     - serious
+     - M1's source return, the output path and the driver's source and drain on stacked metal up to metal 5, sized by the kit's technology LEF with via counts to match, and pins on metal 5 along the block edges. The design notes give each path's width, length, resistance and current.
+     - pa_stack and pa_driver configurations, extracted with wire resistance: rows on_resistance and driver_gm at every corner; planted fault source_via3_half; make resistance (doc/resistance.txt)
+   * - E3
+     - The grounded drain-shunt capacitor Cshunt2 reached ground only through the cascode ring's local interconnect and p+ diffusion (about 3.8 kohm), because the ring's metal 1 covered two of its sides, so the shunt arm of the match was open at RF in silicon.
+     - serious
+     - Cshunt2's bottom plate strapped on metal 4 and metal 5 to M1's source plane, and every guard ring of the three drawn blocks closed in metal 1 on all four sides.
+     - layout of pa_stack, checked by LVS and by the resistance extraction of the pa_stack configuration; make resistance
+   * - E4
+     - The driver's tank feed ties its drain to vdd with no switch, so with en low the drain sits at vdd while the tone adds to its gate-to-drain voltage (2.14 V at ff_hot). As en rises the drain steps down 1.13 V through the interstage coupling and pulls vg1 to -0.35 V, and the vg1 clamp then sees 2.34 V at ff_cold (signoff run, extracted core).
+     - serious
+     - Open. A driver off state at its running level, a bias ramp, and thick devices or a keeper on the enable NAND's series node are later work.
+     - open, listed in signoff/pending (review_E4 and the four thin-oxide edge rows)
+   * - E5
+     - Under a 2:1 load mismatch at 3.6 V and 3 dB over the compression drive, M1's drain reaches 2.015 V at ff_hot and 90 degrees, against 1.91 V into the nominal load.
+     - serious
+     - Open. M1's drain is to be held at most 1.86 V at ff_hot into 50 ohm, and ruggedness shown by a bench.
+     - open, listed in signoff/pending (review_E5)
+   * - E6
+     - The driver's bias replica was the outer finger of the driver array with no dummy beyond it, so edge and diffusion-length mismatch entered the 16:1 bias.
+     - minor
+     - A dummy finger on each end of the driver array, the one beside the replica with its gate on the replica's gate, so the replica has the neighbours of an inner finger.
+     - layout of pa_driver (LVS match; the replica now extracts with the junction area of an inner finger)
+   * - E7
+     - The supply-order benches hold an absent vdd at a hard 0 V, where an unpowered rail floats, and test_mux's vpa level shifter has no state of its own with vdd absent.
+     - minor
+     - Open. vdd absent as a high-impedance rail too.
+     - open, listed in signoff/pending (review_E7)
+   * - E8
+     - The output-power row sets its drive from each corner's gain, so a loss of gain never lowers the figure, and a user reads the absolute 1 dB compression point.
+     - minor
+     - Open. The datasheet is to give input and output P1dB at every corner.
+     - open, listed in signoff/pending (review_E8)
+   * - P1
+     - Separate ground pins still meet on chip through the p-substrate, and a vdd decoupled to two grounds joins them at RF.
+     - serious
+     - Open, with E1. One ground a cell with its own tap ring (the three drawn blocks have one closed ring each around their devices), vdd split into branches, and substrate resistance in the package model.
+     - open, listed in signoff/pending (review_P1)
+   * - P2
+     - The package model had no mutual inductance and gave ground wires Q 10.
+     - serious
+     - Open, with E1. k = 0.2 between the vss_pa and vss_drv wires and Q 30 on ground and supply wires.
+     - open, listed in signoff/pending (review_P2)
+   * - P3
+     - With the choke and tank coil outside the core, neither had a pad or a decoupled cold end.
+     - serious
+     - Open, with E1. Both coils on-chip spirals with their cold ends decoupled on chip to their block's ground.
+     - open, listed in signoff/pending (review_P3)
+   * - P4
+     - A 1.92 V target for M1's drain into 50 ohm becomes 2.025 V under a 2:1 mismatch at ff_hot.
+     - serious
+     - Open, with E5. At most 1.86 V at ff_hot into 50 ohm, with vg2 tracking M2's threshold.
+     - open, listed in signoff/pending (review_P4)
+   * - P5
+     - Sign-off was blind to the strap resistance that broke stability (E2) and to a return through diffusion (E3): a dropped via array would fail nothing.
+     - serious
+     - pa_stack's and pa_driver's own configurations extract with wire resistance and each carries a row that the straps move: the stack's drain-to-vss resistance with both devices fully on, and the driver's transconductance into a short at 2.44 GHz. A planted fault leaves out the via3 arrays of M1's source return over half the array. The chip configurations keep capacitance-only netlists with merged fingers.
+     - rows on_resistance (pa_stack) and driver_gm (pa_driver) at every corner; fault source_via3_half caught by on_resistance; make resistance

@@ -59,11 +59,23 @@ if {[llength $added] != [llength $meters] / 3} {
 }
 write_file build/char/foghorn_core_meter.spice [join $lines \n]
 
-# the large bench with the metered core, reading average, rms and peak
-set deck [read_file benches/large.sp]
+# The resistance-extracted core settles more slowly under drive: at ff_hot
+# its fundamental still moved by 0.052 dB across the large bench's window
+# (0.05 dB allowed). This run's large and currents decks therefore take
+# the same 16 ns window 40 ns later.
+set large [read_file benches/large.sp]
+foreach {from to} {{echo "tstop 40e-9"} {echo "tstop 80e-9"} {tran 2p 40n 24n 4p} {tran 2p 80n 64n 4p}} {
+    if {[string first $from $large] < 0} {
+        error "benches/large.sp has no '$from'"
+    }
+    set large [string map [list $from $to] $large]
+}
+write_file build/char/large.sp $large
+
+# the large deck with the metered core, reading average, rms and peak
 set deck [string map {spice/foghorn_core.spice build/char/foghorn_core_meter.spice
-    " foghorn_core\n" " foghorn_core_meter\n"} $deck]
-set measures "tran 2p 40n 24n 4p\nlinearize"
+    " foghorn_core\n" " foghorn_core_meter\n"} $large]
+set measures "tran 2p 80n 64n 4p\nlinearize"
 foreach {instance net meter} $meters {
     append measures " v.xdut.vm_$meter#branch"
 }
@@ -75,8 +87,8 @@ foreach {instance net meter} $meters {
     append measures "let ${meter}_peak_ma = vecmax(abs($branch)) * 1000\n"
     append measures "print ${meter}_avg_ma ${meter}_rms_ma ${meter}_peak_ma\n"
 }
-if {![regsub {tran 2p 40n 24n 4p\n.*\n\.endc} $deck "$measures.endc" deck]} {
-    error "the large bench has no transient to replace"
+if {![regsub {tran 2p 80n 64n 4p\n.*\n\.endc} $deck "$measures.endc" deck]} {
+    error "the large deck has no transient to replace"
 }
 set deck [regsub {^[^\n]*} $deck "foghorn-drive branch currents of the RF paths at the compression drive"]
 write_file build/char/currents.sp $deck

@@ -123,6 +123,9 @@ The stress run with the tone on while en falls and rises needed 1.2 us of tone a
 ### Infinite values passed the raw-file reader
 Tcl reads "inf" as a number, so a raw file holding an infinite value passed the reader, and only the ACPR code looked for it. The number check that every raw and meta file goes through now refuses infinite and undefined values (test number-1).
 
+### Resistance-extracted transients too slow and unsettled
+With the stack and driver extracted with wire resistance and every finger apart (26,000 resistors in the stack alone, most of them in the substrate taps), the large bench took about 25 minutes a corner with ngspice's default solver, and the currents run passed the 30-minute limit. The resistance run (make resistance) selects KLU, which took the large bench at tt to 4 minutes 45 seconds with the same result, and none of its analyses is a noise analysis. Its fundamental then still moved by 0.052 dB across the large bench's window at ff_hot, over the 0.05 dB that the measurement allows, so that run's large and currents decks take the same 16 ns window 40 ns later.
+
 ## Model
 
 ### Transistor gain 1.3 dB low in the model sweep
@@ -185,3 +188,59 @@ Minvp and Mfeed in pa_driver first shared one guard-ring edge, and Magic refuses
 
 ### Split divider moved vg2
 A first pa_bias drew RTOP, RMID and RBOT in 2, 2 and 4 segments. Each segment adds an end resistance, which lowered vg2/vpa by 0.0018 at ss_hot. RTOP, RMID and RSENSE are single segments and RBOT is two, which leaves the ratio 0.001 above the schematic's.
+
+### Stack source return on one narrow tie
+M1's source strips met a metal 2 bar along the thin row, which reached the vss pin (3 um by 1 um) through the ring ends and one metal 2 tie 1 um wide, six times over the metal's 2.8 mA/um at the stack's 15 mA average. Extracted with wire resistance, the stack read 10.57 ohm from drain to vss with both devices fully on, against 4.25 ohm capacitance-only (tt). The source bar now rises through via2, via3 and via4 arrays along the whole row to a metal 5 plane, whose vss pin runs 27.6 um along the bottom edge, and the same reading is 5.69 ohm. Most of what remains is the 185 ohm that Magic gives each diffusion contact, which no strap reaches.
+
+### Output path and shunt return through thin metal
+The DC block reached rfout over 115 um of metal 2 1 um wide (about 14 ohm), and Cshunt2 returned to vss only through the cascode ring's local interconnect and p+ diffusion, because the ring's metal 1 covered two of its four sides. The DC-block bottom plates now join a metal 5 plane whose rfout pin is 31.9 um by 60.1 um on the right edge (0.042 ohm extracted), Cshunt2's bottom plate is strapped on metal 4 and metal 5 to the source plane, and every ring is closed in metal 1.
+
+### Driver gain lost to strap resistance
+Extracted with wire resistance, the first pa_driver read 6.37 dB of driver gain at ff_hot (10.34 dB capacitance-only), and three corners were under the 8.6 dB row. The source reached its pin along a 1.2 um metal 2 rail (3.7 ohm extracted), and the tank decoupling returned through a 0.52 um metal 4 strip (8.8 ohm to its plates). The driver's source, drain and ground returns are now stacked metal to a metal 5 vss pin along the whole bottom edge, and the gain reads 9.42 dB at ff_hot.
+
+### Generator guard rings with contacts on every side
+With the generators' ring contacts at 100% on all four sides, contacts of adjacent sides came within 0.19 um at the corners (ct.2, mcon.2), and metal 1 steps at the inner corners were under 0.14 um wide (m1.1), worst where rshare1 and rshare2 share a ring side. The rings are drawn at 90% coverage on the long sides (60% on the short sides of the pa_stack resistors), and metal 1 rectangles over each ring outline close its corners. The right ends of rshare1 and rshare2 are joined on metal 2, because the shared ring side now runs between them.
+
+### Metal 1 spacing at the vg2 ties
+A one-area via stack from metal 1 to metal 3 at the via2 minimum grew the metal 1 pad to 0.40 um, which came closer than 0.14 um to the cascode row's own metal 1 (m1.2). The tie is drawn as a 0.26 um via1 under a 0.28 um via2.
+
+### Metal 4 and metal 5 spacing in pa_driver
+The source and drain metal 4 stacks over the driver array stood 0.38 um apart, under the 0.4 um needed beside metal 4 wider than 3 um (m4.5ab), so the drain stack starts 0.05 um higher. The via4 array under the driver left its metal 5 20 nm above the bus, a notch 1.0 um from the termination return (m5.2), so the array stops flush with the bus. Metal 5 needs 0.12 um around via4, twice the lower cuts' overlap, which the via primitive now takes by default.
+
+### Input loaded by the return plane
+A metal 5 vss plane over the input capacitor's top plate raised the capacitance from rfin to vss from 10 fF to 62 fF and the chip's greatest |delta| from 0.451 to 0.509 at tt. The termination return runs down two metal 5 columns beside the capacitor instead (21 fF, |delta| 0.468).
+
+## RF paths
+
+The RF paths of pa_stack and pa_driver are stacked metal sized by the kit's technology LEF at 90 C (metal 1 and 2: 2.8 mA/um average and 6.1 mA/um rms; metal 3 and 4: 6.8 and 14.9 mA/um; metal 5: 10.17 and 22.34 mA/um; per cut 0.29 mA for via1, 0.48 mA for via2 and via3, 2.49 mA for via4). Currents are at the compression drive at ff_hot on the extracted core with capacitance only, from the branch meters of make resistance (doc/resistance.txt); the shunt and input currents were not metered and are hand estimates. Hand resistances use the LEF's sheet resistances and Magic's per-cut values, and the extracted figures solve the network of the block's own resistance extraction from the pin to the metal beside the device terminals. Cut counts were read from the GDS.
+
+| Path | Layers | Width | Length | Squares | Resistance, hand and extracted | Cuts | Average and rms current | Allowed average |
+|---|---|---|---|---|---|---|---|---|
+| M1 source, strips to the vss pin | metal 2 bar, metal 3 and 4 spans, metal 5 plane | 1.96 um bar, 60.4 um plane | 60.4 um along the row, 3.9 um to the pin | 0.1 on metal 5 | 0.03 ohm, 0.033 ohm | via1 384, via2 504, via3 480, via4 35 | 14.9 mA, 22.8 mA (39.0 mA peak) | 87 mA (via4) |
+| vss pin and foot | metal 5 | 5 um | 27.6 um pin, 100 um foot | | | | as above | 51 mA |
+| M2 drains to the drain pin | metal 2 bars, metal 4 plates, metal 4 band | 40 um plates, 4.2 um band | 6.3 um riser, 144 um band | | 0.1 ohm, 0.087 ohm | via1 591, via2 about 1,570, via3 about 1,524 | 14.8 mA, 17.1 mA | 28.6 mA (band) |
+| Drain band to Cblock5, Cblock6 and Cshunt1 | metal 4 band and 6 um stubs | 4.2 um | up to 48 um | up to 11 | up to 0.5 ohm, not solved | | within the drain's 17.1 mA rms | 28.6 mA |
+| DC-block bottom plates to the rfout pin | metal 4 strips, metal 5 plane | 1.77 um strips, 29.4 um plane | up to 128 um | up to 4.4 a plate | 0.05 ohm for the six plates in parallel, 0.042 ohm | via3 438, via4 108 | 0 mA, 14.0 mA (20.6 mA peak) | 210 mA (via3), 657 mA rms (plane) |
+| Cshunt2 bottom plate to the source plane | metal 4 strip, metal 5 strap and foot | 2 um, then 5 um | 23 um, then 73 um | 5.5 and 14.6 | 0.6 ohm (3.8 kohm before), not solved | via3 55, via4 13 | about 13 mA rms, hand estimate | 20 mA (strap), 26 mA (via3) |
+| Driver source to the vss pin | metal 2 strap, metal 4, metal 5 bus | 8.3 um | 3.2 um to via4, 14 um to the bus | 0.4 on metal 4 | 0.09 ohm, 0.096 ohm | via1 54, via2 100, via3 100, via4 51 | 3.3 mA, 5.4 mA (whole driver ground) | 15.7 mA (via1) |
+| Driver drain to the drv_drain pin | metal 2 strap, metal 4 riser, MIM top plates, metal 4 bridge and link | 7.3 um | 9 um riser, 62 um of plates | 1.2 and about 2.4 | 0.26 ohm, 0.254 ohm | via1 48, via2 90, via3 90 | 3.1 mA, 4.4 mA | 13.9 mA (via1) |
+| Termination return to the vss pin | metal 1 heads, metal 1 to 5 stacks, metal 5 strip and columns | 2.2 um strip, 2.3 and 1.6 um columns | 28 um strip, 30 and 22 um columns | about 13 a column | 0.3 ohm, 1.07 ohm with the resistor head | via1 315, via2 204, via3 204, via4 28 | about 2 mA rms, hand estimate | 30 mA (via4) |
+| Tank decoupling return to the vss pin | metal 3 plates, metal 4 strip, metal 5 plane | 1.5 um strip, 32.7 um plane | 38 and 70 um | 1.2 and 2.1 | 0.07 ohm, 0.134 ohm | via3 150, via4 52 | within the driver ground's 5.4 mA rms | 10 mA (metal 4 strip) |
+| rfin pin to the termination heads | metal 4 strip, metal 1 to 4 stack | 1.8 um | 10 um, then 24 um across the heads | 5.5 | 0.3 ohm, 0.38 ohm | via1 370, via2 236, via3 236 | about 2 mA rms, hand estimate | 107 mA (via1) |
+
+Every path is under its average rule, the drain band by the least margin (14.8 mA against 28.6 mA), and the metal of each is under its rms rule. Extracted to the device terminals themselves, M1's source reads 0.43 ohm and the driver's source 2.05 ohm, most of it the 185 ohm that Magic gives each diffusion contact, which no strap reaches.
+
+### Resistance run
+
+make resistance runs the sparam and large benches at tt and ff_hot with the stack and driver extracted with wire resistance and every finger apart, beside the same benches on the capacitance-only netlists with merged fingers (doc/resistance.txt, from the redrawn blocks):
+
+| Figure | tt, capacitance | tt, resistance | ff_hot, capacitance | ff_hot, resistance |
+|---|---|---|---|---|
+| Gain | 21.78 dB | 18.27 dB | 19.09 dB | 16.18 dB |
+| Least K, 0.1 to 10 GHz | 41.6 | 24.9 | 77.9 | 54.5 |
+| Greatest \|delta\| | 0.468 | 0.440 | 0.448 | 0.425 |
+| Output power at the compression drive | 11.59 dBm | 10.56 dBm | 11.62 dBm | 10.47 dBm |
+| PAE at the compression drive | 25.1% | 21.1% | 23.3% | 19.0% |
+
+Before the redraw the same run gave 14.5 dB of gain at tt and 12.2 dB at ff_hot with resistance (commit 9577961). Resistance now costs 3.5 dB of gain at tt, 2.6 dB of it in the stack and 1.0 dB in the driver (sparam bench at tt with one block at a time extracted with resistance), and takes the output power at the compression drive about 1.1 dB lower, because the core now compresses slightly where it expanded. Output power stays over 10 dBm, but PAE at ff_hot falls to 19.0%, under the specification's 20%. The sign-off rows are judged on the capacitance-only netlists, so this figure stands in signoff/pending. The strap resistance that the redraw removed is not its cause, since the metal paths read a few tens of milliohms. The remaining loss is in the devices' own terminals (diffusion contacts and gate poly), which the stack's and driver's finger geometry sets.
+
