@@ -21,51 +21,53 @@ foghorn-drive is a 2.44 GHz class-AB power-amplifier driver hard macro in SKY130
 
 ## Results
 
-pa_driver, pa_stack and pa_bias are drawn and signed off in configurations of their own (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and one row on each block alone). The figures below come from the extracted core: those three blocks simulated from their extracted layouts with capacitance, det_env, test_mux and the kit buffers on their schematics with estimated wire loads on the nets that reach them, and 0.2 pF on each pad. They are from one `make test` on a clean clone of commit d214f21 (2,648 s), which ran `signoff run` on each configuration in `signoff/`, over the five corners of the specification (tt; ss at 1.62 V and 3.0 V, -40 C and 85 C; ff at 1.98 V and 3.6 V, -40 C and 85 C). The stress rows run at 3.6 V at every corner. Mismatch rows are fixed-seed samples at tt, eight for the detector and the quiescent power and thirty for the current copy.
+pa_driver, pa_stack and pa_bias are drawn and signed off in configurations of their own (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and rows on each block alone). pa_stack and pa_driver carry their RF currents on stacked metal up to metal 5, with their vss, rfout and rfin pins on the top metals, and their own configurations extract them with wire resistance, so that a dropped via array or a return through diffusion moves a row. The figures below come from the extracted core: those three blocks simulated from their extracted layouts with capacitance and merged fingers, det_env, test_mux and the kit buffers on their schematics with estimated wire loads on the nets that reach them, and 0.2 pF on each pad. They are from one `.ci/run` (`make test`) on a clean clone of commit 9b021ce with an empty HOME (768 s), which ran `signoff run` on each configuration in `signoff/`, over the five corners of the specification (tt; ss at 1.62 V and 3.0 V, -40 C and 85 C; ff at 1.98 V and 3.6 V, -40 C and 85 C). The stress rows run at 3.6 V at every corner. Mismatch rows are fixed-seed samples at tt, eight for the detector and the quiescent power and thirty for the current copy.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Output power at the compression drive | at least 10 dBm | 11.50 dBm | 11.08 dBm, ss_cold | large bench, extracted core |
-| Small-signal power gain | at least 12 dB | 22.2 dB | 19.3 dB, ff_hot | sparam bench, extracted core |
-| PAE at the compression drive, driver and bias counted | at least 20% | 25.1% | 23.1%, ff_cold | large bench, extracted core |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 38.9 | 30.3, ss_cold | sparam bench, extracted core |
-| Greatest \|delta\|, 0.1 to 10 GHz | below 1 | 0.451 | 0.480, ss_hot | sparam bench, extracted core |
-| Peak thin-oxide \|Vds\|, 3 dB over drive, 3.6 V | at most 1.98 V | 1.801 V | 1.980 V, ff corners | stress bench, extracted core |
+| Output power at the compression drive | at least 10 dBm | 11.52 dBm | 11.10 dBm, ss_cold | large bench, extracted core |
+| Small-signal power gain | at least 12 dB | 21.8 dB | 19.1 dB, ff_hot | sparam bench, extracted core |
+| PAE at the compression drive, driver and bias counted | at least 20% | 25.0% | 23.0%, ff_cold | large bench, extracted core |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 41.6 | 33.6, ss_cold | sparam bench, extracted core |
+| Greatest \|delta\|, 0.1 to 10 GHz | below 1 | 0.468 | 0.497, ss_hot | sparam bench, extracted core |
+| Peak thin-oxide \|Vds\|, 3 dB over drive, 3.6 V | at most 1.98 V | 1.803 V | 1.980 V, ff corners | stress bench, extracted core |
 | Peak thin-oxide \|Vgs\|, same drive | at most 1.98 V | 1.800 V | 1.980 V, ff corners | stress bench, extracted core |
 | Peak g5v0d10v5 \|Vds\|, same drive | at most 5.5 V | 3.88 V | 3.90 V, ss_cold | stress bench, extracted core |
-| Peak voltage across a MIM capacitor, same drive | at most 5 V | 3.50 V | 3.53 V, ff_cold | stress bench, extracted core |
-| Quiescent power | at most 40 mW | 20.0 mW | 21.7 mW, mismatch sample 3 | quiescent bench, extracted core |
+| Peak voltage across a MIM capacitor, same drive | at most 5 V | 3.49 V | 3.53 V, ff_cold | stress bench, extracted core |
+| Quiescent power | at most 40 mW | 20.0 mW | 22.4 mW, mismatch sample 2 | quiescent bench, extracted core |
 | Detector reading error at 0, 5 and 10 dBm | at most 1.5 dB | 0.04 dB | 0.49 dB, ss_cold | detector bench, extracted core |
-| Same, eight mismatch samples | at most 1.5 dB | | 0.45 dB, sample 2 | detector bench, extracted core |
-| Whole circuit from PA enable, output power | at least 10 dBm | 11.51 dBm | 11.10 dBm, ss_cold | function bench, extracted core |
+| Same, eight mismatch samples | at most 1.5 dB | | 0.46 dB, sample 1 | detector bench, extracted core |
+| Whole circuit from PA enable, output power | at least 10 dBm | 11.54 dBm | 11.11 dBm, ss_cold | function bench, extracted core |
 | Bias loop phase margin | at least 45 deg | 101 deg | 96 deg, ss_cold | loop bench, extracted core |
 | Quiescent current settling after PA enable | at most 5 us | 0.36 us | 0.46 us, ss_cold | startup bench, extracted core |
 | Test-pin current in mode iq against Idq/100 | within 10% | 1.8% | 4.0%, ss_cold | iqcopy bench, extracted core |
-| Same, three sigma over 30 mismatch samples | within 10% | -9.0% to 5.7% | | iqcopy bench, extracted core |
+| Same, three sigma over 30 mismatch samples | within 10% | -8.4% to 4.5% | | iqcopy bench, extracted core |
 | Test-pin current while locked, pin at 0 V and vdd | at most 1 uA | 1.4 nA | 2.2 nA, ss_cold | locked bench, extracted core |
 | Peak thin-oxide \|Vds\| and \|Vgs\|, vpa up with vdd absent, 3.6 V | at most 1.98 V | 0.44 V | 0.52 V, ss_cold | order_absent bench, extracted core |
 | Peak g5v0d10v5 \|Vds\| and \|Vgs\|, same | at most 5.5 V | 3.60 V | 3.60 V | order_absent bench, extracted core |
 | Peak thin-oxide \|Vds\| and \|Vgs\|, vdd collapsing with vpa up, 3.6 V | at most 1.98 V | 1.80 V | 1.98 V, ff corners | order_collapse bench, extracted core |
 | Peak g5v0d10v5 \|Vds\| and \|Vgs\|, same | at most 5.5 V | 3.69 V | 3.71 V, ff_cold | order_collapse bench, extracted core |
-| Peak g5v0d10v5 \|Vds\| while en falls, tone 3 dB over, 3.6 V | at most 5.5 V | 4.43 V | 4.74 V, ff_cold | edge_fall bench, extracted core |
+| Peak g5v0d10v5 \|Vds\| while en falls, tone 3 dB over, 3.6 V | at most 5.5 V | 4.42 V | 4.73 V, ff_cold | edge_fall bench, extracted core |
 | Peak g5v0d10v5 \|Vds\| while en rises, same | at most 5.5 V | 3.88 V | 4.09 V, ss_hot | edge_rise bench, extracted core |
-| Peak thin-oxide \|Vds\| while en falls, same | at most 1.98 V | 1.903 V | 2.098 V, ff_cold, missed | edge_fall bench, extracted core |
-| Peak thin-oxide \|Vgs\| while en falls, same | at most 1.98 V | 1.923 V | 2.142 V, ff_hot, missed | edge_fall bench, extracted core |
-| Peak thin-oxide \|Vds\| while en rises, same | at most 1.98 V | 1.927 V | 2.181 V, ff_hot, missed | edge_rise bench, extracted core |
-| Peak thin-oxide \|Vgs\| while en rises, same | at most 1.98 V | 2.031 V, missed | 2.338 V, ff_cold, missed | edge_rise bench, extracted core |
+| Peak thin-oxide \|Vds\| while en falls, same | at most 1.98 V | 1.903 V | 2.097 V, ff_cold, missed | edge_fall bench, extracted core |
+| Peak thin-oxide \|Vgs\| while en falls, same | at most 1.98 V | 1.928 V | 2.147 V, ff_hot, missed | edge_fall bench, extracted core |
+| Peak thin-oxide \|Vds\| while en rises, same | at most 1.98 V | 1.978 V | 2.235 V, ff_hot, missed | edge_rise bench, extracted core |
+| Peak thin-oxide \|Vgs\| while en rises, same | at most 1.98 V | 2.027 V, missed | 2.334 V, ff_cold, missed | edge_rise bench, extracted core |
 | Controller bench failures, wrong-key routes, unknown outputs | 0 | 0, 0, 0 | | logic bench, RTL |
 | Power-down supply current, all supplies, ff_hot | reported | | 22.1 uA | powerdown bench, extracted core |
-| PAE at typical (stretch) | at least 30% | 25.1%, missed | | large bench, extracted core |
+| PAE at typical (stretch) | at least 30% | 25.0%, missed | | large bench, extracted core |
 | Model output power against the transistors at the compression drive | at most 0.5 dB | 0.18 dB | 0.18 dB, tt | model bench, model against extracted core |
-| ACPR, pi/4-DQPSK at 6 dB back-off (stretch) | at most -30 dBc | -48.4 dBc | -43.9 dBc, ss_hot | model bench, model |
-| Model output power at the compression drive | at least 10 dBm | 11.29 dBm | 10.92 dBm, ss_cold | model bench, model |
+| ACPR, pi/4-DQPSK at 6 dB back-off (stretch) | at most -30 dBc | -48.3 dBc | -44.1 dBc, ss_hot | model bench, model |
+| Model output power at the compression drive | at least 10 dBm | 11.31 dBm | 10.93 dBm, ss_cold | model bench, model |
 | Controller setup slack, slow and fast Liberty, 5% derate | at least 0 ns | | 5.53 ns, slow | flow bench, routed controller |
 | Controller hold slack, same | at least 0 ns | | 0.25 ns, fast | flow bench, routed controller |
 | Controller detailed-route violations | 0 | | 0 | flow bench, routed controller |
+| pa_stack drain to vss, both devices fully on, 20 mA, wire resistance extracted | at most 7.5 ohm | 5.69 ohm | 7.40 ohm, ss_hot | on bench, pa_stack extracted with resistance |
+| pa_driver transconductance into a short at 2.44 GHz, same | at least 14.0 mS | 19.0 mS | 14.5 mS, ss_hot | gm bench, pa_driver extracted with resistance |
 
-The crossings of the specification's ranges (slow process at the high supplies, fast process at the low supplies, and passives against transistors) run in CI as a configuration of their own, `signoff/crossings.toml`, on the same extracted core. Every row of the chain is met there, with the least output power 10.6 dBm at ff, -40 C, 1.62 V and 3.0 V, and the least PAE 21.3% at ff, -40 C, 3.6 V with high resistors and capacitors. The datasheet has the whole table.
+The crossings of the specification's ranges (slow process at the high supplies, fast process at the low supplies, and passives against transistors) run in CI as a configuration of their own, `signoff/crossings.toml`, on the same extracted core. Every row of the chain is met there, with the least output power 10.6 dBm at ff, -40 C, 1.62 V and 3.0 V, and the least PAE 21.2% at ff, -40 C, 3.6 V with high resistors and capacitors. The datasheet has the whole table.
 
-The earlier clean-clone runs of commits a487bec and 71f171f read the same values for every row of the circuit. The model is fitted at each corner to a drive sweep of the extracted core in the same run. The four thin-oxide rows across the enable edges are missed after three attempts, and the PAE stretch row is missed. `signoff/pending` lists them, and CI prints it. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every figure with its source and run, the plots, the register map and the test procedure.
+With the stack and driver extracted with wire resistance as well, `make resistance` reads 18.3 dB of gain, 10.56 dBm and 21.1% PAE at tt, and 10.47 dBm and 19.0% PAE at ff_hot, under the specification's 20%. That figure stands in `signoff/pending`, and the design notes give its cause. The model is fitted at each corner to a drive sweep of the extracted core in the same run. The four thin-oxide rows across the enable edges are missed after three attempts, and the PAE stretch row is missed. `signoff/pending` lists them, with the cases of the design review still open, and CI prints it. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every figure with its source and run, the plots, the register map and the test procedure.
 
 ## Use
 
@@ -77,6 +79,7 @@ The project needs the sign-off tool `signoff`, with ngspice 45 (d_cosim), OpenVA
 | `make characterise` | power sweep at typical, written to `doc/sweep_tt.txt` with the 1 dB compression point, and the model bench at typical, whose sweep goes to `doc/model_tt.txt` |
 | `make calibrate` | detector law at typical, written to `meas/detector_law.txt` |
 | `make loadline` | drain load line against the series match coil at tt, ss_cold and ss_hot, written to `doc/loadline.txt` |
+| `make resistance` | sparam and large benches and the branch currents of the RF paths at tt and ff_hot, with pa_stack and pa_driver extracted with and without wire resistance, written to `doc/resistance.txt` |
 | `make plots` | layout views of the drawn blocks from the built GDS, and the datasheet's curves from the records of `make characterise` and `make calibrate`, into `doc/plots/` |
 | `signoff sim signoff/foghorn_drive.toml BENCH --corner tt` | one bench at one corner while designing |
 
@@ -89,7 +92,7 @@ The project needs the sign-off tool `signoff`, with ngspice 45 (d_cosim), OpenVA
 | `xschem/` | leaf cells: pa_driver, pa_stack, pa_bias, det_env, test_mux |
 | `model/` | complex-baseband envelope model in Verilog-A |
 | `flow/` | OpenROAD flow script, settings and constraints of the test controller |
-| `layout/` | Magic scripts that draw pa_driver, pa_stack and pa_bias from the kit's device generators |
+| `layout/` | Magic scripts that draw pa_driver, pa_stack and pa_bias from the kit's device generators, and the drawing primitives they share (`draw.tcl`) |
 | `pex/` | merge of the parallel fingers in the extracted netlists that the chip-level benches simulate |
 | `spice/` | top level (foghorn_core, foghorn_drive), coil model, bench load, controller co-simulation |
 | `rtl/` | test controller in SystemVerilog and its co-simulation wrapper |

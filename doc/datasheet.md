@@ -38,7 +38,7 @@ pa_driver, pa_stack and pa_bias are drawn in Magic and simulated from their extr
 
 | Port | Domain | Function |
 |---|---|---|
-| rfin | RF | input from 50 ohm, AC coupled on chip, S11 -16.1 dB at tt (sparam bench) |
+| rfin | RF | input from 50 ohm, AC coupled on chip, S11 -15.9 dB at tt (sparam bench) |
 | rfout | RF | pad after the on-chip 10 pF DC block, to the 1 nH bond wire and a 3.2 nH series coil |
 | vpa | 3.0 to 3.6 V | RF choke, output stack, bias OTA, vg2 divider and follower, sense mirror |
 | vdd | 1.62 to 1.98 V | driver, detector, mux, controller, mirrors |
@@ -82,33 +82,33 @@ The stress, supply-order and enable-edge rows take vpa at 3.6 V at every corner.
 
 ## Electrical characteristics
 
-Each row gives the least, typical and greatest value over the five corners and the six crossings, from the extracted core. The crossings run the chain's rows only, so the whole-circuit, supply-order, edge and locked-pin rows are over the five corners. The figures are from one `make test` on a clean clone of commit d214f21, and the table was written by `doc/tables.tcl` from that run's values files (build/signoff/foghorn_drive/spec/values.csv and build/signoff/crossings/spec/values.csv). The earlier runs of commits a487bec and 71f171f read the same values for every row of the circuit. Units are those of the limit column, and mismatch rows follow the table.
+Each row gives the least, typical and greatest value over the five corners and the six crossings, from the extracted core. The crossings run the chain's rows only, so the whole-circuit, supply-order, edge and locked-pin rows are over the five corners. The figures are from one `.ci/run` (`make test`) on a clean clone of commit 9b021ce, and the table was written by `doc/tables.tcl` from that run's values files (build/signoff/foghorn_drive/spec/values.csv and build/signoff/crossings/spec/values.csv). Units are those of the limit column, and mismatch rows follow the table.
 
 | Figure | Limit | Min | Typ | Max | Bench |
 |---|---|---|---|---|---|
-| Output power at the compression drive | at least 10 dBm | 10.62 (ff_cold_low) | 11.50 | 11.99 (ss_hot_high) | large |
-| Small-signal power gain at 2.44 GHz | at least 12 dB | 18.2 (ff_hot_low) | 22.2 | 25.0 (ff_cold_rchigh) | sparam |
-| PAE at the compression drive, driver and bias counted | at least 20% | 21.3 (ff_cold_rchigh) | 25.1 | 28.2 (ss_hot_rclow) | large |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 27.9 (ss_cold_high) | 38.9 | 75.8 (ff_hot_low) | sparam |
-| Greatest \|delta\|, 0.1 to 10 GHz | below 1 | 0.428 (ff_cold_low) | 0.451 | 0.480 (ss_hot) | sparam |
-| Peak thin-oxide \|Vds\|, 3 dB over the drive, 3.6 V | at most 1.98 V | 1.688 (ss_cold) | 1.801 | 1.980 (ff_cold) | stress |
+| Output power at the compression drive | at least 10 dBm | 10.64 (ff_cold_low) | 11.52 | 11.99 (ss_hot_high) | large |
+| Small-signal power gain at 2.44 GHz | at least 12 dB | 17.9 (ff_hot_low) | 21.8 | 24.6 (ff_cold_rchigh) | sparam |
+| PAE at the compression drive, driver and bias counted | at least 20% | 21.2 (ff_cold_rchigh) | 25.0 | 28.0 (ss_hot_rclow) | large |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 30.7 (ss_cold_high) | 41.6 | 80.4 (ff_hot_low) | sparam |
+| Greatest \|delta\|, 0.1 to 10 GHz | below 1 | 0.443 (ff_cold_low) | 0.468 | 0.497 (ss_hot) | sparam |
+| Peak thin-oxide \|Vds\|, 3 dB over the drive, 3.6 V | at most 1.98 V | 1.689 (ss_cold) | 1.803 | 1.980 (ff_cold) | stress |
 | Peak thin-oxide \|Vgs\|, same | at most 1.98 V | 1.620 (ss_cold) | 1.800 | 1.980 (ff_cold) | stress |
-| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.73 (ff_hot_low) | 3.88 | 3.94 (ss_cold_high) | stress |
-| Peak voltage across a MIM capacitor, same | at most 5 V | 3.46 (ss_hot_high) | 3.50 | 3.53 (ff_cold_low) | stress |
+| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.72 (ff_hot_low) | 3.88 | 3.94 (ss_cold_high) | stress |
+| Peak voltage across a MIM capacitor, same | at most 5 V | 3.46 (ss_hot_high) | 3.49 | 3.53 (ff_cold_low) | stress |
 | Quiescent power | at most 40 mW | 17.7 (ss_hot_rclow) | 20.0 | 22.4 (ff_cold_rchigh) | quiescent |
 | Detector error at 0, 5 and 10 dBm | at most 1.5 dB | 0.04 | 0.04 | 0.62 (ff_cold_rchigh) | detector |
-| Whole circuit from PA enable, output power | at least 10 dBm | 11.10 (ss_cold) | 11.51 | 11.67 (ff_hot) | function |
+| Whole circuit from PA enable, output power | at least 10 dBm | 11.11 (ss_cold) | 11.54 | 11.68 (ff_hot) | function |
 | Bias loop phase margin | at least 45 deg | 89 (ff_cold_rchigh) | 101 | 104 (ff_hot_low) | loop |
 | Quiescent current settling after PA enable | at most 5 us | 0.27 (ff_cold) | 0.36 | 0.46 (ss_cold) | startup |
 | Test-pin copy error in mode iq | at most 10% | 0.5 (ff_cold_rchigh) | 1.8 | 5.1 (ss_cold_high) | iqcopy |
 | Test-pin current while locked | at most 1 uA | 0.0012 (ff_cold) | 0.0014 | 0.0022 (ss_cold) | locked |
-| Peak thin-oxide \|Vds\| while en falls, tone on, 3.6 V | at most 1.98 V | 1.731 (ss_cold) | 1.903 | 2.098 (ff_cold) | edge_fall |
-| Peak thin-oxide \|Vgs\|, same | at most 1.98 V | 1.731 (ss_cold) | 1.923 | 2.142 (ff_hot) | edge_fall |
-| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 4.11 (ss_hot) | 4.43 | 4.74 (ff_cold) | edge_fall |
-| Peak thin-oxide \|Vds\| while en rises, tone on, 3.6 V | at most 1.98 V | 1.750 (ss_cold) | 1.927 | 2.181 (ff_hot) | edge_rise |
-| Peak thin-oxide \|Vgs\|, same | at most 1.98 V | 1.798 (ss_hot) | 2.031 | 2.338 (ff_cold) | edge_rise |
+| Peak thin-oxide \|Vds\| while en falls, tone on, 3.6 V | at most 1.98 V | 1.731 (ss_cold) | 1.903 | 2.097 (ff_cold) | edge_fall |
+| Peak thin-oxide \|Vgs\|, same | at most 1.98 V | 1.731 (ss_cold) | 1.928 | 2.147 (ff_hot) | edge_fall |
+| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 4.06 (ss_hot) | 4.42 | 4.73 (ff_cold) | edge_fall |
+| Peak thin-oxide \|Vds\| while en rises, tone on, 3.6 V | at most 1.98 V | 1.808 (ss_cold) | 1.978 | 2.235 (ff_hot) | edge_rise |
+| Peak thin-oxide \|Vgs\|, same | at most 1.98 V | 1.808 (ss_hot) | 2.027 | 2.334 (ff_cold) | edge_rise |
 | Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.88 (tt) | 3.88 | 4.09 (ss_hot) | edge_rise |
-| Peak thin-oxide voltage, vpa up with vdd absent | at most 1.98 V | 0.418 (ss_hot) | 0.440 | 0.519 (ss_cold) | order_absent |
+| Peak thin-oxide voltage, vpa up with vdd absent | at most 1.98 V | 0.414 (ss_hot) | 0.435 | 0.519 (ss_cold) | order_absent |
 | Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.60 (tt) | 3.60 | 3.60 (tt) | order_absent |
 | Peak thin-oxide voltage, vdd collapsing under a running PA | at most 1.98 V | 1.620 (ss_cold) | 1.800 | 1.980 (ff_cold) | order_collapse |
 | Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.67 (ss_hot) | 3.69 | 3.71 (ff_cold) | order_collapse |
@@ -117,63 +117,63 @@ The four thin-oxide rows across the enable edges are missed at the fast corners.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
-| Quiescent power, eight mismatch samples at tt | at most 40 mW | 21.7 mW, sample 3 | quiescent bench, extracted core, d214f21 |
-| Detector error, eight mismatch samples at tt | at most 1.5 dB | 0.45 dB, sample 2 | detector bench, extracted core, d214f21 |
-| Test-pin copy error in mode iq, 30 mismatch samples at tt | within 10% at three sigma | -9.0% to 5.7% | iqcopy bench, extracted core, d214f21 |
-| Power-down supply current, all supplies, ff_hot | reported | 22.1 uA | powerdown bench, extracted core, d214f21 |
-| PAE at the compression drive at tt (stretch) | at least 30% | 25.1%, missed | large bench, extracted core, d214f21 |
-| Model output power against the transistors at the compression drive | at most 0.5 dB | 0.18 dB at worst (tt) | model bench, model and extracted core, d214f21 |
-| ACPR at 6 dB back-off (stretch) | at most -30 dBc | -43.9 dBc at worst (ss_hot) | model bench, model, d214f21 |
-| Controller setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 5.53 ns setup, 0.25 ns hold at worst | flow bench, routed controller, d214f21 |
-| Controller detailed-route violations | 0 | 0 | flow bench, routed controller, d214f21 |
-| Controller bench failures, wrong-key routes, unknown outputs after reset | 0 | 0, 0, 0 | logic bench, RTL, d214f21 |
+| Quiescent power, eight mismatch samples at tt | at most 40 mW | 22.4 mW, sample 2 | quiescent bench, extracted core, 9b021ce |
+| Detector error, eight mismatch samples at tt | at most 1.5 dB | 0.46 dB, sample 1 | detector bench, extracted core, 9b021ce |
+| Test-pin copy error in mode iq, 30 mismatch samples at tt | within 10% at three sigma | -8.4% to 4.5% | iqcopy bench, extracted core, 9b021ce |
+| Power-down supply current, all supplies, ff_hot | reported | 22.1 uA | powerdown bench, extracted core, 9b021ce |
+| PAE at the compression drive at tt (stretch) | at least 30% | 25.0%, missed | large bench, extracted core, 9b021ce |
+| Model output power against the transistors at the compression drive | at most 0.5 dB | 0.18 dB at worst (tt) | model bench, model and extracted core, 9b021ce |
+| ACPR at 6 dB back-off (stretch) | at most -30 dBc | -44.1 dBc at worst (ss_hot) | model bench, model, 9b021ce |
+| Controller setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 5.53 ns setup, 0.25 ns hold at worst | flow bench, routed controller, 9b021ce |
+| Controller detailed-route violations | 0 | 0 | flow bench, routed controller, 9b021ce |
+| Controller bench failures, wrong-key routes, unknown outputs after reset | 0 | 0, 0, 0 | logic bench, RTL, 9b021ce |
 
 The model and flow figures come from the same run, whose model bench fits the law at each corner to a drive sweep of the extracted core.
 
 ## Crossings of the ranges
 
-The same rows were run at corners that the specification's ranges allow but the five corners leave out (configuration `crossings`, in the same `make test` of commit d214f21, extracted core). Every row is met.
+The same rows were run at corners that the specification's ranges allow but the five corners leave out (configuration `crossings`, in the same `make test` of commit 9b021ce, extracted core). Every row is met.
 
 | Row | tt | ss, -40 C, 1.98 V, 3.6 V | ss, 85 C, 1.98 V, 3.6 V | ff, -40 C, 1.62 V, 3.0 V | ff, 85 C, 1.62 V, 3.0 V | ss, 85 C, low R and C | ff, -40 C, high R and C |
 |---|---|---|---|---|---|---|---|
-| Output power (dBm) | 11.50 | 11.38 | 11.99 | 10.62 | 10.92 | 11.52 | 11.16 |
-| Small-signal gain (dB) | 22.2 | 24.9 | 21.3 | 23.6 | 18.2 | 20.4 | 25.0 |
-| PAE (%) | 25.1 | 22.1 | 23.0 | 26.0 | 25.9 | 28.2 | 21.3 |
-| Least Rollett K | 38.9 | 27.9 | 33.9 | 53.0 | 75.8 | 46.6 | 39.6 |
-| Peak thin-oxide \|Vds\| at 3.6 V (V) | 1.801 | 1.980 | 1.980 | 1.804 | 1.909 | 1.807 | 1.980 |
-| Peak g5v0d10v5 \|Vds\| at 3.6 V (V) | 3.88 | 3.94 | 3.89 | 3.78 | 3.73 | 3.93 | 3.77 |
-| Detector error (dB) | 0.03 | 0.59 | 0.32 | 0.32 | 0.54 | 0.60 | 0.63 |
+| Output power (dBm) | 11.52 | 11.42 | 11.99 | 10.64 | 10.93 | 11.53 | 11.19 |
+| Small-signal gain (dB) | 21.8 | 24.4 | 20.8 | 23.3 | 17.9 | 20.0 | 24.6 |
+| PAE (%) | 25.0 | 22.0 | 22.8 | 25.9 | 25.7 | 28.0 | 21.2 |
+| Least Rollett K | 41.6 | 30.7 | 37.0 | 55.7 | 80.4 | 48.7 | 42.5 |
+| Peak thin-oxide \|Vds\| at 3.6 V (V) | 1.803 | 1.980 | 1.980 | 1.804 | 1.909 | 1.809 | 1.980 |
+| Peak g5v0d10v5 \|Vds\| at 3.6 V (V) | 3.88 | 3.95 | 3.88 | 3.77 | 3.72 | 3.92 | 3.77 |
+| Detector error (dB) | 0.04 | 0.58 | 0.33 | 0.35 | 0.51 | 0.58 | 0.62 |
 | Quiescent power (mW) | 20.0 | 22.2 | 22.3 | 17.9 | 18.1 | 17.7 | 22.4 |
 | Bias loop phase margin (deg) | 101 | 94 | 101 | 100 | 104 | 104 | 89 |
-| Settling after enable (us) | 0.36 | 0.40 | 0.44 | 0.32 | 0.31 | 0.34 | 0.39 |
+| Settling after enable (us) | 0.36 | 0.40 | 0.44 | 0.32 | 0.32 | 0.34 | 0.39 |
 | Test-pin copy error in mode iq (%) | 1.8 | 5.1 | 5.1 | 5.1 | 4.0 | 2.5 | 0.5 |
 
 The supply columns give vdd and then vpa. The stress rows take vpa at 3.6 V at every crossing.
 
 ## Power sweep at typical
 
-`make characterise` sweeps the available input power in 2 dB steps at tt (3.3 V, 1.8 V, 25 C) on the extracted core and writes `doc/sweep_tt.txt` (last run on commit d214f21).
+`make characterise` sweeps the available input power in 2 dB steps at tt (3.3 V, 1.8 V, 25 C) on the extracted core and writes `doc/sweep_tt.txt` (last run on commit 9b021ce).
 
 ![Power sweep at tt](plots/sweep_tt.png)
 
 | Available input (dBm) | Output (dBm) | Gain (dB) | PAE (%) | Supply power (mW) |
 |---|---|---|---|---|
-| -31.18 | -8.99 | 22.19 | 0.6 | 20.60 |
-| -29.18 | -6.98 | 22.20 | 1.0 | 20.94 |
-| -27.18 | -4.98 | 22.21 | 1.5 | 21.46 |
-| -25.18 | -2.97 | 22.21 | 2.3 | 22.27 |
-| -23.18 | -0.95 | 22.23 | 3.4 | 23.50 |
-| -21.18 | 1.07 | 22.26 | 5.0 | 25.35 |
-| -19.18 | 3.15 | 22.33 | 7.3 | 28.16 |
-| -17.18 | 5.29 | 22.47 | 10.4 | 32.32 |
-| -15.18 | 7.50 | 22.68 | 14.6 | 38.30 |
-| -13.18 | 9.69 | 22.87 | 19.9 | 46.40 |
-| -11.18 | 11.53 | 22.71 | 25.2 | 56.15 |
-| -9.18 | 12.90 | 22.08 | 29.1 | 66.57 |
-| -7.18 | 13.92 | 21.10 | 31.8 | 76.89 |
-| -5.18 | 14.45 | 19.64 | 32.8 | 84.14 |
+| -30.78 | -8.99 | 21.79 | 0.6 | 20.60 |
+| -28.78 | -6.98 | 21.80 | 0.9 | 20.96 |
+| -26.78 | -4.98 | 21.81 | 1.5 | 21.49 |
+| -24.78 | -2.96 | 21.82 | 2.2 | 22.31 |
+| -22.78 | -0.95 | 21.84 | 3.4 | 23.57 |
+| -20.78 | 1.09 | 21.87 | 5.0 | 25.46 |
+| -18.78 | 3.17 | 21.95 | 7.3 | 28.33 |
+| -16.78 | 5.32 | 22.10 | 10.4 | 32.57 |
+| -14.78 | 7.54 | 22.32 | 14.6 | 38.66 |
+| -12.78 | 9.72 | 22.51 | 19.9 | 46.89 |
+| -10.78 | 11.55 | 22.34 | 25.0 | 56.77 |
+| -8.78 | 12.92 | 21.70 | 28.9 | 67.31 |
+| -6.78 | 13.92 | 20.70 | 31.5 | 77.55 |
+| -4.78 | 14.43 | 19.21 | 32.4 | 84.53 |
 
-The gain rises by 0.7 dB before it compresses, as a class-AB stack does, and the output compresses by 1 dB at 13.82 dBm for an available input of -7.37 dBm. At the compression drive of the sign-off rows (1 dB above 10 dBm less the small-signal gain) the output is 11.50 dBm at 25.1% PAE.
+The gain rises by 0.7 dB before it compresses, as a class-AB stack does, and the output compresses by 1 dB at 13.83 dBm for an available input of -6.96 dBm. At the compression drive of the sign-off rows (1 dB above 10 dBm less the small-signal gain) the output is 11.52 dBm at 25.0% PAE (large bench).
 
 ## Load line
 
@@ -183,17 +183,17 @@ The gain rises by 0.7 dB before it compresses, as a class-AB stack does, and the
 
 The complex-baseband model `model/foghorn_drive.va` is written in Verilog-A and compiled by OpenVAF. It takes the complex envelope (peak volts) of the source's open-circuit voltage behind 50 ohm on i_in and q_in, so the available input power is (i^2 + q^2) / 400 W, and drives the complex envelope of the voltage across the 50 ohm load on i_out and q_out, so the output power is (i^2 + q^2) / 100 W. With A the input amplitude, the output amplitude follows Rapp's law, gain A / (1 + (gain A / vsat)^(2 smooth))^(1 / (2 smooth)), and the output phase turns by phase_alpha A^2 / (1 + phase_beta A^2), Saleh's form of AM-PM. The model has no memory.
 
-At each corner the model bench drives the extracted core at eight points from 20 dB below to 4 dB above the compression drive, fits both laws in Tcl (`meas/fit.tcl`), runs the compiled model at the same points in ngspice, and compares the output power at the compression drive. The AM-AM fit leaves 0.13 to 0.26 dB rms, because the class-AB stack's gain rises by about 0.7 dB before it compresses and a Rapp law cannot follow that rise. The figures below are from the model bench in the `make test` of commit d214f21.
+At each corner the model bench drives the extracted core at eight points from 20 dB below to 4 dB above the compression drive, fits both laws in Tcl (`meas/fit.tcl`), runs the compiled model at the same points in ngspice, and compares the output power at the compression drive. The AM-AM fit leaves 0.13 to 0.26 dB rms, because the class-AB stack's gain rises by about 0.7 dB before it compresses and a Rapp law cannot follow that rise. The figures below are from the model bench in the `make test` of commit 9b021ce.
 
 | Corner | gain | vsat (V) | smooth | phase_alpha (rad/V^2) | phase_beta (1/V^2) | Fit rms, AM-AM and AM-PM | Model (dBm) | Transistors (dBm) | Difference (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6.681 | 1.593 | 4.60 | 13.14 | 53.6 | 0.22 dB, 0.18 deg | 11.29 | 11.46 | 0.18 |
-| ss_cold | 7.367 | 1.474 | 4.48 | 13.25 | 30.8 | 0.13 dB, 0.24 deg | 10.92 | 11.04 | 0.12 |
-| ss_hot | 5.085 | 1.327 | 5.54 | 11.67 | 25.8 | 0.25 dB, 0.08 deg | 11.27 | 11.27 | 0.00 |
-| ff_cold | 8.628 | 1.629 | 3.75 | 2.26 | 33.8 | 0.13 dB, 0.19 deg | 11.14 | 11.25 | 0.11 |
-| ff_hot | 4.912 | 1.652 | 4.42 | 6.99 | 43.7 | 0.26 dB, 0.22 deg | 11.46 | 11.63 | 0.17 |
+| tt | 6.395 | 1.588 | 4.66 | 11.86 | 46.7 | 0.23 dB, 0.16 deg | 11.31 | 11.48 | 0.18 |
+| ss_cold | 6.949 | 1.466 | 4.57 | 11.51 | 26.7 | 0.13 dB, 0.23 deg | 10.93 | 11.05 | 0.12 |
+| ss_hot | 4.787 | 1.313 | 5.49 | 9.98 | 21.7 | 0.25 dB, 0.12 deg | 11.23 | 11.22 | 0.01 |
+| ff_cold | 8.405 | 1.629 | 3.80 | 2.72 | 33.9 | 0.13 dB, 0.18 deg | 11.16 | 11.27 | 0.11 |
+| ff_hot | 4.784 | 1.649 | 4.44 | 6.71 | 39.8 | 0.26 dB, 0.19 deg | 11.48 | 11.65 | 0.17 |
 
-The limit on the difference is 0.5 dB. `make characterise` writes the sweep at tt to `doc/model_tt.txt` (last run on commit d214f21), from which the plot below is drawn.
+The limit on the difference is 0.5 dB. `make characterise` writes the sweep at tt to `doc/model_tt.txt` (last run on commit 9b021ce), from which the plot below is drawn.
 
 ![Model against transistors at tt](plots/model_tt.png)
 
@@ -203,11 +203,11 @@ The ACPR figure is computed on the model at each corner with its own fitted law 
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| ACPR (dBc) | -48.4 | -48.4 | -43.9 | -65.8 | -50.2 |
+| ACPR (dBc) | -48.3 | -48.6 | -44.1 | -63.8 | -49.9 |
 
-The figures are from the model bench in the `make test` of commit d214f21.
+The figures are from the model bench in the `make test` of commit 9b021ce; the undistorted signal's figure above is from the same run (-88.2 dBc).
 
-The limit of the stretch row is -30 dBc. With the AM-PM law removed (phase_alpha set to zero in the tt law of the same run, through `meas/acpr.tcl` alone), the tt figure falls to -88.1 dBc, so the regrowth at this back-off comes from AM-PM, which the stack shows as about 11 degrees of phase change up to 4 dB over the compression drive.
+The limit of the stretch row is -30 dBc. With the AM-PM law removed (phase_alpha set to zero in the tt law of the commit d214f21 run, through `meas/acpr.tcl` alone), the tt figure fell to -88.1 dBc, so the regrowth at this back-off comes from AM-PM, which the stack shows as about 11 degrees of phase change up to 4 dB over the compression drive.
 
 ![ACPR spectrum at tt](plots/acpr_tt.png)
 
@@ -230,7 +230,7 @@ The controller shifts test_din in on each rising edge of test_clk while test_csn
 
 The mux gates break before they make, with 10 to 20 ns between one gate opening and the next closing. A wrong key never reaches the pin, which the controller bench checks in RTL over every frame it sends (logic bench) and the locked bench checks on the transistors.
 
-The controller is routed by the stock OpenROAD flow for sky130hd (`flow/run_flow.tcl`, flow bench) and timed by OpenSTA with each Liberty alone, at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V), the nearest that the kit ships to the specification's core supply range. test_clk is a 40 ns clock and test_csn a clock of its own for the frame marker, with a derate of 0.95 early and 1.05 late. The figures below are from the flow bench in the `make test` of commit d214f21.
+The controller is routed by the stock OpenROAD flow for sky130hd (`flow/run_flow.tcl`, flow bench) and timed by OpenSTA with each Liberty alone, at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V), the nearest that the kit ships to the specification's core supply range. test_clk is a 40 ns clock and test_csn a clock of its own for the frame marker, with a derate of 0.95 early and 1.05 late. The figures below are from the flow bench in the `make test` of commit 9b021ce.
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -242,7 +242,7 @@ The controller is routed by the stock OpenROAD flow for sky130hd (`flow/run_flow
 
 ## Production test
 
-The quiescent current is read in mode iq with atest held at 0.9 V, where the pin sources Idq/100 (40.5 uA against 41.2 uA at tt). The copy is within 4.0% of Idq/100 at every corner and within -9.0% to 5.7% at three sigma over 30 mismatch samples at tt (iqcopy bench). The output power is read in mode det and then in mode ref, and the reading is det less ref. The reading is turned into dBm by the law in `meas/detector_law.txt`, measured at tt by `make calibrate` on the extracted core (measured again with the decks of commit d214f21) and scaled by the reading at 10 dBm. The detector's worst error against the true output power at 0, 5 and 10 dBm is 0.49 dB at ss_cold over the five corners, 0.45 dB over eight mismatch samples at tt and 0.62 dB over the crossings (detector bench). While the controller is locked, after a frame with one key bit wrong and after a reset with no frame, the pin draws at most 2.2 nA with atest forced to 0 V or to vdd (locked bench). These figures are from the `make test` of commit d214f21.
+The quiescent current is read in mode iq with atest held at 0.9 V, where the pin sources Idq/100 (40.5 uA against 41.2 uA at tt). The copy is within 4.0% of Idq/100 at every corner and within -8.4% to 4.5% at three sigma over 30 mismatch samples at tt (iqcopy bench). The output power is read in mode det and then in mode ref, and the reading is det less ref. The reading is turned into dBm by the law in `meas/detector_law.txt`, measured at tt by `make calibrate` on the extracted core (measured again with the decks of commit d214f21) and scaled by the reading at 10 dBm. The detector's worst error against the true output power at 0, 5 and 10 dBm is 0.49 dB at ss_cold over the five corners, 0.46 dB over eight mismatch samples at tt and 0.62 dB over the crossings (detector bench). While the controller is locked, after a frame with one key bit wrong and after a reset with no frame, the pin draws at most 2.2 nA with atest forced to 0 V or to vdd (locked bench). These figures are from the `make test` of commit 9b021ce.
 
 ![Detector law](plots/detector_law.png)
 
@@ -258,13 +258,17 @@ With en low the OTA, mirrors, follower, dividers, detector bias, sense mirror an
 
 ## Layout
 
-pa_driver, pa_stack and pa_bias are drawn by one Magic script each (`layout/`), which places the kit's device generators and draws the straps. Each passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in LVS, in a sign-off configuration of its own that also holds one row on the block alone. The views below are rendered from the built GDS by `doc/plots/layout.py` (`make plots`, which also draws the curves of this datasheet by gnuplot through `doc/plots/plots.tcl`).
+pa_driver, pa_stack and pa_bias are drawn by one Magic script each (`layout/`), which places the kit's device generators and draws the straps with the drawing primitives of `layout/draw.tcl`. Each passes the kit's KLayout DRC deck and Magic's full rules with no error and matches its schematic in LVS, in a sign-off configuration of its own that also holds one row on the block alone. The views below are rendered from the built GDS by `doc/plots/layout.py` (`make plots`, which also draws the curves of this datasheet by gnuplot through `doc/plots/plots.tcl`).
 
-| Block | Size | Area | Extracted wiring capacitance | Row on the block alone |
+| Block | Size | Area | Extracted wiring capacitance | Rows on the block alone |
 |---|---|---|---|---|
-| pa_driver | 97.4 um by 88.0 um | 8,564 um2 | 551 fF | driver gain into the stack's gate, at least 8.6 dB |
-| pa_stack | 164.0 um by 124.0 um | 20,336 um2 | 1,879 fF | drain current over replica current, 47.5 to 52.5 |
-| pa_bias | 110.6 um by 99.0 um | 10,945 um2 | 1,196 fF | vg2 over vpa, 0.70 to 0.74 |
+| pa_driver | 97.9 um by 88.0 um | 8,617 um2 | 727 fF | driver gain into the stack's gate, at least 8.6 dB (9.42 dB at ff_hot); transconductance into a short at 2.44 GHz, at least 14.0 mS (14.5 mS at ss_hot) |
+| pa_stack | 165.3 um by 124.0 um | 20,493 um2 | 2,307 fF | drain current over replica current, 47.5 to 52.5; drain to vss with both devices fully on and 20 mA forced in, at most 7.5 ohm (7.40 ohm at ss_hot) |
+| pa_bias | 110.4 um by 98.7 um | 10,895 um2 | 1,197 fF | vg2 over vpa, 0.70 to 0.74 |
+
+pa_driver's and pa_stack's own configurations extract them with wire resistance, so their rows and wiring capacitance are figures of that extraction; pa_bias and the chip-level benches use capacitance only. The figures are from the `make test` of commit 9b021ce. A planted fault that leaves out the via3 arrays of M1's source return over half the array is caught by the drain-to-vss row at ss_hot.
+
+The RF currents run on stacked metal sized by the kit's technology LEF. M1's source rises through via arrays along the whole thin row to a metal 5 plane, whose vss pin runs 27.6 um along pa_stack's bottom edge (0.033 ohm from the array, resistance extraction). The DC block's bottom plates join a metal 5 plane whose rfout pin is 31.9 um by 60.1 um on the right edge (0.042 ohm), and the drain shunt returns on metal 5 to the source plane. pa_driver's vss pin is metal 5 along its whole bottom edge (0.096 ohm from the driver's source), and its rfin pin is metal 4. Every substrate ring is closed in metal 1, so no return runs through diffusion or local interconnect alone. The driver array carries a dummy finger at each end, so its bias replica has the neighbours of an inner finger. The design notes give each path's width, length, resistance and current.
 
 In pa_stack the thin row holds, from one end to the other, a dummy, half of M1, half of the sense copy, the replica, the other half of the sense copy, the other half of M1 and a dummy, and the cascode row above repeats the order, so the replica sits at the centroid of the output devices and the sense copy is symmetric about it. Each row has its own substrate ring. The MIMs of the DC block, the vg1 and vg2 decoupling and the drain shunt fill the area above the array.
 

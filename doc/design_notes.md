@@ -67,6 +67,8 @@ Three variants were tried on the schematic, each adding to the one before, with 
 
 At the fast corners the core supply is 1.98 V, equal to the thin-oxide limit, so every thin device that holds one terminal at a rail and takes a coupled edge or rf ripple on another exceeds it by millivolts. Meeting the four rows needs every thin device that switches, or sits at a rail while en moves with the tone on, in pa_driver, pa_bias and det_env to be g5v0d10v5, with the logic resized to switch from 1.62 V and the two drawn blocks redrawn. That is larger than the three attempts, and the rows stay open with the extracted figures of the a487bec run as their best.
 
+With pa_driver's source and drain on stacked metal, the driver's drain peak as it turns on into the tone rose from 2.181 V to 2.235 V at ff_hot (edge_rise, make test of commit 9b021ce). The other three rows moved by 5 mV or less. The rise was not traced further, because its cause, the driver's off state at vdd, is the open design review case E4.
+
 ## Test path
 
 ### Frame marker fooled by two empty frames
