@@ -55,6 +55,12 @@ proc contact {cut x y} {
     rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# via1 column on a source or drain strip, its metal 1 grown only along it
+proc strip_via {x bottom top {overlap 0.05}} {
+    rect m1 [expr {$x - 0.13}] [expr {$bottom - $overlap}] [expr {$x + 0.13}] [expr {$top + $overlap}]
+    rect via1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
+}
+
 proc pin {name layer x1 y1 x2 y2 {order {}}} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer

@@ -221,9 +221,7 @@ rect m1 [expr {$outer - 0.115}] $pad_bottom_low [expr {$outer + 0.115}] [expr {$
 # via1 columns on the stripes
 proc stripe_straps {stripe indices low high} {
     foreach index $indices {
-        set x [$stripe $index]
-        rect via1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
-        rect m1 [expr {$x - 0.13}] [expr {$low - 0.08}] [expr {$x + 0.13}] [expr {$high + 0.08}]
+        strip_via [$stripe $index] $low $high 0.08
     }
 }
 

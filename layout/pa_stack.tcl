@@ -41,12 +41,6 @@ proc bbox {cell} {
     return [lmap v $values {magic::i2u $v}]
 }
 
-# via1 column on a source or drain strip, widening the strip only along it
-proc strip_via {x bottom top} {
-    rect m1 [expr {$x - 0.13}] [expr {$bottom - 0.05}] [expr {$x + 0.13}] [expr {$top + 0.05}]
-    rect via1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
-}
-
 # stretches of left to right that miss every blocked pair
 proc free_spans {left right blocked} {
     set spans {}

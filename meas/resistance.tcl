@@ -1,5 +1,5 @@
-# Sparam and large benches, and the branch currents of the RF paths at the
-# compression drive, at tt and ff_hot with the stack and driver extracted
+# Sparam and large benches, with the branch currents of the RF paths at
+# the compression drive, at tt and ff_hot with the stack and driver extracted
 # twice: capacitance only with merged fingers (build/pex), and with wire
 # resistance and every finger apart (build/rcx). Written to
 # doc/resistance.txt.
@@ -59,39 +59,32 @@ if {[llength $added] != [llength $meters] / 3} {
 }
 write_file build/char/foghorn_core_meter.spice [join $lines \n]
 
-# The resistance-extracted core settles more slowly under drive: at ff_hot
-# its fundamental still moved by 0.052 dB across the large bench's window
-# (0.05 dB allowed). This run's large and currents decks therefore take
-# the same 16 ns window 40 ns later.
+# The large deck runs on the metered core and prints the average, rms and
+# peak of each meter after it writes its raw file. The resistance-extracted
+# core settles more slowly under drive: at ff_hot its fundamental still
+# moved by 0.052 dB across the large bench's window (0.05 dB allowed), so
+# this deck takes the same 16 ns window 40 ns later.
 set large [read_file benches/large.sp]
-foreach {from to} {{echo "tstop 40e-9"} {echo "tstop 80e-9"} {tran 2p 40n 24n 4p} {tran 2p 80n 64n 4p}} {
-    if {[string first $from $large] < 0} {
-        error "benches/large.sp has no '$from'"
-    }
-    set large [string map [list $from $to] $large]
-}
-write_file build/char/large.sp $large
-
-# the large deck with the metered core, reading average, rms and peak
-set deck [string map {spice/foghorn_core.spice build/char/foghorn_core_meter.spice
-    " foghorn_core\n" " foghorn_core_meter\n"} $large]
-set measures "tran 2p 80n 64n 4p\nlinearize"
-foreach {instance net meter} $meters {
-    append measures " v.xdut.vm_$meter#branch"
-}
-append measures \n
-foreach {instance net meter} $meters {
-    set branch v.xdut.vm_$meter#branch
+set branches [lmap {instance net meter} $meters {string cat v.xdut.vm_$meter#branch}]
+set measures {}
+foreach branch $branches {instance net meter} $meters {
     append measures "let ${meter}_avg_ma = mean($branch) * 1000\n"
     append measures "let ${meter}_rms_ma = sqrt(mean($branch * $branch)) * 1000\n"
     append measures "let ${meter}_peak_ma = vecmax(abs($branch)) * 1000\n"
     append measures "print ${meter}_avg_ma ${meter}_rms_ma ${meter}_peak_ma\n"
 }
-if {![regsub {tran 2p 80n 64n 4p\n.*\n\.endc} $deck "$measures.endc" deck]} {
-    error "the large deck has no transient to replace"
+foreach {pattern replacement} [list \
+    {echo "tstop 40e-9"} {echo "tstop 80e-9"} \
+    {tran 2p 40n 24n 4p} {tran 2p 80n 64n 4p} \
+    spice/foghorn_core.spice build/char/foghorn_core_meter.spice \
+    { foghorn_core\n} " foghorn_core_meter\n" \
+    {\nlinearize ([^\n]*)} "\nlinearize \\1 [join $branches]" \
+    {\n(write large.raw [^\n]*\n)} "\n\\1$measures"] {
+    if {![regsub $pattern $large $replacement large]} {
+        error "benches/large.sp has no '$pattern'"
+    }
 }
-set deck [regsub {^[^\n]*} $deck "foghorn-drive branch currents of the RF paths at the compression drive"]
-write_file build/char/currents.sp $deck
+write_file build/char/large.sp $large
 
 # both extractions
 set values {}
@@ -132,9 +125,9 @@ foreach corner {tt ff_hot} {
     }
 }
 
-# branch currents, as the currents bench printed them
+# branch currents, as the large deck printed them
 proc printed {netlists corner name} {
-    set path [file join build signoff resistance-$netlists spec currents $corner run.log]
+    set path [file join build signoff resistance-$netlists spec large $corner run.log]
     if {![file readable $path]} {
         error "no currents log $path"
     }

@@ -126,7 +126,7 @@ The stress run with the tone on while en falls and rises needed 1.2 us of tone a
 Tcl reads "inf" as a number, so a raw file holding an infinite value passed the reader, and only the ACPR code looked for it. The number check that every raw and meta file goes through now refuses infinite and undefined values (test number-1).
 
 ### Resistance-extracted transients too slow and unsettled
-With the stack and driver extracted with wire resistance and every finger apart (26,000 resistors in the stack alone, most of them in the substrate taps), the large bench took about 25 minutes a corner with ngspice's default solver, and the currents run passed the 30-minute limit. The resistance run (make resistance) selects KLU, which took the large bench at tt to 4 minutes 45 seconds with the same result, and none of its analyses is a noise analysis. Its fundamental then still moved by 0.052 dB across the large bench's window at ff_hot, over the 0.05 dB that the measurement allows, so that run's large and currents decks take the same 16 ns window 40 ns later.
+With the stack and driver extracted with wire resistance and every finger apart (26,000 resistors in the stack alone, most of them in the substrate taps), the large bench took about 25 minutes a corner with ngspice's default solver, and the currents run passed the 30-minute limit. The resistance run (make resistance) selects KLU, which took the large bench at tt to 4 minutes 45 seconds with the same result, and none of its analyses is a noise analysis. Its fundamental then still moved by 0.052 dB across the large bench's window at ff_hot, over the 0.05 dB that the measurement allows, so that run's large deck takes the same 16 ns window 40 ns later. The branch currents are read by zero-volt meters in a copy of the core within that same transient, in place of a second one.
 
 ## Model
 
