@@ -32,7 +32,7 @@ vport1 rfin source dc 0 ac 1 portnum 1 z0 50
 * step near 10 ps once the tone starts, with no breakpoints to cut it
 vpace pace 0 sin(0 1 7.7g 1.99u)
 cpace pace 0 1p
-xdut rfin rfout vpa vdd 0 iref en atest test_clk test_csn test_din test_rst_n foghorn_drive
+xdut rfin rfout vpa vdd vdd 0 0 0 iref en atest test_clk test_csn test_din test_rst_n foghorn_drive
 xmatch rfout load 0 bench_match
 vport2 load 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -28,7 +28,7 @@ bdrive source 0 v = v(amplitude) * min(max((time - 1.5u) / 3n, 0), 1) * sin(2 * 
 vpace pace 0 sin(0 1 30g 1.49u)
 cpace pace 0 1p
 vport1 rfin source dc 0 ac 1 portnum 1 z0 50
-xdut rfin rfout vpa vdd 0 iref en atest test_clk test_csn test_din test_rst_n foghorn_drive
+xdut rfin rfout vpa vdd vdd 0 0 0 iref en atest test_clk test_csn test_din test_rst_n foghorn_drive
 xmatch rfout load 0 bench_match
 vport2 load 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -21,7 +21,7 @@ vtester meter 0 0.9
 rmeter atest meter 10
 
 rsource rfin 0 50
-xdut rfin rfout vpa vdd 0 iref en atest test_clk test_csn test_din test_rst_n foghorn_drive
+xdut rfin rfout vpa vdd vdd 0 0 0 iref en atest test_clk test_csn test_din test_rst_n foghorn_drive
 xload rfout load 0 bench_load
 
 .control

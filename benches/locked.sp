@@ -24,7 +24,7 @@ vforce force 0 pwl(0 0 1.5u 0 1.51u {vdd} 2.0u {vdd} 2.01u 0 2.8u 0 2.81u {vdd})
 rforce force atest 10
 
 rsource rfin 0 50
-xdut rfin rfout vpa vdd 0 iref en atest test_clk test_csn test_din test_rst_n foghorn_drive
+xdut rfin rfout vpa vdd vdd 0 0 0 iref en atest test_clk test_csn test_din test_rst_n foghorn_drive
 xload rfout load 0 bench_load
 
 .control

@@ -18,7 +18,7 @@ ratest atest 0 100meg
 vamplitude amplitude 0 dc 0
 bdrive source 0 v = v(amplitude) * min(time / 3n, 1) * sin(2 * pi * 2.44e9 * time)
 vport1 rfin source dc 0 ac 1 portnum 1 z0 50
-xdut rfin rfout vpa vdd 0 iref en atest sel sel sel foghorn_core
+xdut rfin rfout vpa vdd vdd 0 0 0 iref en atest sel sel sel foghorn_core
 xmatch rfout load 0 bench_match
 vport2 load 0 dc 0 ac 0 portnum 2 z0 50
 

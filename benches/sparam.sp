@@ -13,7 +13,7 @@ rsel sel 0 1k
 ratest atest 0 100meg
 
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-xdut rfin rfout vpa vdd 0 iref en atest sel sel sel foghorn_core
+xdut rfin rfout vpa vdd vdd 0 0 0 iref en atest sel sel sel foghorn_core
 xmatch rfout load 0 bench_match
 vport2 load 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -14,7 +14,7 @@ rsel sel 0 1k
 ratest atest 0 100meg
 
 rsource rfin 0 50
-xdut rfin rfout vpa vdd 0 iref en atest sel sel sel foghorn_core
+xdut rfin rfout vpa vdd vdd 0 0 0 iref en atest sel sel sel foghorn_core
 xload rfout load 0 bench_load
 
 .control
