@@ -13,7 +13,7 @@ set drv_nf 16
 set clamp_w 2
 set clamp_l 0.15
 set unit_w 2.85
-set unit_l 12.6
+set unit_l 7
 set feed_w 40
 set feed_l 0.5
 set feed_nf 4
@@ -50,7 +50,10 @@ snap internal
 set rail 1.2
 set band_top 24.4
 set drv_y 15.0
-set unit_y 14.0
+# resistor units stand on their ring's floor, so their bottom ends meet the
+# feed and bias bands whatever their length
+set unit_half_y [expr {$unit_l / 2.0 + 2.76}]
+set unit_y [expr {4.94 + $unit_half_y}]
 set drv_pitch [expr {$drv_l + 0.33}]
 set feed_pitch [expr {$feed_l + 0.29}]
 set unit_pitch [expr {$unit_w + 0.48}]
@@ -112,7 +115,7 @@ place Ctank $tank_x $tank_y
 foreach {x y half_x half_y} [list \
         $term_x $term_y 12.86 3.88 $gate_res_x $gate_res_y 1.025 12.76 \
         $invn_x $drv_y 1.18 2.08 $invp_x $drv_y 1.18 3.125 \
-        $feed_x $drv_y 2.365 6.125 $unit_x $unit_y 13.76 9.06] {
+        $feed_x $drv_y 2.365 6.125 $unit_x $unit_y 13.76 $unit_half_y] {
     set x1 [expr {$x - $half_x}]
     set x2 [expr {$x + $half_x}]
     set y1 [expr {$y - $half_y}]
@@ -410,7 +413,7 @@ rect m3 [expr {[unit_x 6] - 0.7}] $bias_low [expr {[unit_x 6] + 0.7}] $feed_high
 
 # unit ring to the rail
 set unit_ring [expr {$unit_x + 4 * $unit_pitch + 0.145}]
-rect m1 [expr {$unit_ring - 0.2}] 0.3 [expr {$unit_ring + 0.4}] [expr {$unit_y - 8.0}]
+rect m1 [expr {$unit_ring - 0.2}] 0.3 [expr {$unit_ring + 0.4}] [expr {$unit_y - $unit_half_y + 1.06}]
 via via1 [expr {$unit_ring - 0.1}] 0.4 [expr {$unit_ring + 0.3}] 0.8 0.03
 
 # tank return: bottom plate strip widened to carry via4 up to a metal 5

@@ -8,7 +8,7 @@ set rep_nf 2
 set sense_half 8
 set dummy_nf 2
 set rb_w 0.69
-set rb_l 9.5
+set rb_l 2
 set share_w 0.35
 set share_l 107
 set vg1_cap 26
@@ -549,7 +549,7 @@ rect m5 $notch_right 0 $x_shunt_strip $y_foot
 
 # resistor rings closed in metal 1 over the generator's contact rows, which stop
 # short of the corners because full rows there break the mcon spacing
-foreach {x y half_x half_y} [list $rb_x $rb_y 7.395 0.91 $share_x $share2_y 56.145 0.74 $share_x $share1_y 56.145 0.74] {
+foreach {x y half_x half_y} [list $rb_x $rb_y [expr {$rb_l / 2.0 + 2.645}] 0.91 $share_x $share2_y 56.145 0.74 $share_x $share1_y 56.145 0.74] {
     set left [expr {$x - $half_x}]
     set right [expr {$x + $half_x}]
     set bottom [expr {$y - $half_y}]

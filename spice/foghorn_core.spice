@@ -9,12 +9,21 @@ xtank drv_tank drv_drain coil l=7.5n
 xstack stack_gate vg1 vg2 drain rfout rep_top sense vss_pa pa_stack
 xchoke vpa drain coil l=8n
 
-* stack gate series resistance, 32 ohm, which damps the loop that the
+* stack gate series resistance, 26 ohm, which damps the loop that the
 * stack's ground wire closes through its gate near 2 GHz
 xgate_series1 drv_out stack_gate vss_pa sky130_fd_pr__res_high_po w=5.73 l=1
 xgate_series2 drv_out stack_gate vss_pa sky130_fd_pr__res_high_po w=5.73 l=1
 xgate_series3 drv_out stack_gate vss_pa sky130_fd_pr__res_high_po w=5.73 l=1
 xgate_series4 drv_out stack_gate vss_pa sky130_fd_pr__res_high_po w=5.73 l=1
+xgate_series5 drv_out stack_gate vss_pa sky130_fd_pr__res_high_po w=5.73 l=1
+
+* vg1 reservoir beside the stack, which holds the gate bias while the
+* stack's gate capacitance rectifies at the start of a burst
+xvg1_reservoir1 vg1 vss_pa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvg1_reservoir2 vg1 vss_pa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvg1_reservoir3 vg1 vss_pa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvg1_reservoir4 vg1 vss_pa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvg1_reservoir5 vg1 vss_pa sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * choke cold end decoupled on chip to the stack's ground, so its rf current
 * stays off vpa's bond wire; most of the capacitance sits behind 6.3 ohm,

@@ -52,42 +52,42 @@ C {devices/lab_pin.sym} 180 160 0 0 {name=l23 lab=bias}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 220 160 0 1 {name=l25 lab=vss}
 T {one unit finger of the driver} 230 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 160 0 0 {name=Rrep1 W=2.85 L=12.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 160 0 0 {name=Rrep1 W=2.85 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 130 0 1 {name=l26 lab=feed}
 C {devices/lab_pin.sym} 400 190 0 1 {name=l27 lab=rep1}
 C {devices/lab_pin.sym} 380 160 0 0 {name=l28 lab=vss}
 T {four units in series} 430 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 160 0 0 {name=Rrep2 W=2.85 L=12.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 160 0 0 {name=Rrep2 W=2.85 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 130 0 1 {name=l29 lab=rep1}
 C {devices/lab_pin.sym} 600 190 0 1 {name=l30 lab=rep2}
 C {devices/lab_pin.sym} 580 160 0 0 {name=l31 lab=vss}
 T {four units in series} 630 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 160 0 0 {name=Rrep3 W=2.85 L=12.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 160 0 0 {name=Rrep3 W=2.85 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 130 0 1 {name=l32 lab=rep2}
 C {devices/lab_pin.sym} 800 190 0 1 {name=l33 lab=rep3}
 C {devices/lab_pin.sym} 780 160 0 0 {name=l34 lab=vss}
 T {four units in series} 830 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 160 0 0 {name=Rrep4 W=2.85 L=12.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 160 0 0 {name=Rrep4 W=2.85 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 130 0 1 {name=l35 lab=rep3}
 C {devices/lab_pin.sym} 1000 190 0 1 {name=l36 lab=bias}
 C {devices/lab_pin.sym} 980 160 0 0 {name=l37 lab=vss}
 T {four units in series} 1030 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=Rfeed1 W=2.85 L=12.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=Rfeed1 W=2.85 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 0 350 0 1 {name=l39 lab=drv_tank}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l40 lab=vss}
 T {four units in parallel, 1/16 of the replica feed at 16 times its current} 30 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 320 0 0 {name=Rfeed2 W=2.85 L=12.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 320 0 0 {name=Rfeed2 W=2.85 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 290 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 200 350 0 1 {name=l42 lab=drv_tank}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l43 lab=vss}
 T {four units in parallel, 1/16 of the replica feed at 16 times its current} 230 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 320 0 0 {name=Rfeed3 W=2.85 L=12.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 320 0 0 {name=Rfeed3 W=2.85 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 290 0 1 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 400 350 0 1 {name=l45 lab=drv_tank}
 C {devices/lab_pin.sym} 380 320 0 0 {name=l46 lab=vss}
 T {four units in parallel, 1/16 of the replica feed at 16 times its current} 430 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 320 0 0 {name=Rfeed4 W=2.85 L=12.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 320 0 0 {name=Rfeed4 W=2.85 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 290 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 600 350 0 1 {name=l48 lab=drv_tank}
 C {devices/lab_pin.sym} 580 320 0 0 {name=l49 lab=vss}

@@ -48,11 +48,11 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=vg2}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l23 lab=sense_mid}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l24 lab=vss}
 T {sense copy, 16 unit fingers} 1030 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 160 0 0 {name=Rb W=0.69 L=9.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 160 0 0 {name=Rb W=0.69 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 130 0 1 {name=l25 lab=vg1}
 C {devices/lab_pin.sym} 0 190 0 1 {name=l26 lab=gate}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l27 lab=vss}
-T {about 5 kohm, isolates the gate from vg1} 30 110 0 0 0.2 0.2 {}
+T {about 1.4 kohm, restores the gate dc within a few ns} 30 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 160 0 0 {name=Cvg1_1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 130 0 1 {name=l28 lab=vg1}
 C {devices/lab_pin.sym} 200 190 0 1 {name=l29 lab=vss}
