@@ -7,16 +7,20 @@
 * each wire has its quality factor at 2.44 GHz
 + omega=15.331e9
 
-* grounds; vss_pa counts the on-chip route from the array to its pads
-lpa vss_pa pa_wire {lpa}
-rpa pa_wire 0 {omega * lpa / qwire}
+* grounds; vss_pa counts the on-chip route from the array to its pads.
+* ngspice reports a coupled inductor of 0 H as an inductive system that is
+* not positive definite, so lpa = 0 is simulated as the wire's limit
+* (1e-18 H and no mutual term). Every other lpa is used as given.
+.param lpa_nonzero = {lpa == 0 ? 1e-18 : lpa}
+lpa vss_pa pa_wire {lpa_nonzero}
+rpa pa_wire 0 {omega * lpa_nonzero / qwire}
 ldrv vss_drv drv_wire {ldrv}
 rdrv drv_wire 0 {omega * ldrv / qwire}
 lvss vss vss_wire {lvss}
 rvss vss_wire 0 {omega * lvss / qwire}
 
 * vss_pa and vss_drv sit on adjacent pads
-kground lpa ldrv {coupling}
+kground lpa ldrv {lpa == 0 ? 0 : coupling}
 
 * substrate between the tap rings
 rsub_pa_drv vss_pa vss_drv {rsub}
