@@ -13,7 +13,7 @@ GDS := $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 PEX := $(LAYOUTS:%=$(BUILD)/pex/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rtl layout pex rcx model unit logic signoff test characterise calibrate loadline resistance plots clean
+.PHONY: all netlist rtl layout pex rcx model unit logic signoff test characterise calibrate loadline resistance ground plots clean
 all: netlist rtl layout pex model
 
 netlist: $(NETLISTS)
@@ -106,6 +106,9 @@ loadline: all
 
 resistance: all rcx
 	tclsh meas/resistance.tcl
+
+ground: all
+	tclsh meas/ground.tcl
 
 # datasheet plots: layout views through the python that has klayout, and
 # curves by gnuplot from the records of make characterise and make calibrate

@@ -80,6 +80,7 @@ The project needs the sign-off tool `signoff`, with ngspice 45 (d_cosim), OpenVA
 | `make calibrate` | detector law at typical, written to `meas/detector_law.txt` |
 | `make loadline` | drain load line against the series match coil at tt, ss_cold and ss_hot, written to `doc/loadline.txt` |
 | `make resistance` | sparam and large benches and the branch currents of the RF paths at tt and ff_hot, with pa_stack and pa_driver extracted with and without wire resistance, written to `doc/resistance.txt` |
+| `make ground` | least K and gain of the packaged macro against the vss_pa inductance from 0 to 0.5 nH, at three ground couplings and three substrate resistances, at tt, ss_cold and ff_hot, written to `doc/ground.txt` |
 | `make plots` | layout views of the drawn blocks from the built GDS, and the datasheet's curves from the records of `make characterise` and `make calibrate`, into `doc/plots/` |
 | `signoff sim signoff/foghorn_drive.toml BENCH --corner tt` | one bench at one corner while designing |
 
