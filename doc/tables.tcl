@@ -2,11 +2,14 @@
 # least, typical and greatest value of each row over the five corners and
 # the crossings of one sign-off run:
 #   tclsh doc/tables.tcl CORNERS_VALUES.csv CROSSINGS_VALUES.csv
+# and the input and output 1 dB compression points at each of the five
+# corners, from the same run:
+#   tclsh doc/tables.tcl -p1db CORNERS_VALUES.csv
 package require csv
 
-lassign $argv corners_csv crossings_csv
-if {$crossings_csv eq ""} {
+proc usage {} {
     puts stderr "usage: tables.tcl CORNERS_VALUES.csv CROSSINGS_VALUES.csv"
+    puts stderr "       tables.tcl -p1db CORNERS_VALUES.csv"
     exit 1
 }
 
@@ -30,6 +33,44 @@ proc load {path} {
         dict lappend values $row [list $where $value]
     }
     return $values
+}
+
+# The model bench prints one value of each row at each corner, so a corner
+# that is missing or repeated fails the table.
+proc compression_table {values path} {
+    set source "model, fitted to the extracted core"
+    set lines [list \
+        "| Corner | Input P1dB (dBm), $source | Output P1dB (dBm), $source |" \
+        "|---|---|---|"]
+    foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
+        set cells [list $corner]
+        foreach row {p1db_input p1db_output} {
+            if {![dict exists $values $row]} {
+                error "no row $row in $path"
+            }
+            set found [lsearch -all -inline -exact -index 0 [dict get $values $row] $corner]
+            if {[llength $found] != 1} {
+                error "$path holds [llength $found] values of $row at $corner, not one"
+            }
+            lappend cells [format %.2f [lindex $found 0 1]]
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    puts [join $lines \n]
+}
+
+if {[lindex $argv 0] eq "-p1db"} {
+    if {[llength $argv] != 2} {
+        usage
+    }
+    set path [lindex $argv 1]
+    compression_table [load $path] $path
+    exit 0
+}
+
+lassign $argv corners_csv crossings_csv
+if {[llength $argv] != 2} {
+    usage
 }
 
 # row, label, limit, digits, bench

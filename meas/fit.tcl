@@ -20,6 +20,18 @@ proc fit::saleh {alpha beta amplitude} {
     return [expr {$alpha * $square / (1.0 + $beta * $square)}]
 }
 
+# Input and output amplitudes of the Rapp law where its gain has fallen
+# drop_db under the small-signal gain, in the units of the law (peak volts).
+proc fit::rapp_compression {gain vsat smooth {drop_db 1.0}} {
+    foreach {name value} [list gain $gain vsat $vsat smooth $smooth drop_db $drop_db] {
+        if {![string is double -strict $value] || $value != $value || $value <= 0.0} {
+            error "rapp $name '$value' is not a positive number"
+        }
+    }
+    set knee [expr {pow(pow(10.0, $smooth * $drop_db / 10.0) - 1.0, 0.5 / $smooth) * $vsat}]
+    return [list [expr {$knee / $gain}] [expr {$knee * pow(10.0, -$drop_db / 20.0)}]]
+}
+
 proc fit::wrap {angle} {
     variable pi
     return [expr {$angle - 2.0 * $pi * round($angle / (2.0 * $pi))}]

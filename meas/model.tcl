@@ -167,6 +167,23 @@ proc model::fit_law {points} {
     return [dict merge $amam $ampm]
 }
 
+# Available input power and output power (dBm) at which the fitted law's
+# gain is 1 dB under its small-signal gain. The law's input is the
+# open-circuit amplitude behind 50 ohm and its output the amplitude across
+# the 50 ohm load, so the two powers take different conversions.
+proc model::p1db {law} {
+    foreach name {gain vsat smooth} {
+        if {![dict exists $law $name]} {
+            error "law has no $name"
+        }
+    }
+    lassign [fit::rapp_compression [dict get $law gain] [dict get $law vsat] [dict get $law smooth]] \
+        input output
+    return [dict create \
+        p1db_in_dbm [rfmeas::dbm [rfmeas::available_power $input 50.0]] \
+        p1db_out_dbm [rfmeas::dbm [rfmeas::tone_power $output 50.0]]]
+}
+
 # outputs for the acpr measurement and the datasheet
 
 proc model::write_params {path law compression} {
@@ -216,6 +233,7 @@ proc model::main {} {
     set compression [rfmeas::meta $meta drive_dbm]
 
     set law [fit_law $points]
+    set p1db_figures [p1db $law]
     set drives [lmap point $points {drive_volts [dict get $point drive_dbm]}]
     set results [run_law $dir [file join $root build model foghorn_drive.osdi] $law $drives]
     check_law $law $drives $results
@@ -238,6 +256,9 @@ proc model::main {} {
     rfmeas::figure transistor_pout_dbm $transistor_dbm
     foreach name {gain vsat smooth phase_alpha phase_beta} {
         rfmeas::figure $name [dict get $law $name]
+    }
+    dict for {name value} $p1db_figures {
+        rfmeas::figure $name $value
     }
     rfmeas::figure acpr_dbc [dict get $acpr acpr_dbc]
     rfmeas::figure acpr_input_dbc [dict get $acpr acpr_input_dbc]

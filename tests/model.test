@@ -31,6 +31,44 @@ test law-2 {saleh phase keeps the sign of alpha and flattens as beta A^2 grows} 
         [format %.4f [fit::saleh 0.5 4.0 100.0]]
 } -result {2.0000 -0.2500 0.1250}
 
+# 1 dB compression point
+
+test p1db-1 {smooth 10 log10(2) puts the point at A = vsat / gain: -3.979 dBm in, 15.021 dBm out} -body {
+    set point [model::p1db [dict create gain 5.0 vsat 2.0 smooth [expr {10.0 * log10(2.0)}]]]
+    list [format %.3f [dict get $point p1db_in_dbm]] [format %.3f [dict get $point p1db_out_dbm]]
+} -result {-3.979 15.021}
+
+test p1db-2 {a soft knee, smooth 1, compresses 1 dB at -13.930 dBm in and 3.132 dBm out} -body {
+    set point [model::p1db [dict create gain 4.0 vsat 1.0 smooth 1.0]]
+    list [format %.3f [dict get $point p1db_in_dbm]] [format %.3f [dict get $point p1db_out_dbm]]
+} -result {-13.930 3.132}
+
+test p1db-3 {the law itself is 1 dB under its small-signal gain at the point found} -body {
+    lassign [fit::rapp_compression 6.4 1.7 2.3] input output
+    list [format %.6f [expr {20.0 * log10([fit::rapp 6.4 1.7 2.3 $input] / (6.4 * $input))}]] \
+        [format %.6f [expr {$output / [fit::rapp 6.4 1.7 2.3 $input]}]]
+} -result {-1.000000 1.000000}
+
+test p1db-4 {a smooth of zero fails} -body {
+    model::p1db [dict create gain 5.0 vsat 2.0 smooth 0.0]
+} -returnCodes error -match glob -result {rapp smooth '0.0' is not a positive number}
+
+test p1db-5 {a negative smooth fails} -body {
+    fit::rapp_compression 5.0 2.0 -1.5
+} -returnCodes error -match glob -result {rapp smooth '-1.5' is not a positive number}
+
+test p1db-6 {a law without vsat fails} -body {
+    model::p1db [dict create gain 5.0 smooth 2.0]
+} -returnCodes error -result {law has no vsat}
+
+test p1db-7 {a garbled gain fails} -body {
+    model::p1db [dict create gain 5.0x vsat 2.0 smooth 2.0]
+} -returnCodes error -match glob -result {rapp gain '5.0x' is not a positive number}
+
+test p1db-8 {a gain that is not a number fails} -body {
+    fit::rapp_compression NaN 2.0 2.0
+} -returnCodes error -match glob -result {rapp gain 'NaN' is not a positive number}
+
 # fits recover their own samples
 
 test fit-1 {a known rapp curve is recovered from its samples} -body {
