@@ -60,6 +60,10 @@ rfmeas::guarded stress {
     rfmeas::figure driver_drain_peak_v \
         [rfmeas::peak $time [stress::node $raw xdut.drv_drain] $tstart $tstop]
 
+    # pad swings for the integrator's protection
+    rfmeas::figure rfout_peak_v [rfmeas::peak $time [stress::node $raw rfout] $tstart $tstop]
+    rfmeas::figure rfin_peak_v [rfmeas::peak $time [stress::node $raw rfin] $tstart $tstop]
+
     # m1 drain at the output drain peak, where m1 is off and its drain floats
     set highest -1e9
     foreach t $time drain [stress::node $raw xdut.drain] middle [stress::node $raw xdut.xstack.mid] {
