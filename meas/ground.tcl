@@ -279,6 +279,31 @@ proc ground::document {conditions tables} {
     return [join $lines \n]\n
 }
 
+# True when a failed sweep's summary complains of nothing but missed rows:
+# every line is a figure line, a row verdict or the closing note, and at
+# least one row was missed.
+proc ground::only_rows_missed {text} {
+    set accepted [list {^row \S+, (met|missed) } \
+        "^$ground::bench \\S+ .*: k_min=\\S+, delta_max=\\S+, gain_db=\\S+\$" \
+        {^Not a sign-off\.}]
+    set missed 0
+    foreach line [split [string trim $text] \n] {
+        set known 0
+        foreach pattern $accepted {
+            if {[regexp $pattern $line]} {
+                set known 1
+            }
+        }
+        if {!$known} {
+            return 0
+        }
+        if {[regexp {^row \S+, missed } $line]} {
+            incr missed
+        }
+    }
+    return [expr {$missed > 0}]
+}
+
 # sweep
 
 if {[info script] eq $argv0} {
@@ -296,9 +321,15 @@ if {[info script] eq $argv0} {
             --at coupling=[join $ground::couplings ,] \
             --at rsub=[join $ground::substrates ,] \
             -j 4 --out $folder]
+        # The package rows are judged at every swept point, so a stability row
+        # missed at a large inductance ends the command with a failure. That
+        # alone is accepted; any other failure ends the sweep.
         if {[catch {exec {*}$command > $log 2>@1}]} {
-            puts stderr [ground::read_text $log]
-            error "signoff sim at $corner failed, log in $log"
+            set text [ground::read_text $log]
+            if {![ground::only_rows_missed $text]} {
+                puts stderr $text
+                error "signoff sim at $corner failed, log in $log"
+            }
         }
         lassign [ground::read_runs $folder $corner] title table
         ground::check_grid $table $corner

@@ -127,3 +127,19 @@ test ground-pick-4 {a garbled K or a repeated inductance fails} -body {
     list [catch {ground::largest_stable {{0 2.0} {1e-10 nan}}} first] $first \
         [catch {ground::largest_stable {{0 2.0} {0 1.5}}} second] $second
 } -result {1 {garbled number 'nan' in K of point '1e-10 nan'} 1 {two points at inductance 0}}
+
+test ground-status-1 {a failed sweep with only missed rows is accepted} -body {
+    ground::only_rows_missed [join {
+        "package_sparam tt coupling=0.0 lpa=0.5n rsub=100.0: k_min=0.35963, delta_max=0.4, gain_db=18.9"
+        "row package_rollett_k, missed on the schematic: 0.359627 (at least 1) at tt"
+        "row package_gain, met on the schematic: 18.0473 dB (at least 12) at tt"
+        "Not a sign-off. Schematic of det_env; runs in build/ground/tt/spec"} \n]
+} -result 1
+
+test ground-status-2 {an ngspice failure, or a failure with no missed row, is refused} -body {
+    list [ground::only_rows_missed [join {
+        "package_sparam tt coupling=0.0 lpa=0.5n rsub=100.0: ngspice: exit code -11; see run.log"
+        "row package_rollett_k, missed on the schematic: 0.359627 (at least 1) at tt"} \n]] \
+        [ground::only_rows_missed "row package_gain, met on the schematic: 18.0 dB (at least 12) at tt"] \
+        [ground::only_rows_missed ""]
+} -result {0 0 0}
