@@ -126,8 +126,8 @@ The plan was reviewed before design work by readers who had no part in it and wh
    * - E1
      - With the macro's one ground returned to the board through 50 pH, K falls to 0.06 at tt, and through 0.1 to 0.25 nH the amplifier is potentially unstable near 2.1 GHz, with negative resistance at both ports. The shared ground carries the stack's RF current back under the driver's input, and 22 dB of gain closes the loop (sparam bench with a ground inductance, extracted core).
      - serious
-     - Open. Grounds split by function into pins of their own, a package model in the benches and no more gain than the rows need are the next piece of work.
-     - open, listed in signoff/pending (review_E1)
+     - Three ground pins joined off chip (vss_pa for the stack, vss_drv for the driver, vss for the rest) and a vdd_drv branch for the driver. In the package model the stack's loop through its own ground wire still closed near 2 GHz (K -0.03 at tt), so the choke's on-chip decoupling is damped by 6.3 ohm, the stack gate takes 26 ohm in series, and the driver current and the gate's bias restore were raised so that the large-signal benches settle at the lower gain (design notes, package section).
+     - package_sparam and package_large benches with the package model, rows package_rollett_k, package_rollett_delta, package_gain, package_output_power and package_pae at every corner; make ground (doc/ground.txt) for the largest vss_pa inductance with K above 1
    * - E2
      - M1's source current (about 15 mA average, 39 mA peak at the compression drive) left the array through one metal 2 tie 1 um wide, six times the metal's 2.8 mA/um, with about 4 ohm in M1's source that capacitance-only extraction left out. With 4.2 ohm added there, K fell from 38.9 to -25.8 at tt. The DC block reached rfout over 115 um of metal 2 1 um wide (about 14 ohm), and the driver's source ran 35 um along a 1.2 um rail (3.6 ohm). Extracted with wire resistance, the earlier drawing gave 14.5 dB of chip gain at tt and 12.2 dB at ff_hot, against 22.2 and 19.3 dB capacitance-only (sparam bench of make resistance at commit 9577961, extracted core).
      - serious
@@ -161,23 +161,23 @@ The plan was reviewed before design work by readers who had no part in it and wh
    * - E8
      - The output-power row sets its drive from each corner's gain, so a loss of gain never lowers the figure, and a user reads the absolute 1 dB compression point.
      - minor
-     - Open. The datasheet is to give input and output P1dB at every corner.
-     - open, listed in signoff/pending (review_E8)
+     - The model bench computes the input and output 1 dB compression points of its fitted Rapp law, and the datasheet gives both at every corner (model, fitted to the extracted core).
+     - reported rows p1db_input and p1db_output of the model bench at every corner; datasheet table
    * - P1
      - Separate ground pins still meet on chip through the p-substrate, and a vdd decoupled to two grounds joins them at RF.
      - serious
-     - Open, with E1. One ground a cell with its own tap ring (the three drawn blocks have one closed ring each around their devices), vdd split into branches, and substrate resistance in the package model.
-     - open, listed in signoff/pending (review_P1)
+     - One ground a cell with its own tap ring (the three drawn blocks have one closed ring each around their devices, and each cell's vss goes to its own pin at the top level), the driver fed from vdd_drv so that no capacitor joins two grounds, and 300 ohm of substrate between each pair of grounds in the package model, swept from 100 ohm to 1 kohm.
+     - package rows at every corner; make ground (doc/ground.txt)
    * - P2
      - The package model had no mutual inductance and gave ground wires Q 10.
      - serious
-     - Open, with E1. k = 0.2 between the vss_pa and vss_drv wires and Q 30 on ground and supply wires.
-     - open, listed in signoff/pending (review_P2)
+     - k = 0.2 between the vss_pa and vss_drv wires, swept from 0 to 0.3, and Q 30 on ground and supply wires. The uncoupled case is the worst one.
+     - package rows at every corner; make ground (doc/ground.txt)
    * - P3
      - With the choke and tank coil outside the core, neither had a pad or a decoupled cold end.
      - serious
-     - Open, with E1. Both coils on-chip spirals with their cold ends decoupled on chip to their block's ground.
-     - open, listed in signoff/pending (review_P3)
+     - Both coils are on-chip spirals with no pads. The tank's cold end is decoupled to vss_drv inside pa_driver, and the choke's cold end (vpa) to vss_pa by ten 30 um MIMs at the top level, eight of them behind 6.3 ohm of res_high_po that damps their resonance with the vpa wire. vss_pa's 0.2 nH counts the on-chip route, and the datasheet gives the pin order.
+     - package rows at every corner
    * - P4
      - A 1.92 V target for M1's drain into 50 ohm becomes 2.025 V under a 2:1 mismatch at ff_hot.
      - serious

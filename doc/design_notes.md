@@ -5,10 +5,10 @@ Each note records a failure met while designing, its cause and the fix. Figures 
 ## Driver
 
 ### Replica feed switch starved the driver bias
-The first driver put an nfet_01v8 enable switch in series between the replica feed resistor and the diode-connected replica. Its source sat at the replica Vgs (0.84 V), so with body effect it had almost no overdrive and dropped 0.54 V, and the driver ran at 1.2 mA instead of 2.5 mA. The switch moved to the vdd end of the feed as a p-channel device driven by the inverted enable.
+The first driver put an nfet_01v8 enable switch in series between the replica feed resistor and the diode-connected replica. Its source sat at the replica Vgs (0.84 V), so with body effect it had almost no overdrive and dropped 0.54 V, and the driver ran at 1.2 mA instead of its 2.5 mA of that time. The switch moved to the vdd end of the feed as a p-channel device driven by the inverted enable.
 
 ### Driver current set by unequal resistor pieces
-The replica feed was first one long narrow res_high_po and Rfeed one short wide one. The head resistance does not scale with length, so the ratio and the driver current came out wrong, at about half of the target. Both are now built from one unit (W 2.85 um, L 12.6 um). Four in series feed the replica and four in parallel form Rfeed, which with a 16-finger driver puts the drain near one replica Vgs (0.85 V) at every corner.
+The replica feed was first one long narrow res_high_po and Rfeed one short wide one. The head resistance does not scale with length, so the ratio and the driver current came out wrong, at about half of the target. Both are now built from one unit (W 2.85 um, L 7 um since the package work below, 12.6 um before). Four in series feed the replica and four in parallel form Rfeed, which with a 16-finger driver puts the drain near one replica Vgs (0.85 V) at every corner.
 
 ### Driver tank tuned too high
 A 4 nH tank put the interstage resonance at 3.2 GHz and left 8 dB of gain at 2.44 GHz. The stack gate, the coupling capacitors and the driver drain add up to about 0.55 pF at the drain, so the tank needs 7.5 nH.
@@ -211,6 +211,32 @@ The source and drain metal 4 stacks over the driver array stood 0.38 um apart, u
 
 ### Input loaded by the return plane
 A metal 5 vss plane over the input capacitor's top plate raised the capacitance from rfin to vss from 10 fF to 62 fF and the chip's greatest |delta| from 0.451 to 0.509 at tt. The termination return runs down two metal 5 columns beside the capacitor instead (21 fF, |delta| 0.468).
+
+## Package
+
+The macro's grounds are three pins joined off chip: vss_pa for the stack, vss_drv for the driver with its termination and tank decoupling, and vss for the rest, with the driver fed from a vdd branch of its own (vdd_drv). The package benches put spice/package.spice between the bench and the pins: vss_pa through 0.2 nH, vss_drv and vss through 0.5 nH each, coupled vss_pa and vss_drv wires (k 0.2), 300 ohm of substrate between each pair of grounds, and 1 nH on rfin and on every supply. Figures in this section are from scratch runs of the package_sparam and large benches on the extracted core, one corner or five at a time, unless a note names another run.
+
+### Stack unstable on its own ground wire
+With the grounds split and nothing else changed, least K in the package was -0.03 at tt, at 1.88 GHz with \|S22\| 1.01. Without the wire coupling it was -5.6, and with 0.01 nH on vss_pa 4.6, so the loop closes in the stack: the load current returns through vss_pa's wire, whose voltage appears between M1's source and a gate that the driver holds against its own ground. The coupling helps because it moves the driver's ground with the stack's. A lower wire inductance on vss_drv made it worse (-4.7 at 0.05 nH), which rules out a loop through the driver's ground. The fixes are the three notes below.
+
+### Choke decoupling resonated with the vpa wire
+The choke's cold end needs decoupling to vss_pa on chip, so that its RF current stays off vpa's wire. Four bare 30 um MIMs (7.2 pF) resonated with the 1 nH vpa wire at 1.88 GHz, exactly where K was least, and the resonant current crossed vss_pa's wire. Without them K was -0.66 at 2.24 GHz. Eight of the ten capacitors now sit behind sixteen res_high_po in parallel (6.3 ohm, about the wire's characteristic impedance against 14 pF), which took K at tt to 0.58, with the least K back near 2.1 GHz.
+
+### Gain taken out at the stack gate
+A series resistance between the interstage coupling and the stack gate damps that loop near 2 GHz. It was compared with a resistor across the tank coil and an RC from the stack gate to vss_pa, and for the same least K it cost the least gain (32 ohm: K 2.4 at tt for 16.6 dB, against 1.6 for 15.9 dB with 300 ohm across the tank). The stack gate now takes five res_high_po in parallel (W 5.73 um, L 1 um, 26 ohm). A reference of the interstage decoupling to vss_pa was also tried (10 pF from the tank's cold end), which gave K 0.76 to 0.93 with the new least at 3.3 to 3.8 GHz, and was dropped because it would join two grounds with a capacitor.
+
+### Bias drift under drive after the gate resistance
+With 32 ohm in the stack gate the large bench at tt, ss_cold and ss_hot refused its window: the fundamental still moved by 0.087, 0.197 and 0.114 dB across it (0.05 dB allowed). The lower gain raised the drive, the class-A driver rectified more (its drain fell 75 mV under drive at ss_cold), and that step, with the stack's own gate capacitance swinging on and off, displaced the stack gate's dc by 48 to 59 mV. The gate then came back through 5 kohm and the vg1 node with a time constant of about 33 ns, and vg1 itself rose 8 to 12 mV as the OTA settled. Three changes fixed it together, and none alone did:
+- The driver runs at about one and a half times its former current (resistor units of L 7 um, with the drain still at one replica Vgs), so it stays more linear at the higher drive. vdd draws 3.82 mA at tt with the bias and detector (quiescent bench).
+- Rb is now about 1.4 kohm (L 2 um), so the gate's dc follows vg1 within a few nanoseconds.
+- Five 30 um MIMs (9 pF) at the top level hold vg1, so the charge that the gate returns moves vg1 by a few millivolts.
+With the driver change alone the drift at ss_cold was 0.055 dB, and with Rb and the vg1 capacitance alone 0.077 dB. The bias loop's phase margin rose to 94 to 100 degrees and enable settling stayed under 0.6 us.
+
+### Lower quiescent current tried
+A replica fed 40 uA in place of 70 uA (on the schematic) raised least K at tt from 0.82 to 1.77 with no gate resistance, and raised output power at the compression drive to 13.6 dBm and PAE to 36%, because the lower small-signal gain raises the drive at which the large bench measures. K at ss_cold was 0.84, the settling at ss_cold and ss_hot failed in the same way as above, and the bias point would have moved away from the one that the detector law, the model fit and the stress rows were set on, so it was not taken.
+
+### Result in the package
+At the stated package the least K is 1.64 (ff_cold) to 3.48 (ff_hot), with 15.9 to 21.3 dB of gain, and into the package the output power at the compression drive is 10.81 to 11.69 dBm with 21.4 to 23.5% PAE. doc/ground.txt gives the least K against vss_pa's inductance: K stays above 1 to 0.35 nH at ss_cold and past the sweep's 0.5 nH at tt and ff_hot, and with uncoupled wires and 100 ohm of substrate to 0.25 nH at ss_cold. The decoupling, the gate resistance and the vg1 capacitors are top-level devices beside the spirals, simulated from their SPICE lines like the coils, and are not drawn yet.
 
 ## RF paths
 
