@@ -80,6 +80,11 @@ set rows {
     {pae "PAE at the compression drive, driver and bias counted" "at least 20%" 1 large}
     {rollett_k "Least Rollett K, 0.1 to 10 GHz" "above 1" 1 sparam}
     {rollett_delta "Greatest \\|delta\\|, 0.1 to 10 GHz" "below 1" 3 sparam}
+    {package_output_power "Output power at the compression drive, in the package" "at least 10 dBm" 2 package_large}
+    {package_gain "Small-signal power gain, in the package" "at least 12 dB" 1 package_sparam}
+    {package_pae "PAE at the compression drive, in the package" "at least 20%" 1 package_large}
+    {package_rollett_k "Least Rollett K, in the package" "above 1" 2 package_sparam}
+    {package_rollett_delta "Greatest \\|delta\\|, in the package" "below 1" 3 package_sparam}
     {thin_vds "Peak thin-oxide \\|Vds\\|, 3 dB over the drive, 3.6 V" "at most 1.98 V" 3 stress}
     {thin_vgs "Peak thin-oxide \\|Vgs\\|, same" "at most 1.98 V" 3 stress}
     {thick_vds "Peak g5v0d10v5 \\|Vds\\|, same" "at most 5.5 V" 2 stress}

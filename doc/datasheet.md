@@ -1,28 +1,29 @@
 # foghorn-drive datasheet
 
-foghorn-drive amplifies a 2.44 GHz signal from a 50 ohm source to 10 dBm into a 50 ohm load at 1 dB compression or better, for a low-power pi/4-DQPSK transmitter. The output stack is a thin-oxide nfet_01v8 common-source device of 100 fingers (W 500 um, L 0.15 um) under a g5v0d10v5 common-gate cascode of 100 fingers (W 800 um, L 0.5 um). Its cascode gate vg2 follows 0.72 vpa, so the thin device's drain stays between 1.68 V (ss_cold) and 1.91 V (ff_hot) at the drain peak at 3.6 V with 3 dB of overdrive. A two-finger replica of the stack, fed 70 uA from a vpa mirror of the reference, is held by a five-transistor OTA at a drain voltage of 0.47 vpa. The OTA drives the replica gate and, through 5 kohm, the main gate, so the quiescent current is set as a current density (about 3.9 mA) and not as a voltage. A 16-finger common-source driver on vdd with a 7.5 nH tank gives the chain about 22 dB of small-signal gain at typical.
+foghorn-drive amplifies a 2.44 GHz signal from a 50 ohm source to 10 dBm into a 50 ohm load at 1 dB compression or better, for a low-power pi/4-DQPSK transmitter. The output stack is a thin-oxide nfet_01v8 common-source device of 100 fingers (W 500 um, L 0.15 um) under a g5v0d10v5 common-gate cascode of 100 fingers (W 800 um, L 0.5 um). Its cascode gate vg2 follows 0.72 vpa, so the thin device's drain stays between 1.67 V (ss_cold) and 1.91 V (ff_hot) at the drain peak at 3.6 V with 3 dB of overdrive. A two-finger replica of the stack, fed 70 uA from a vpa mirror of the reference, is held by a five-transistor OTA at a drain voltage of 0.47 vpa. The OTA drives the replica gate and, through 1.4 kohm, the main gate, so the quiescent current is set as a current density (4.1 mA at tt) and not as a voltage. A 16-finger common-source driver on its own supply pin with a 7.5 nH tank feeds the stack gate through a 26 ohm series resistance, and the chain has 18.9 dB of small-signal gain at typical. The stack, the driver and the rest of the macro return to three ground pins, which are joined off chip, and the macro is stable in the package stated below.
 
 For a DC-only production tester, a source-follower envelope detector with a matched idle replica and a 1/100 copy of the quiescent current reach the analog test pin atest through a transmission-gate mux. A serial test controller opens the mux only after an 8-bit key, and the pin is high impedance while it is locked.
 
-pa_driver, pa_stack and pa_bias are drawn in Magic and simulated from their extracted layouts (capacitance extraction, parallel fingers merged). det_env, test_mux and the kit buffers stay on their schematics with estimated wire loads on the nets that reach them, and each pad carries an estimated 0.2 pF. This netlist is called the extracted core below. Every figure names its source (extracted core, model or RTL) and the run that made it.
+pa_driver, pa_stack and pa_bias are drawn in Magic and simulated from their extracted layouts (capacitance extraction, parallel fingers merged). det_env, test_mux and the kit buffers stay on their schematics with estimated wire loads on the nets that reach them, and each pad carries an estimated 0.2 pF. The choke's damped decoupling, the stack gate's series resistance and the vg1 reservoir are top-level devices beside the coils, simulated from their SPICE lines and not drawn. This netlist is called the extracted core below. Every figure names its source (extracted core, model or RTL) and the run that made it.
 
 ## Block diagram
 
 ```
-            vdd (1.8 V)                               vpa (3.0 to 3.6 V)
+          vdd_drv (1.8 V)                             vpa (3.0 to 3.6 V)
               |                                         |
-        Rfeed + tank coil                          choke (8 nH)
+        Rfeed + tank coil                   choke (8 nH), damped decoupling to vss_pa
               |                                         |
- rfin --Cin--[pa_driver]--Cc--[pa_stack: g5v0d10v5 cascode over nfet_01v8]--drain--Cblock-- rfout
-                                  | vg1 via Rb     | vg2        replica and       |  shunt C
-                                  |                |            sense copy        |
+ rfin --Cin--[pa_driver]--Cc--Rg--[pa_stack: g5v0d10v5 cascode over nfet_01v8]--drain--Cblock-- rfout
+              | vss_drv               | vg1 via Rb     | vg2    replica and   |  shunt C
+                                      |                |        sense copy    |  vss_pa
                           [pa_bias: replica OTA loop, vg2 follower, enable sequencing] <-- iref, en
-                                                                                  |
-                          [det_env: detector and idle replica] <--- MIM tap ------+
+                                                                              |
+                          [det_env: detector and idle replica] <--- MIM tap --+
                                   | det, ref                 | sense
                           [test_mux: three transmission gates, vpa sense mirror] ---- atest
                                   | sel_det sel_ref sel_iq (kit buffers)
                           [test_ctrl: serial register, 8-bit key] <-- test_clk test_csn test_din test_rst_n, en
+                           vdd and vss for pa_bias, det_env, test_mux, buffers and test_ctrl
 ```
 
 | Block | Contents |
@@ -38,16 +39,21 @@ pa_driver, pa_stack and pa_bias are drawn in Magic and simulated from their extr
 
 | Port | Domain | Function |
 |---|---|---|
-| rfin | RF | input from 50 ohm, AC coupled on chip, S11 -15.9 dB at tt (sparam bench) |
+| rfin | RF | input from 50 ohm, AC coupled on chip, S11 -16.0 dB at tt (sparam bench), -11.8 dB through the package wire |
 | rfout | RF | pad after the on-chip 10 pF DC block, to the 1 nH bond wire and a 3.2 nH series coil |
 | vpa | 3.0 to 3.6 V | RF choke, output stack, bias OTA, vg2 divider and follower, sense mirror |
-| vdd | 1.62 to 1.98 V | driver, detector, mux, controller, mirrors |
-| vss | 0 V | common ground |
+| vdd | 1.62 to 1.98 V | bias mirrors, detector, mux, buffers and controller |
+| vdd_drv | 1.62 to 1.98 V | driver and its tank feed, the same supply as vdd on its own pin |
+| vss_pa | 0 V | the stack's ground: M1's source, replica, sense copy, gate decoupling, drain shunt and choke decoupling |
+| vss_drv | 0 V | the driver's ground: its source, input termination and tank decoupling |
+| vss | 0 V | ground of the bias, detector, mux, buffers and controller |
 | iref | analog | 20 uA reference current, sunk by the macro |
 | en | 1.8 V logic | PA enable, high to run; low powers down and resets the controller |
 | atest | 0 to vdd | analog test pin, high impedance while locked |
 | test_clk, test_csn, test_din | 1.8 V logic | serial test interface |
 | test_rst_n | 1.8 V logic | controller reset, active low, with an on-chip pull-down of about 110 kohm |
+
+The three grounds must be joined off chip, and on chip they meet only through the substrate. vdd and vdd_drv are one supply on two pins, so that the driver's decoupling returns to vss_drv alone.
 
 ## Operating conditions
 
@@ -80,100 +86,147 @@ The sign-off corners are the five of the specification and six crossings of its 
 
 The stress, supply-order and enable-edge rows take vpa at 3.6 V at every corner.
 
+## Package
+
+The figures of the package rows assume the bench-side model `spice/package.spice` between the board and the pins. Ground and supply wires have Q 30 at 2.44 GHz and rfin's wire Q 10. rfout keeps the bench load's 1 nH bond wire.
+
+| Pin | Wire to the board |
+|---|---|
+| vss_pa | 0.2 nH in all, counting the on-chip route from the array to its pads |
+| vss_drv | 0.5 nH, coupled to vss_pa's wire with k = 0.2 |
+| vss | 0.5 nH |
+| vpa, vdd, vdd_drv | 1 nH each |
+| rfin | 1 nH |
+| Between each pair of grounds | 300 ohm of substrate |
+
+The pin order that these figures assume places the macro at the die edge with rfin and rfout on opposite sides, vss_pa on at least four pads or downbonds beside the stack, and vss_drv on the pad next to vss_pa. The driver's tank and the RF choke are on-chip spirals with no pads, and their cold ends are decoupled on chip to vss_drv and vss_pa, so their RF current never crosses a bond wire.
+
+`make ground` sweeps vss_pa's inductance from 0 to 0.5 nH with the rest of the package as stated, at couplings of 0, 0.2 and 0.3 and substrate resistances of 100 ohm, 300 ohm and 1 kohm, and writes the least K and the gain at each point to `doc/ground.txt` (run on commit e17ef01, extracted core). The table gives the largest vss_pa inductance at which K stays above 1 from 0.1 to 10 GHz.
+
+| Corner | Stated coupling and substrate | Worst coupling and substrate (uncoupled wires, 100 ohm) |
+|---|---|---|
+| tt | above 0.5 nH (end of the sweep) | 0.35 nH |
+| ss_cold | 0.35 nH | 0.25 nH |
+| ff_hot | above 0.5 nH (end of the sweep) | above 0.5 nH |
+
+The pads swing as follows at 3.6 V with the tone 3 dB above the compression drive into 50 ohm (stress bench, extracted core, `make test` of commit 72a537c), so that the integrator's protection can be fitted. rfout swings about 2.7 V either side of ground after the on-chip DC block, so a single diode to ground cannot sit there. The supplies, grounds, logic pins and atest stay within their domains.
+
+| Pin | Peak \|V\| | Corner |
+|---|---|---|
+| rfout | 2.70 V | tt, 2.51 to 2.70 V over the five corners |
+| rfin | 0.25 V | ss_hot, 0.12 to 0.25 V over the five corners |
+
 ## Electrical characteristics
 
-Each row gives the least, typical and greatest value over the five corners and the six crossings, from the extracted core. The crossings run the chain's rows only, so the whole-circuit, supply-order, edge and locked-pin rows are over the five corners. The figures are from one `.ci/run` (`make test`) on a clean clone of commit 9b021ce, and the table was written by `doc/tables.tcl` from that run's values files (build/signoff/foghorn_drive/spec/values.csv and build/signoff/crossings/spec/values.csv). Units are those of the limit column, and mismatch rows follow the table.
+Each row gives the least, typical and greatest value over the five corners and the six crossings, from the extracted core. The crossings run the chain's rows only, so the package, whole-circuit, supply-order, edge and locked-pin rows are over the five corners. The figures are from one `.ci/run` (`make test`) on a clean clone of commit 72a537c, and the table was written by `doc/tables.tcl` from that run's values files (build/signoff/foghorn_drive/spec/values.csv and build/signoff/crossings/spec/values.csv). Units are those of the limit column, and mismatch rows follow the table.
 
 | Figure | Limit | Min | Typ | Max | Bench |
 |---|---|---|---|---|---|
-| Output power at the compression drive | at least 10 dBm | 10.64 (ff_cold_low) | 11.52 | 11.99 (ss_hot_high) | large |
-| Small-signal power gain at 2.44 GHz | at least 12 dB | 17.9 (ff_hot_low) | 21.8 | 24.6 (ff_cold_rchigh) | sparam |
-| PAE at the compression drive, driver and bias counted | at least 20% | 21.2 (ff_cold_rchigh) | 25.0 | 28.0 (ss_hot_rclow) | large |
-| Least Rollett K, 0.1 to 10 GHz | above 1 | 30.7 (ss_cold_high) | 41.6 | 80.4 (ff_hot_low) | sparam |
-| Greatest \|delta\|, 0.1 to 10 GHz | below 1 | 0.443 (ff_cold_low) | 0.468 | 0.497 (ss_hot) | sparam |
-| Peak thin-oxide \|Vds\|, 3 dB over the drive, 3.6 V | at most 1.98 V | 1.689 (ss_cold) | 1.803 | 1.980 (ff_cold) | stress |
+| Output power at the compression drive | at least 10 dBm | 10.73 (ff_cold_low) | 11.54 | 11.90 (ss_hot_high) | large |
+| Small-signal power gain at 2.44 GHz | at least 12 dB | 15.3 (ff_hot_low) | 18.9 | 21.5 (ff_cold_rchigh) | sparam |
+| PAE at the compression drive, driver and bias counted | at least 20% | 20.8 (ff_cold_rchigh) | 23.9 | 26.3 (ss_hot_rclow) | large |
+| Least Rollett K, 0.1 to 10 GHz | above 1 | 112.2 (ss_cold_high) | 132.1 | 200.8 (ff_hot_low) | sparam |
+| Greatest \|delta\|, 0.1 to 10 GHz | below 1 | 0.453 (ss_hot_rclow) | 0.478 | 0.506 (ss_hot_high) | sparam |
+| Output power at the compression drive, in the package | at least 10 dBm | 10.81 (ss_hot) | 11.55 | 11.69 (ff_hot) | package_large |
+| Small-signal power gain, in the package | at least 12 dB | 15.9 (ss_hot) | 18.6 | 21.3 (ff_cold) | package_sparam |
+| PAE at the compression drive, in the package | at least 20% | 21.4 (ff_hot) | 23.1 | 23.5 (ss_cold) | package_large |
+| Least Rollett K, in the package | above 1 | 1.70 (ff_cold) | 2.32 | 3.48 (ff_hot) | package_sparam |
+| Greatest \|delta\|, in the package | below 1 | 0.498 (ss_cold) | 0.513 | 0.534 (ff_hot) | package_sparam |
+| Peak thin-oxide \|Vds\|, 3 dB over the drive, 3.6 V | at most 1.98 V | 1.682 (ss_cold) | 1.801 | 1.980 (ff_cold) | stress |
 | Peak thin-oxide \|Vgs\|, same | at most 1.98 V | 1.620 (ss_cold) | 1.800 | 1.980 (ff_cold) | stress |
-| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.72 (ff_hot_low) | 3.88 | 3.94 (ss_cold_high) | stress |
-| Peak voltage across a MIM capacitor, same | at most 5 V | 3.46 (ss_hot_high) | 3.49 | 3.53 (ff_cold_low) | stress |
-| Quiescent power | at most 40 mW | 17.7 (ss_hot_rclow) | 20.0 | 22.4 (ff_cold_rchigh) | quiescent |
-| Detector error at 0, 5 and 10 dBm | at most 1.5 dB | 0.04 | 0.04 | 0.62 (ff_cold_rchigh) | detector |
-| Whole circuit from PA enable, output power | at least 10 dBm | 11.11 (ss_cold) | 11.54 | 11.68 (ff_hot) | function |
-| Bias loop phase margin | at least 45 deg | 89 (ff_cold_rchigh) | 101 | 104 (ff_hot_low) | loop |
-| Quiescent current settling after PA enable | at most 5 us | 0.27 (ff_cold) | 0.36 | 0.46 (ss_cold) | startup |
+| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.71 (ff_hot_low) | 3.89 | 3.96 (ss_cold_high) | stress |
+| Peak voltage across a MIM capacitor, same | at most 5 V | 3.60 (tt) | 3.60 | 3.60 (tt) | stress |
+| Quiescent power | at most 40 mW | 19.4 (ss_hot_rclow) | 22.4 | 25.6 (ff_cold_rchigh) | quiescent |
+| Detector error at 0, 5 and 10 dBm | at most 1.5 dB | 0.03 | 0.03 | 0.61 (ff_cold_rchigh) | detector |
+| Whole circuit from PA enable, output power | at least 10 dBm | 10.99 (ss_hot) | 11.55 | 11.74 (ff_hot) | function |
+| Bias loop phase margin | at least 45 deg | 93 (ss_hot_rclow) | 96 | 100 (ss_cold) | loop |
+| Quiescent current settling after PA enable | at most 5 us | 0.37 (ff_cold_rchigh) | 0.43 | 0.59 (ss_cold) | startup |
 | Test-pin copy error in mode iq | at most 10% | 0.5 (ff_cold_rchigh) | 1.8 | 5.1 (ss_cold_high) | iqcopy |
 | Test-pin current while locked | at most 1 uA | 0.0012 (ff_cold) | 0.0014 | 0.0022 (ss_cold) | locked |
-| Peak thin-oxide \|Vds\| while en falls, tone on, 3.6 V | at most 1.98 V | 1.731 (ss_cold) | 1.903 | 2.097 (ff_cold) | edge_fall |
-| Peak thin-oxide \|Vgs\|, same | at most 1.98 V | 1.731 (ss_cold) | 1.928 | 2.147 (ff_hot) | edge_fall |
-| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 4.06 (ss_hot) | 4.42 | 4.73 (ff_cold) | edge_fall |
-| Peak thin-oxide \|Vds\| while en rises, tone on, 3.6 V | at most 1.98 V | 1.808 (ss_cold) | 1.978 | 2.235 (ff_hot) | edge_rise |
-| Peak thin-oxide \|Vgs\|, same | at most 1.98 V | 1.808 (ss_hot) | 2.027 | 2.334 (ff_cold) | edge_rise |
-| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.88 (tt) | 3.88 | 4.09 (ss_hot) | edge_rise |
+| Peak thin-oxide \|Vds\| while en falls, tone on, 3.6 V | at most 1.98 V | 1.731 (ss_cold) | 1.903 | 2.098 (ff_cold) | edge_fall |
+| Peak thin-oxide \|Vgs\|, same | at most 1.98 V | 1.770 (ss_cold) | 1.970 | 2.199 (ff_hot) | edge_fall |
+| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 4.22 (ss_hot) | 4.55 | 4.89 (ff_cold) | edge_fall |
+| Peak thin-oxide \|Vds\| while en rises, tone on, 3.6 V | at most 1.98 V | 1.796 (ss_cold) | 2.011 | 2.294 (ff_hot) | edge_rise |
+| Peak thin-oxide \|Vgs\|, same | at most 1.98 V | 1.791 (ss_cold) | 1.970 | 2.199 (ff_hot) | edge_rise |
+| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.83 (ff_cold) | 3.89 | 4.09 (ss_hot) | edge_rise |
 | Peak thin-oxide voltage, vpa up with vdd absent | at most 1.98 V | 0.414 (ss_hot) | 0.435 | 0.519 (ss_cold) | order_absent |
 | Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.60 (tt) | 3.60 | 3.60 (tt) | order_absent |
 | Peak thin-oxide voltage, vdd collapsing under a running PA | at most 1.98 V | 1.620 (ss_cold) | 1.800 | 1.980 (ff_cold) | order_collapse |
-| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.67 (ss_hot) | 3.69 | 3.71 (ff_cold) | order_collapse |
+| Peak g5v0d10v5 \|Vds\|, same | at most 5.5 V | 3.67 (ff_hot) | 3.69 | 3.80 (ss_hot) | order_collapse |
 
 The four thin-oxide rows across the enable edges are missed at the fast corners. Every other row is met.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
-| Quiescent power, eight mismatch samples at tt | at most 40 mW | 22.4 mW, sample 2 | quiescent bench, extracted core, 9b021ce |
-| Detector error, eight mismatch samples at tt | at most 1.5 dB | 0.46 dB, sample 1 | detector bench, extracted core, 9b021ce |
-| Test-pin copy error in mode iq, 30 mismatch samples at tt | within 10% at three sigma | -8.4% to 4.5% | iqcopy bench, extracted core, 9b021ce |
-| Power-down supply current, all supplies, ff_hot | reported | 22.1 uA | powerdown bench, extracted core, 9b021ce |
-| PAE at the compression drive at tt (stretch) | at least 30% | 25.0%, missed | large bench, extracted core, 9b021ce |
-| Model output power against the transistors at the compression drive | at most 0.5 dB | 0.18 dB at worst (tt) | model bench, model and extracted core, 9b021ce |
-| ACPR at 6 dB back-off (stretch) | at most -30 dBc | -44.1 dBc at worst (ss_hot) | model bench, model, 9b021ce |
-| Controller setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 5.53 ns setup, 0.25 ns hold at worst | flow bench, routed controller, 9b021ce |
-| Controller detailed-route violations | 0 | 0 | flow bench, routed controller, 9b021ce |
-| Controller bench failures, wrong-key routes, unknown outputs after reset | 0 | 0, 0, 0 | logic bench, RTL, 9b021ce |
+| Quiescent power, eight mismatch samples at tt | at most 40 mW | 23.7 mW, sample 2 | quiescent bench, extracted core, 72a537c |
+| Detector error, eight mismatch samples at tt | at most 1.5 dB | 0.64 dB, sample 8 | detector bench, extracted core, 72a537c |
+| Test-pin copy error in mode iq, 30 mismatch samples at tt | within 10% at three sigma | -8.3% to 4.5% | iqcopy bench, extracted core, 72a537c |
+| Power-down supply current, all supplies, ff_hot | reported | 22.1 uA | powerdown bench, extracted core, 72a537c |
+| PAE at the compression drive at tt (stretch) | at least 30% | 23.9%, missed | large bench, extracted core, 72a537c |
+| Model output power against the transistors at the compression drive | at most 0.5 dB | 0.18 dB at worst (ff_hot) | model bench, model and extracted core, 72a537c |
+| ACPR at 6 dB back-off (stretch) | at most -30 dBc | -45.5 dBc at worst (ss_hot) | model bench, model, 72a537c |
+| Controller setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 5.53 ns setup, 0.25 ns hold at worst | flow bench, routed controller, 72a537c |
+| Controller detailed-route violations | 0 | 0 | flow bench, routed controller, 72a537c |
+| Controller bench failures, wrong-key routes, unknown outputs after reset | 0 | 0, 0, 0 | logic bench, RTL, 72a537c |
 
 The model and flow figures come from the same run, whose model bench fits the law at each corner to a drive sweep of the extracted core.
 
 ## Crossings of the ranges
 
-The same rows were run at corners that the specification's ranges allow but the five corners leave out (configuration `crossings`, in the same `make test` of commit 9b021ce, extracted core). Every row is met.
+The same rows were run at corners that the specification's ranges allow but the five corners leave out (configuration `crossings`, in the same `make test` of commit 72a537c, extracted core). Every row is met.
 
 | Row | tt | ss, -40 C, 1.98 V, 3.6 V | ss, 85 C, 1.98 V, 3.6 V | ff, -40 C, 1.62 V, 3.0 V | ff, 85 C, 1.62 V, 3.0 V | ss, 85 C, low R and C | ff, -40 C, high R and C |
 |---|---|---|---|---|---|---|---|
-| Output power (dBm) | 11.52 | 11.42 | 11.99 | 10.64 | 10.93 | 11.53 | 11.19 |
-| Small-signal gain (dB) | 21.8 | 24.4 | 20.8 | 23.3 | 17.9 | 20.0 | 24.6 |
-| PAE (%) | 25.0 | 22.0 | 22.8 | 25.9 | 25.7 | 28.0 | 21.2 |
-| Least Rollett K | 41.6 | 30.7 | 37.0 | 55.7 | 80.4 | 48.7 | 42.5 |
-| Peak thin-oxide \|Vds\| at 3.6 V (V) | 1.803 | 1.980 | 1.980 | 1.804 | 1.909 | 1.809 | 1.980 |
-| Peak g5v0d10v5 \|Vds\| at 3.6 V (V) | 3.88 | 3.95 | 3.88 | 3.77 | 3.72 | 3.92 | 3.77 |
-| Detector error (dB) | 0.04 | 0.58 | 0.33 | 0.35 | 0.51 | 0.58 | 0.62 |
-| Quiescent power (mW) | 20.0 | 22.2 | 22.3 | 17.9 | 18.1 | 17.7 | 22.4 |
-| Bias loop phase margin (deg) | 101 | 94 | 101 | 100 | 104 | 104 | 89 |
-| Settling after enable (us) | 0.36 | 0.40 | 0.44 | 0.32 | 0.32 | 0.34 | 0.39 |
+| Output power (dBm) | 11.54 | 11.46 | 11.90 | 10.73 | 10.88 | 11.42 | 11.39 |
+| Small-signal gain (dB) | 18.9 | 21.3 | 17.7 | 20.5 | 15.3 | 17.1 | 21.5 |
+| PAE (%) | 23.9 | 21.1 | 21.5 | 25.1 | 24.3 | 26.3 | 20.8 |
+| Least Rollett K | 132.1 | 112.2 | 132.9 | 147.2 | 200.8 | 144.2 | 134.1 |
+| Peak thin-oxide \|Vds\| at 3.6 V (V) | 1.801 | 1.980 | 1.980 | 1.810 | 1.905 | 1.803 | 1.980 |
+| Peak g5v0d10v5 \|Vds\| at 3.6 V (V) | 3.89 | 3.96 | 3.86 | 3.80 | 3.71 | 3.91 | 3.80 |
+| Detector error (dB) | 0.03 | 0.58 | 0.32 | 0.34 | 0.51 | 0.58 | 0.61 |
+| Quiescent power (mW) | 22.4 | 25.0 | 24.9 | 20.1 | 20.1 | 19.4 | 25.6 |
+| Bias loop phase margin (deg) | 96 | 99 | 97 | 96 | 94 | 93 | 99 |
+| Settling after enable (us) | 0.43 | 0.46 | 0.48 | 0.55 | 0.41 | 0.53 | 0.37 |
 | Test-pin copy error in mode iq (%) | 1.8 | 5.1 | 5.1 | 5.1 | 4.0 | 2.5 | 0.5 |
 
 The supply columns give vdd and then vpa. The stress rows take vpa at 3.6 V at every crossing.
 
 ## Power sweep at typical
 
-`make characterise` sweeps the available input power in 2 dB steps at tt (3.3 V, 1.8 V, 25 C) on the extracted core and writes `doc/sweep_tt.txt` (last run on commit 9b021ce).
+`make characterise` sweeps the available input power in 2 dB steps at tt (3.3 V, 1.8 V, 25 C) on the extracted core and writes `doc/sweep_tt.txt` (last run on commit 72a537c).
 
 ![Power sweep at tt](plots/sweep_tt.png)
 
 | Available input (dBm) | Output (dBm) | Gain (dB) | PAE (%) | Supply power (mW) |
 |---|---|---|---|---|
-| -30.78 | -8.99 | 21.79 | 0.6 | 20.60 |
-| -28.78 | -6.98 | 21.80 | 0.9 | 20.96 |
-| -26.78 | -4.98 | 21.81 | 1.5 | 21.49 |
-| -24.78 | -2.96 | 21.82 | 2.2 | 22.31 |
-| -22.78 | -0.95 | 21.84 | 3.4 | 23.57 |
-| -20.78 | 1.09 | 21.87 | 5.0 | 25.46 |
-| -18.78 | 3.17 | 21.95 | 7.3 | 28.33 |
-| -16.78 | 5.32 | 22.10 | 10.4 | 32.57 |
-| -14.78 | 7.54 | 22.32 | 14.6 | 38.66 |
-| -12.78 | 9.72 | 22.51 | 19.9 | 46.89 |
-| -10.78 | 11.55 | 22.34 | 25.0 | 56.77 |
-| -8.78 | 12.92 | 21.70 | 28.9 | 67.31 |
-| -6.78 | 13.92 | 20.70 | 31.5 | 77.55 |
-| -4.78 | 14.43 | 19.21 | 32.4 | 84.53 |
+| -27.87 | -8.99 | 18.88 | 0.5 | 22.98 |
+| -25.87 | -6.98 | 18.89 | 0.8 | 23.33 |
+| -23.87 | -4.97 | 18.90 | 1.3 | 23.86 |
+| -21.87 | -2.95 | 18.92 | 2.0 | 24.69 |
+| -19.87 | -0.92 | 18.95 | 3.1 | 25.97 |
+| -17.87 | 1.13 | 19.00 | 4.6 | 27.91 |
+| -15.87 | 3.22 | 19.09 | 6.7 | 30.82 |
+| -13.87 | 5.37 | 19.24 | 9.7 | 35.10 |
+| -11.87 | 7.56 | 19.43 | 13.7 | 41.16 |
+| -9.87 | 9.72 | 19.59 | 18.8 | 49.31 |
+| -7.87 | 11.55 | 19.42 | 23.9 | 59.21 |
+| -5.87 | 12.92 | 18.79 | 27.7 | 69.86 |
+| -3.87 | 13.90 | 17.77 | 30.2 | 79.83 |
+| -1.87 | 14.39 | 16.26 | 31.1 | 86.25 |
 
-The gain rises by 0.7 dB before it compresses, as a class-AB stack does, and the output compresses by 1 dB at 13.83 dBm for an available input of -6.96 dBm. At the compression drive of the sign-off rows (1 dB above 10 dBm less the small-signal gain) the output is 11.52 dBm at 25.0% PAE (large bench).
+The gain rises by 0.7 dB before it compresses, as a class-AB stack does, and the output compresses by 1 dB at 13.79 dBm for an available input of -4.10 dBm. At the compression drive of the sign-off rows (1 dB above 10 dBm less the small-signal gain) the output is 11.54 dBm at 23.9% PAE (large bench).
+
+## Compression points at every corner
+
+The output-power row sets its drive from each corner's own gain, so the absolute 1 dB compression point is given here. The figures are the points at which the fitted Rapp law of the model bench is 1 dB below its small-signal gain (model, fitted to the extracted core, `make test` of commit 72a537c, table by `tclsh doc/tables.tcl -p1db`). The law cannot follow the stack's 0.7 dB gain rise before compression, so at tt it puts the output point 0.16 dB under the transistors' own sweep above.
+
+| Corner | Input P1dB (dBm), model, fitted to the extracted core | Output P1dB (dBm), model, fitted to the extracted core |
+|---|---|---|
+| tt | -4.65 | 13.63 |
+| ss_cold | -6.20 | 12.75 |
+| ss_hot | -3.97 | 11.76 |
+| ff_cold | -6.84 | 13.84 |
+| ff_hot | -1.93 | 13.97 |
 
 ## Load line
 
@@ -183,17 +236,17 @@ The gain rises by 0.7 dB before it compresses, as a class-AB stack does, and the
 
 The complex-baseband model `model/foghorn_drive.va` is written in Verilog-A and compiled by OpenVAF. It takes the complex envelope (peak volts) of the source's open-circuit voltage behind 50 ohm on i_in and q_in, so the available input power is (i^2 + q^2) / 400 W, and drives the complex envelope of the voltage across the 50 ohm load on i_out and q_out, so the output power is (i^2 + q^2) / 100 W. With A the input amplitude, the output amplitude follows Rapp's law, gain A / (1 + (gain A / vsat)^(2 smooth))^(1 / (2 smooth)), and the output phase turns by phase_alpha A^2 / (1 + phase_beta A^2), Saleh's form of AM-PM. The model has no memory.
 
-At each corner the model bench drives the extracted core at eight points from 20 dB below to 4 dB above the compression drive, fits both laws in Tcl (`meas/fit.tcl`), runs the compiled model at the same points in ngspice, and compares the output power at the compression drive. The AM-AM fit leaves 0.13 to 0.26 dB rms, because the class-AB stack's gain rises by about 0.7 dB before it compresses and a Rapp law cannot follow that rise. The figures below are from the model bench in the `make test` of commit 9b021ce.
+At each corner the model bench drives the extracted core at eight points from 20 dB below to 4 dB above the compression drive, fits both laws in Tcl (`meas/fit.tcl`), runs the compiled model at the same points in ngspice, and compares the output power at the compression drive. The AM-AM fit leaves 0.10 to 0.28 dB rms, because the class-AB stack's gain rises by about 0.7 dB before it compresses and a Rapp law cannot follow that rise. The figures below are from the model bench in the `make test` of commit 72a537c.
 
 | Corner | gain | vsat (V) | smooth | phase_alpha (rad/V^2) | phase_beta (1/V^2) | Fit rms, AM-AM and AM-PM | Model (dBm) | Transistors (dBm) | Difference (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6.395 | 1.588 | 4.66 | 11.86 | 46.7 | 0.23 dB, 0.16 deg | 11.31 | 11.48 | 0.18 |
-| ss_cold | 6.949 | 1.466 | 4.57 | 11.51 | 26.7 | 0.13 dB, 0.23 deg | 10.93 | 11.05 | 0.12 |
-| ss_hot | 4.787 | 1.313 | 5.49 | 9.98 | 21.7 | 0.25 dB, 0.12 deg | 11.23 | 11.22 | 0.01 |
-| ff_cold | 8.405 | 1.629 | 3.80 | 2.72 | 33.9 | 0.13 dB, 0.18 deg | 11.16 | 11.27 | 0.11 |
-| ff_hot | 4.784 | 1.649 | 4.44 | 6.71 | 39.8 | 0.26 dB, 0.19 deg | 11.48 | 11.65 | 0.17 |
+| tt | 4.599 | 1.589 | 4.63 | 5.74 | 30.5 | 0.23 dB, 0.17 deg | 11.35 | 11.52 | 0.16 |
+| ss_cold | 4.973 | 1.462 | 4.02 | 4.84 | 18.2 | 0.10 dB, 0.18 deg | 10.92 | 10.98 | 0.07 |
+| ss_hot | 3.429 | 1.297 | 4.18 | 6.04 | 22.2 | 0.18 dB, 0.14 deg | 11.00 | 10.95 | 0.05 |
+| ff_cold | 6.066 | 1.652 | 4.09 | 1.26 | 19.9 | 0.18 dB, 0.14 deg | 11.29 | 11.43 | 0.14 |
+| ff_hot | 3.497 | 1.656 | 4.55 | 3.41 | 23.2 | 0.28 dB, 0.20 deg | 11.54 | 11.71 | 0.18 |
 
-The limit on the difference is 0.5 dB. `make characterise` writes the sweep at tt to `doc/model_tt.txt` (last run on commit 9b021ce), from which the plot below is drawn.
+The limit on the difference is 0.5 dB. `make characterise` writes the sweep at tt to `doc/model_tt.txt` (last run on commit 72a537c), from which the plot below is drawn.
 
 ![Model against transistors at tt](plots/model_tt.png)
 
@@ -203,9 +256,9 @@ The ACPR figure is computed on the model at each corner with its own fitted law 
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| ACPR (dBc) | -48.3 | -48.6 | -44.1 | -63.8 | -49.9 |
+| ACPR (dBc) | -49.8 | -50.8 | -45.5 | -64.8 | -50.7 |
 
-The figures are from the model bench in the `make test` of commit 9b021ce; the undistorted signal's figure above is from the same run (-88.2 dBc).
+The figures are from the model bench in the `make test` of commit 72a537c; the undistorted signal's figure above is from the same run (-88.2 dBc).
 
 The limit of the stretch row is -30 dBc. With the AM-PM law removed (phase_alpha set to zero in the tt law of the commit d214f21 run, through `meas/acpr.tcl` alone), the tt figure fell to -88.1 dBc, so the regrowth at this back-off comes from AM-PM, which the stack shows as about 11 degrees of phase change up to 4 dB over the compression drive.
 
@@ -230,7 +283,7 @@ The controller shifts test_din in on each rising edge of test_clk while test_csn
 
 The mux gates break before they make, with 10 to 20 ns between one gate opening and the next closing. A wrong key never reaches the pin, which the controller bench checks in RTL over every frame it sends (logic bench) and the locked bench checks on the transistors.
 
-The controller is routed by the stock OpenROAD flow for sky130hd (`flow/run_flow.tcl`, flow bench) and timed by OpenSTA with each Liberty alone, at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V), the nearest that the kit ships to the specification's core supply range. test_clk is a 40 ns clock and test_csn a clock of its own for the frame marker, with a derate of 0.95 early and 1.05 late. The figures below are from the flow bench in the `make test` of commit 9b021ce.
+The controller is routed by the stock OpenROAD flow for sky130hd (`flow/run_flow.tcl`, flow bench) and timed by OpenSTA with each Liberty alone, at the slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V), the nearest that the kit ships to the specification's core supply range. test_clk is a 40 ns clock and test_csn a clock of its own for the frame marker, with a derate of 0.95 early and 1.05 late. The figures below are from the flow bench in the `make test` of commit 72a537c.
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -242,7 +295,7 @@ The controller is routed by the stock OpenROAD flow for sky130hd (`flow/run_flow
 
 ## Production test
 
-The quiescent current is read in mode iq with atest held at 0.9 V, where the pin sources Idq/100 (40.5 uA against 41.2 uA at tt). The copy is within 4.0% of Idq/100 at every corner and within -8.4% to 4.5% at three sigma over 30 mismatch samples at tt (iqcopy bench). The output power is read in mode det and then in mode ref, and the reading is det less ref. The reading is turned into dBm by the law in `meas/detector_law.txt`, measured at tt by `make calibrate` on the extracted core (measured again with the decks of commit d214f21) and scaled by the reading at 10 dBm. The detector's worst error against the true output power at 0, 5 and 10 dBm is 0.49 dB at ss_cold over the five corners, 0.46 dB over eight mismatch samples at tt and 0.62 dB over the crossings (detector bench). While the controller is locked, after a frame with one key bit wrong and after a reset with no frame, the pin draws at most 2.2 nA with atest forced to 0 V or to vdd (locked bench). These figures are from the `make test` of commit 9b021ce.
+The quiescent current is read in mode iq with atest held at 0.9 V, where the pin sources Idq/100 (40.5 uA against 41.2 uA at tt). The copy is within 4.0% of Idq/100 at every corner and within -8.3% to 4.5% at three sigma over 30 mismatch samples at tt (iqcopy bench). The output power is read in mode det and then in mode ref, and the reading is det less ref. The reading is turned into dBm by the law in `meas/detector_law.txt`, measured at tt by `make calibrate` on the extracted core (measured again on the split-ground core, commit b1443e9) and scaled by the reading at 10 dBm. The detector's worst error against the true output power at 0, 5 and 10 dBm is 0.49 dB at ss_cold over the five corners, 0.64 dB over eight mismatch samples at tt and 0.61 dB over the crossings (detector bench). While the controller is locked, after a frame with one key bit wrong and after a reset with no frame, the pin draws at most 2.2 nA with atest forced to 0 V or to vdd (locked bench). These figures are from the `make test` of commit 72a537c.
 
 ![Detector law](plots/detector_law.png)
 
@@ -250,7 +303,7 @@ The quiescent current is read in mode iq with atest held at 0.9 V, where the pin
 
 The two supplies may come up or go down in either order. With vdd absent, a vdd sense of g5v0d10v5 devices on vpa clamps vg2 and vg1 and sets the bias level shifter off, so M1's drain sits at 0.12 V at tt, and every device stays within its rating with vpa rising to 3.6 V while vdd is absent and with vdd collapsing under a running PA (order benches). When en rises, vg2 comes up first and vg1 is released after an RC delay of about 0.4 us; when en falls, the driver bias and vg1 go first and vg2 follows after the delay. While vg2 is up and vg1 is held, vg1 sits on an idle bias at which M1 carries about 0.5 mA, so the stack's middle node cannot float up toward vg2.
 
-Across the edges of en with the tone 3 dB above the compression drive at 3.6 V, every g5v0d10v5 device stays under 4.8 V, but thin-oxide devices exceed 1.98 V at the fast corners (edge benches): the enable logic's NAND nfet reaches 2.10 V when its floating series node is pulled below ground, the driver reaches 2.18 V from drain to source as it turns on into the tone and 2.14 V from gate to drain while it is off with the tone present, and the vg1 clamp reaches 2.34 V gate to source when the driver's turn-on step pulls vg1 below ground. These rows are open. The core supply at the fast corners equals the thin-oxide limit, so a thin device at a rail exceeds it with any coupled edge, and the design notes give the three variants tried.
+Across the edges of en with the tone 3 dB above the compression drive at 3.6 V, every g5v0d10v5 device stays under 4.9 V, but thin-oxide devices exceed 1.98 V at the fast corners (edge benches, `make test` of commit 72a537c): the enable logic's NAND nfet reaches 2.10 V when its floating series node is pulled below ground, the driver reaches 2.29 V from drain to source as it turns on into the tone and 2.20 V from gate to drain while it is off with the tone present, and the vg1 clamp reaches 2.17 V gate to source when the driver's turn-on step pulls vg1 below ground. These rows are open. The core supply at the fast corners equals the thin-oxide limit, so a thin device at a rail exceeds it with any coupled edge, and the design notes give the three variants tried.
 
 ## Power-down
 
@@ -262,11 +315,11 @@ pa_driver, pa_stack and pa_bias are drawn by one Magic script each (`layout/`), 
 
 | Block | Size | Area | Extracted wiring capacitance | Rows on the block alone |
 |---|---|---|---|---|
-| pa_driver | 97.9 um by 88.0 um | 8,617 um2 | 727 fF | driver gain into the stack's gate, at least 8.6 dB (9.42 dB at ff_hot); transconductance into a short at 2.44 GHz, at least 14.0 mS (14.5 mS at ss_hot) |
-| pa_stack | 165.3 um by 124.0 um | 20,493 um2 | 2,307 fF | drain current over replica current, 47.5 to 52.5; drain to vss with both devices fully on and 20 mA forced in, at most 7.5 ohm (7.40 ohm at ss_hot) |
+| pa_driver | 97.9 um by 88.0 um | 8,617 um2 | 728 fF | driver gain into the stack's gate, at least 8.6 dB (9.11 dB at ff_hot); transconductance into a short at 2.44 GHz, at least 14.0 mS (18.2 mS at ss_hot) |
+| pa_stack | 165.3 um by 124.0 um | 20,493 um2 | 2,308 fF | drain current over replica current, 47.5 to 52.5; drain to vss with both devices fully on and 20 mA forced in, at most 7.5 ohm (7.40 ohm at ss_hot) |
 | pa_bias | 110.4 um by 98.7 um | 10,895 um2 | 1,197 fF | vg2 over vpa, 0.70 to 0.74 |
 
-pa_driver's and pa_stack's own configurations extract them with wire resistance, so their rows and wiring capacitance are figures of that extraction; pa_bias and the chip-level benches use capacitance only. The figures are from the `make test` of commit 9b021ce. A planted fault that leaves out the via3 arrays of M1's source return over half the array is caught by the drain-to-vss row at ss_hot.
+pa_driver's and pa_stack's own configurations extract them with wire resistance, so their rows and wiring capacitance are figures of that extraction; pa_bias and the chip-level benches use capacitance only. The figures are from the `make test` of commit 72a537c. A planted fault that leaves out the via3 arrays of M1's source return over half the array is caught by the drain-to-vss row at ss_hot.
 
 The RF currents run on stacked metal sized by the kit's technology LEF. M1's source rises through via arrays along the whole thin row to a metal 5 plane, whose vss pin runs 27.6 um along pa_stack's bottom edge (0.033 ohm from the array, resistance extraction). The DC block's bottom plates join a metal 5 plane whose rfout pin is 31.9 um by 60.1 um on the right edge (0.042 ohm), and the drain shunt returns on metal 5 to the source plane. pa_driver's vss pin is metal 5 along its whole bottom edge (0.096 ohm from the driver's source), and its rfin pin is metal 4. Every substrate ring is closed in metal 1, so no return runs through diffusion or local interconnect alone. The driver array carries a dummy finger at each end, so its bias replica has the neighbours of an inner finger. The design notes give each path's width, length, resistance and current.
 

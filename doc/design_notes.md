@@ -236,7 +236,7 @@ With the driver change alone the drift at ss_cold was 0.055 dB, and with Rb and 
 A replica fed 40 uA in place of 70 uA (on the schematic) raised least K at tt from 0.82 to 1.77 with no gate resistance, and raised output power at the compression drive to 13.6 dBm and PAE to 36%, because the lower small-signal gain raises the drive at which the large bench measures. K at ss_cold was 0.84, the settling at ss_cold and ss_hot failed in the same way as above, and the bias point would have moved away from the one that the detector law, the model fit and the stress rows were set on, so it was not taken.
 
 ### Result in the package
-At the stated package the least K is 1.64 (ff_cold) to 3.48 (ff_hot), with 15.9 to 21.3 dB of gain, and into the package the output power at the compression drive is 10.81 to 11.69 dBm with 21.4 to 23.5% PAE. doc/ground.txt gives the least K against vss_pa's inductance: K stays above 1 to 0.35 nH at ss_cold and past the sweep's 0.5 nH at tt and ff_hot, and with uncoupled wires and 100 ohm of substrate to 0.25 nH at ss_cold. The decoupling, the gate resistance and the vg1 capacitors are top-level devices beside the spirals, simulated from their SPICE lines like the coils, and are not drawn yet.
+At the stated package the least K is 1.70 (ff_cold) to 3.48 (ff_hot) and the gain 15.9 to 21.3 dB, and into the package the output power at the compression drive is 10.81 to 11.69 dBm with 21.4 to 23.5% PAE (package rows, `make test` on a clean clone of commit 72a537c). On the ideal ground the chip's gain is now 16.3 to 21.3 dB over the five corners, against 19.1 dB at worst before (run of commit 9b021ce). doc/ground.txt (commit e17ef01) gives the least K against vss_pa's inductance: K stays above 1 to 0.35 nH at ss_cold and past the sweep's 0.5 nH at tt and ff_hot, and with uncoupled wires and 100 ohm of substrate to 0.25 nH at ss_cold. The decoupling, the gate resistance and the vg1 capacitors are top-level devices beside the spirals, simulated from their SPICE lines like the coils, and are not drawn yet.
 
 ## RF paths
 
