@@ -4,8 +4,9 @@
 
 .subckt package rfin_board rfin vpa_board vpa vdd_board vdd vdd_drv vss vss_pa vss_drv
 + lpa=0.2n ldrv=0.5n lvss=0.5n lsupply=1n lin=1n coupling=0.2 rsub=300 qwire=30 qin=10
-* each wire has its quality factor at 2.44 GHz
 + omega=15.331e9
+
+* each wire's series resistance gives it its quality factor at 2.44 GHz
 
 * grounds; vss_pa counts the on-chip route from the array to its pads.
 * ngspice reports a coupled inductor of 0 H as an inductive system that is
