@@ -29,6 +29,8 @@ let k_min = vecmin(rollett)
 let delta_max = vecmax(mag(delta))
 echo "k_min = $&k_min"
 echo "delta_max = $&delta_max"
+
+* where the least K falls
 let points = length(rollett)
 let index = 0
 while index < points
