@@ -1,8 +1,8 @@
-# Sparam and large benches, with the branch currents of the RF paths at
-# the compression drive, at tt and ff_hot with the stack and driver extracted
-# twice: capacitance only with merged fingers (build/pex), and with wire
-# resistance and every finger apart (build/rcx). Written to
-# doc/resistance.txt.
+# Sparam and large benches, bare and in the package, with the branch
+# currents of the RF paths at the compression drive, at tt and ff_hot with
+# the stack and driver extracted twice: capacitance only with merged fingers
+# (build/pex), and with wire resistance and every finger apart (build/rcx).
+# Written to doc/resistance.txt.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 cd $root
@@ -26,10 +26,10 @@ proc write_file {path text} {
 # the RF paths, in a copy of the core that only this run uses.
 set meters {
     xdriver drv_drain drv_drain
-    xdriver vss drv_vss
+    xdriver vss_drv drv_vss
     xstack drain stack_drain
     xstack rfout rfout
-    xstack vss stack_vss
+    xstack vss_pa stack_vss
 }
 set core [read_file spice/foghorn_core.spice]
 set lines {}
@@ -59,12 +59,25 @@ if {[llength $added] != [llength $meters] / 3} {
 }
 write_file build/char/foghorn_core_meter.spice [join $lines \n]
 
-# The large deck runs on the metered core and prints the average, rms and
-# peak of each meter after it writes its raw file. The resistance-extracted
-# core settles more slowly under drive: at ff_hot its fundamental still
-# moved by 0.052 dB across the large bench's window (0.05 dB allowed), so
-# this deck takes the same 16 ns window 40 ns later.
-set large [read_file benches/large.sp]
+# The resistance-extracted core settles more slowly under drive: at ff_hot
+# its fundamental still moved by 0.052 dB across the large bench's window
+# (0.05 dB allowed), so the tone decks keep the 16 ns window and end it later.
+proc later {bench text delay} {
+    set stop [expr {40 + $delay}]
+    set start [expr {24 + $delay}]
+    foreach {pattern replacement} [list \
+        {echo "tstop 40e-9"} "echo \"tstop ${stop}e-9\"" \
+        {tran 2p 40n 24n 4p} "tran 2p ${stop}n ${start}n 4p"] {
+        if {![regsub $pattern $text $replacement text]} {
+            error "benches/$bench.sp has no '$pattern'"
+        }
+    }
+    return $text
+}
+
+# the large deck also runs on the metered core, and prints the average, rms
+# and peak of each meter after it writes its raw file
+set large [later large [read_file benches/large.sp] 40]
 set branches [lmap {instance net meter} $meters {string cat v.xdut.vm_$meter#branch}]
 set measures {}
 foreach branch $branches {instance net meter} $meters {
@@ -74,8 +87,6 @@ foreach branch $branches {instance net meter} $meters {
     append measures "print ${meter}_avg_ma ${meter}_rms_ma ${meter}_peak_ma\n"
 }
 foreach {pattern replacement} [list \
-    {echo "tstop 40e-9"} {echo "tstop 80e-9"} \
-    {tran 2p 40n 24n 4p} {tran 2p 80n 64n 4p} \
     spice/foghorn_core.spice build/char/foghorn_core_meter.spice \
     { foghorn_core\n} " foghorn_core_meter\n" \
     {\nlinearize ([^\n]*)} "\nlinearize \\1 [join $branches]" \
@@ -86,10 +97,15 @@ foreach {pattern replacement} [list \
 }
 write_file build/char/large.sp $large
 
+# The package deck ends 80 ns later. Ended 40 ns later, its fundamental at
+# tt still moved by 0.060 dB across the window, settling with a time
+# constant near 40 ns.
+write_file build/char/package_large.sp [later package_large [read_file benches/package_large.sp] 80]
+
 # both extractions
 set values {}
 foreach netlists {pex rcx} {
-    set status [catch {exec signoff run char/resistance.toml -D netlists=$netlists >@ stdout 2>@ stderr}]
+    set status [catch {exec signoff run char/resistance.toml -D netlists=$netlists -j 4 >@ stdout 2>@ stderr}]
     set path [file join build signoff resistance-$netlists spec values.csv]
     if {![file readable $path]} {
         error "signoff run with $netlists wrote no values file $path"
@@ -103,54 +119,89 @@ foreach netlists {pex rcx} {
     }
 }
 
+# A figure as the bench printed it at one corner, from its post log or,
+# without one, from the ngspice log.
+proc printed {netlists corner bench name} {
+    set folder [file join build signoff resistance-$netlists spec $bench $corner]
+    foreach log {post.log run.log} {
+        set path [file join $folder $log]
+        if {[file readable $path] && [regexp -line "^$name = (\\S+)" [read_file $path] -> value]} {
+            return [rfmeas::number $value "$name in $path"]
+        }
+    }
+    return ""
+}
+
 # table
 set figures {
-    small_signal_gain "gain, dB"
-    rollett_k "least K"
-    rollett_delta "greatest |delta|"
-    output_power "output power, dBm"
-    pae "PAE, %"
+    small_signal_gain sparam.gain_db "gain, dB"
+    rollett_k sparam.k_min "least K"
+    rollett_delta sparam.delta_max "greatest |delta|"
+    output_power large.pout_dbm "output power, dBm"
+    pae large.pae_pct "PAE, %"
+    package_gain package_sparam.gain_db "package gain, dB"
+    package_rollett_k package_sparam.k_min "package least K"
+    package_rollett_delta package_sparam.delta_max "package greatest |delta|"
+    package_output_power package_large.pout_dbm "package output power, dBm"
+    package_pae package_large.pae_pct "package PAE, %"
 }
+set layout "%-7s %-26s %9s %9s"
 set rows {}
+set missing {}
 foreach corner {tt ff_hot} {
-    foreach {row label} $figures {
+    foreach {row figure label} $figures {
         set cells {}
         foreach netlists {pex rcx} {
-            if {![dict exists $values $netlists $corner $row]} {
-                error "no $row at $corner with $netlists"
+            if {[dict exists $values $netlists $corner $row]
+                    && [dict get $values $netlists $corner $row] ne ""} {
+                set value [rfmeas::number [dict get $values $netlists $corner $row] "$row at $corner, $netlists"]
+            } else {
+                # signoff leaves out every corner of a row that lacks one, so
+                # the corners that ran are read from their own logs
+                set value [printed $netlists $corner {*}[split $figure .]]
             }
-            lappend cells [rfmeas::number [dict get $values $netlists $corner $row] "$row at $corner, $netlists"]
+            if {$value eq ""} {
+                lappend missing "$row at $corner with $netlists"
+                lappend cells "no value"
+            } else {
+                lappend cells [format %.3f $value]
+            }
         }
-        lappend rows [format "%-7s %-20s %9.3f %9.3f" $corner $label {*}$cells]
+        lappend rows [format $layout $corner $label {*}$cells]
     }
 }
 
 # branch currents, as the large deck printed them
-proc printed {netlists corner name} {
-    set path [file join build signoff resistance-$netlists spec large $corner run.log]
-    if {![file readable $path]} {
-        error "no currents log $path"
-    }
-    if {![regexp -line "^$name = (\\S+)" [read_file $path] -> value]} {
-        error "$path has no $name"
-    }
-    return [rfmeas::number $value "$name in $path"]
-}
 foreach corner {tt ff_hot} {
     foreach {instance net meter} $meters {
         foreach kind {avg rms peak} {
             set cells {}
             foreach netlists {pex rcx} {
-                lappend cells [printed $netlists $corner ${meter}_${kind}_ma]
+                set value [printed $netlists $corner large ${meter}_${kind}_ma]
+                if {$value eq ""} {
+                    error "the large run with $netlists at $corner printed no ${meter}_${kind}_ma"
+                }
+                lappend cells [format %.3f $value]
             }
-            lappend rows [format "%-7s %-20s %9.3f %9.3f" $corner "$meter $kind, mA" {*}$cells]
+            lappend rows [format $layout $corner "$meter $kind, mA" {*}$cells]
         }
     }
 }
 
+# A figure that a run did not give is written as "no value", and the
+# run then fails after the file is written, so that it records the rest.
+set notes {}
+if {[llength $missing]} {
+    lappend notes "# no value: the run gave no figure, see its log under build/signoff/resistance-*"
+}
 write_file [file join $root doc resistance.txt] [join [list \
-    "# generated by make resistance (meas/resistance.tcl): the extracted core at the compression drive" \
-    "# with the stack and driver capacitance-only and merged (pex), and with wire resistance (rcx)" \
-    "# corner  figure                      pex       rcx" \
-    {*}$rows] \n]\n
+    "# generated by make resistance (meas/resistance.tcl): the extracted core at the compression drive," \
+    "# bare and in the package, with the stack and driver capacitance-only and merged (pex)," \
+    "# and with wire resistance (rcx)" \
+    [format "%-41s%s%10s" "# corner  figure" pex rcx] \
+    {*}$rows {*}$notes] \n]\n
 puts [join $rows \n]
+if {[llength $missing]} {
+    puts stderr "no value for [join $missing {, }]"
+    exit 1
+}
