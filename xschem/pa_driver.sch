@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 20 130 0 1 {name=l18 lab=drv_drain}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l19 lab=gate}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l21 lab=vss}
-T {16 unit fingers, about 4 mA} 30 110 0 0 0.2 0.2 {}
+T {16 unit fingers, 3.7 mA} 30 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=Mrep L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l22 lab=bias}
 C {devices/lab_pin.sym} 180 160 0 0 {name=l23 lab=bias}

@@ -227,7 +227,7 @@ A series resistance between the interstage coupling and the stack gate damps tha
 
 ### Bias drift under drive after the gate resistance
 With 32 ohm in the stack gate the large bench at tt, ss_cold and ss_hot refused its window: the fundamental still moved by 0.087, 0.197 and 0.114 dB across it (0.05 dB allowed). The lower gain raised the drive, the class-A driver rectified more (its drain fell 75 mV under drive at ss_cold), and that step, with the stack's own gate capacitance swinging on and off, displaced the stack gate's dc by 48 to 59 mV. The gate then came back through 5 kohm and the vg1 node with a time constant of about 33 ns, and vg1 itself rose 8 to 12 mV as the OTA settled. Three changes fixed it together, and none alone did:
-- The driver runs at about one and a half times its former current (resistor units of L 7 um, with the drain still at one replica Vgs), so it stays more linear at the higher drive. vdd draws 3.82 mA at tt with the bias and detector (quiescent bench).
+- The driver runs at about one and a half times its former current (resistor units of L 7 um, with the drain still at one replica Vgs), so it stays more linear at the higher drive. The driver draws 3.75 mA at tt of the 3.82 mA from vdd (quiescent bench, with its tank node read at the end of the run).
 - Rb is now about 1.4 kohm (L 2 um), so the gate's dc follows vg1 within a few nanoseconds.
 - Five 30 um MIMs (9 pF) at the top level hold vg1, so the charge that the gate returns moves vg1 by a few millivolts.
 With the driver change alone the drift at ss_cold was 0.055 dB, and with Rb and the vg1 capacitance alone 0.077 dB. The bias loop's phase margin rose to 94 to 100 degrees and enable settling stayed under 0.6 us.
