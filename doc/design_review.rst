@@ -127,7 +127,7 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - With the macro's one ground returned to the board through 50 pH, K falls to 0.06 at tt, and through 0.1 to 0.25 nH the amplifier is potentially unstable near 2.1 GHz, with negative resistance at both ports. The shared ground carries the stack's RF current back under the driver's input, and 22 dB of gain closes the loop (sparam bench with a ground inductance, extracted core).
      - serious
      - Three ground pins joined off chip (vss_pa for the stack, vss_drv for the driver, vss for the rest) and a vdd_drv branch for the driver. In the package model the stack's loop through its own ground wire still closed near 2 GHz (K -0.03 at tt), so the choke's on-chip decoupling is damped by 6.3 ohm, the stack gate takes 26 ohm in series, and the driver current and the gate's bias restore were raised so that the large-signal benches settle at the lower gain (design notes, package section).
-     - package_sparam and package_large benches with the package model, rows package_rollett_k, package_rollett_delta, package_gain, package_output_power and package_pae at every corner; make ground (doc/ground.txt) for the largest vss_pa inductance with K above 1
+     - package_sparam and package_large benches with the package model, rows package_rollett_k, package_rollett_delta, package_gain, package_output_power and package_pae at every corner; make ground (doc/ground.txt) for the largest vss_pa inductance with K above 1; make resistance runs both package benches with the stack and driver extracted with wire resistance (doc/resistance.txt)
    * - E2
      - M1's source current (about 15 mA average, 39 mA peak at the compression drive) left the array through one metal 2 tie 1 um wide, six times the metal's 2.8 mA/um, with about 4 ohm in M1's source that capacitance-only extraction left out. With 4.2 ohm added there, K fell from 38.9 to -25.8 at tt. The DC block reached rfout over 115 um of metal 2 1 um wide (about 14 ohm), and the driver's source ran 35 um along a 1.2 um rail (3.6 ohm). Extracted with wire resistance, the earlier drawing gave 14.5 dB of chip gain at tt and 12.2 dB at ff_hot, against 22.2 and 19.3 dB capacitance-only (sparam bench of make resistance at commit 9577961, extracted core).
      - serious

@@ -74,7 +74,7 @@ pa_driver, pa_stack and pa_bias are drawn and signed off in configurations of th
 
 The crossings of the specification's ranges (slow process at the high supplies, fast process at the low supplies, and passives against transistors) run in CI as a configuration of their own, `signoff/crossings.toml`, on the same extracted core. Every row of the chain is met there, with the least output power 10.73 dBm at ff, -40 C, 1.62 V and 3.0 V, and the least PAE 20.8% at ff, -40 C, 3.6 V with high resistors and capacitors. The datasheet has the whole table.
 
-With the stack and driver extracted with wire resistance as well, `make resistance` reads 18.3 dB of gain, 10.56 dBm and 21.1% PAE at tt, and 10.47 dBm and 19.0% PAE at ff_hot, under the specification's 20%. That figure stands in `signoff/pending`, and the design notes give its cause. The model is fitted at each corner to a drive sweep of the extracted core in the same run. The four thin-oxide rows across the enable edges are missed after three attempts, and the PAE stretch row is missed. `signoff/pending` lists them, with the cases of the design review still open, and CI prints it. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every figure with its source and run, the plots, the register map and the test procedure.
+With the stack and driver extracted with wire resistance as well, `make resistance` reads 16.2 dB of gain, 10.81 dBm and 20.6% PAE at tt, and 10.89 dBm and 18.7% PAE at ff_hot, and in the package a least K of 3.4 or more with 17.9% PAE at ff_hot and 19.9% at tt, under the specification's 20%. Those PAE figures stand in `signoff/pending`, and the design notes give their cause. The model is fitted at each corner to a drive sweep of the extracted core in the same run. The four thin-oxide rows across the enable edges are missed after three attempts, and the PAE stretch row is missed. `signoff/pending` lists them, with the cases of the design review still open, and CI prints it. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every figure with its source and run, the plots, the register map and the test procedure.
 
 ## Use
 
@@ -86,7 +86,7 @@ The project needs the sign-off tool `signoff`, with ngspice 45 (d_cosim), OpenVA
 | `make characterise` | power sweep at typical, written to `doc/sweep_tt.txt` with the 1 dB compression point, and the model bench at typical, whose sweep goes to `doc/model_tt.txt` |
 | `make calibrate` | detector law at typical, written to `meas/detector_law.txt` |
 | `make loadline` | drain load line against the series match coil at tt, ss_cold and ss_hot, written to `doc/loadline.txt` |
-| `make resistance` | sparam and large benches and the branch currents of the RF paths at tt and ff_hot, with pa_stack and pa_driver extracted with and without wire resistance, written to `doc/resistance.txt` |
+| `make resistance` | sparam and large benches, bare and in the package, and the branch currents of the RF paths at tt and ff_hot, with pa_stack and pa_driver extracted with and without wire resistance, written to `doc/resistance.txt` |
 | `make ground` | least K and gain of the packaged macro against the vss_pa inductance from 0 to 0.5 nH, at three ground couplings and three substrate resistances, at tt, ss_cold and ff_hot, written to `doc/ground.txt` |
 | `make plots` | layout views of the drawn blocks from the built GDS, and the datasheet's curves from the records of `make characterise` and `make calibrate`, into `doc/plots/` |
 | `signoff sim signoff/foghorn_drive.toml BENCH --corner tt` | one bench at one corner while designing |

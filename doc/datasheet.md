@@ -109,6 +109,8 @@ The pin order that these figures assume places the macro at the die edge with rf
 | ss_cold | 0.35 nH | 0.25 nH |
 | ff_hot | above 0.5 nH (end of the sweep) | above 0.5 nH |
 
+With pa_stack and pa_driver extracted with wire resistance, the package benches read a least K of 3.41 at tt and 5.12 at ff_hot, 15.6 and 13.4 dB of gain and 10.80 and 10.83 dBm at the compression drive, but PAE falls to 19.9% and 17.9%, under the 20% of the package row (`make resistance`, `doc/resistance.txt`, run on commit ec121d8). The sign-off rows judge the capacitance-only netlists, and these two figures stand in `signoff/pending`.
+
 The pads swing as follows at 3.6 V with the tone 3 dB above the compression drive into 50 ohm (stress bench, extracted core, `make test` of commit 72a537c), so that the integrator's protection can be fitted. rfout swings about 2.7 V either side of ground after the on-chip DC block, so a single diode to ground cannot sit there. The supplies, grounds, logic pins and atest stay within their domains.
 
 | Pin | Peak \|V\| | Corner |

@@ -244,31 +244,36 @@ The RF paths of pa_stack and pa_driver are stacked metal sized by the kit's tech
 
 | Path | Layers | Width | Length | Squares | Resistance, hand and extracted | Cuts | Average and rms current | Allowed average |
 |---|---|---|---|---|---|---|---|---|
-| M1 source, strips to the vss pin | metal 2 bar, metal 3 and 4 spans, metal 5 plane | 1.96 um bar, 60.4 um plane | 60.4 um along the row, 3.9 um to the pin | 0.1 on metal 5 | 0.03 ohm, 0.033 ohm | via1 384, via2 504, via3 480, via4 35 | 14.9 mA, 22.8 mA (39.0 mA peak) | 87 mA (via4) |
+| M1 source, strips to the vss pin | metal 2 bar, metal 3 and 4 spans, metal 5 plane | 1.96 um bar, 60.4 um plane | 60.4 um along the row, 3.9 um to the pin | 0.1 on metal 5 | 0.03 ohm, 0.033 ohm | via1 384, via2 504, via3 480, via4 35 | 14.9 mA, 23.0 mA (39.2 mA peak) | 87 mA (via4) |
 | vss pin and foot | metal 5 | 5 um | 27.6 um pin, 100 um foot | | | | as above | 51 mA |
-| M2 drains to the drain pin | metal 2 bars, metal 4 plates, metal 4 band | 40 um plates, 4.2 um band | 6.3 um riser, 144 um band | | 0.1 ohm, 0.087 ohm | via1 591, via2 about 1,570, via3 about 1,524 | 14.8 mA, 17.1 mA | 28.6 mA (band) |
-| Drain band to Cblock5, Cblock6 and Cshunt1 | metal 4 band and 6 um stubs | 4.2 um | up to 48 um | up to 11 | up to 0.5 ohm, not solved | | within the drain's 17.1 mA rms | 28.6 mA |
-| DC-block bottom plates to the rfout pin | metal 4 strips, metal 5 plane | 1.77 um strips, 29.4 um plane | up to 128 um | up to 4.4 a plate | 0.05 ohm for the six plates in parallel, 0.042 ohm | via3 438, via4 108 | 0 mA, 14.0 mA (20.6 mA peak) | 210 mA (via3), 657 mA rms (plane) |
+| M2 drains to the drain pin | metal 2 bars, metal 4 plates, metal 4 band | 40 um plates, 4.2 um band | 6.3 um riser, 144 um band | | 0.1 ohm, 0.087 ohm | via1 591, via2 about 1,570, via3 about 1,524 | 14.8 mA, 17.2 mA | 28.6 mA (band) |
+| Drain band to Cblock5, Cblock6 and Cshunt1 | metal 4 band and 6 um stubs | 4.2 um | up to 48 um | up to 11 | up to 0.5 ohm, not solved | | within the drain's 17.2 mA rms | 28.6 mA |
+| DC-block bottom plates to the rfout pin | metal 4 strips, metal 5 plane | 1.77 um strips, 29.4 um plane | up to 128 um | up to 4.4 a plate | 0.05 ohm for the six plates in parallel, 0.042 ohm | via3 438, via4 108 | 0 mA, 14.1 mA (20.8 mA peak) | 210 mA (via3), 657 mA rms (plane) |
 | Cshunt2 bottom plate to the source plane | metal 4 strip, metal 5 strap and foot | 2 um, then 5 um | 23 um, then 73 um | 5.5 and 14.6 | 0.6 ohm (3.8 kohm before), not solved | via3 55, via4 13 | about 13 mA rms, hand estimate | 20 mA (strap), 26 mA (via3) |
-| Driver source to the vss pin | metal 2 strap, metal 4, metal 5 bus | 8.3 um | 3.2 um to via4, 14 um to the bus | 0.4 on metal 4 | 0.09 ohm, 0.096 ohm | via1 54, via2 100, via3 100, via4 51 | 3.3 mA, 5.4 mA (whole driver ground) | 15.7 mA (via1) |
-| Driver drain to the drv_drain pin | metal 2 strap, metal 4 riser, MIM top plates, metal 4 bridge and link | 7.3 um | 9 um riser, 62 um of plates | 1.2 and about 2.4 | 0.26 ohm, 0.254 ohm | via1 48, via2 90, via3 90 | 3.1 mA, 4.4 mA | 13.9 mA (via1) |
+| Driver source to the vss pin | metal 2 strap, metal 4, metal 5 bus | 8.3 um | 3.2 um to via4, 14 um to the bus | 0.4 on metal 4 | 0.09 ohm, 0.096 ohm | via1 54, via2 100, via3 100, via4 51 | 5.0 mA, 7.0 mA (whole driver ground) | 15.7 mA (via1) |
+| Driver drain to the drv_drain pin | metal 2 strap, metal 4 riser, MIM top plates, metal 4 bridge and link | 7.3 um | 9 um riser, 62 um of plates | 1.2 and about 2.4 | 0.26 ohm, 0.254 ohm | via1 48, via2 90, via3 90 | 4.7 mA, 5.8 mA | 13.9 mA (via1) |
 | Termination return to the vss pin | metal 1 heads, metal 1 to 5 stacks, metal 5 strip and columns | 2.2 um strip, 2.3 and 1.6 um columns | 28 um strip, 30 and 22 um columns | about 13 a column | 0.3 ohm, 1.07 ohm with the resistor head | via1 315, via2 204, via3 204, via4 28 | about 2 mA rms, hand estimate | 30 mA (via4) |
-| Tank decoupling return to the vss pin | metal 3 plates, metal 4 strip, metal 5 plane | 1.5 um strip, 32.7 um plane | 38 and 70 um | 1.2 and 2.1 | 0.07 ohm, 0.134 ohm | via3 150, via4 52 | within the driver ground's 5.4 mA rms | 10 mA (metal 4 strip) |
+| Tank decoupling return to the vss pin | metal 3 plates, metal 4 strip, metal 5 plane | 1.5 um strip, 32.7 um plane | 38 and 70 um | 1.2 and 2.1 | 0.07 ohm, 0.134 ohm | via3 150, via4 52 | within the driver ground's 7.0 mA rms | 10 mA (metal 4 strip) |
 | rfin pin to the termination heads | metal 4 strip, metal 1 to 4 stack | 1.8 um | 10 um, then 24 um across the heads | 5.5 | 0.3 ohm, 0.38 ohm | via1 370, via2 236, via3 236 | about 2 mA rms, hand estimate | 107 mA (via1) |
 
 Every path is under its average rule, the drain band by the least margin (14.8 mA against 28.6 mA), and the metal of each is under its rms rule. Extracted to the device terminals themselves, M1's source reads 0.43 ohm and the driver's source 2.05 ohm, most of it the 185 ohm that Magic gives each diffusion contact, which no strap reaches.
 
 ### Resistance run
 
-make resistance runs the sparam and large benches at tt and ff_hot with the stack and driver extracted with wire resistance and every finger apart, beside the same benches on the capacitance-only netlists with merged fingers (doc/resistance.txt, from the redrawn blocks):
+make resistance runs the sparam and large benches, bare and in the package, at tt and ff_hot with the stack and driver extracted with wire resistance and every finger apart, beside the same benches on the capacitance-only netlists with merged fingers (doc/resistance.txt, run on commit ec121d8, 45 minutes on four cores):
 
 | Figure | tt, capacitance | tt, resistance | ff_hot, capacitance | ff_hot, resistance |
 |---|---|---|---|---|
-| Gain | 21.78 dB | 18.27 dB | 19.09 dB | 16.18 dB |
-| Least K, 0.1 to 10 GHz | 41.6 | 24.9 | 77.9 | 54.5 |
-| Greatest \|delta\| | 0.468 | 0.440 | 0.448 | 0.425 |
-| Output power at the compression drive | 11.59 dBm | 10.56 dBm | 11.62 dBm | 10.47 dBm |
-| PAE at the compression drive | 25.1% | 21.1% | 23.3% | 19.0% |
+| Gain | 18.86 dB | 16.19 dB | 16.31 dB | 13.95 dB |
+| Least K, 0.1 to 10 GHz | 132 | 92.6 | 192 | 144 |
+| Output power at the compression drive | 11.57 dBm | 10.81 dBm | 11.71 dBm | 10.89 dBm |
+| PAE at the compression drive | 23.9% | 20.6% | 22.2% | 18.7% |
+| In the package: gain | 18.59 dB | 15.63 dB | 15.94 dB | 13.40 dB |
+| In the package: least K | 2.32 | 3.41 | 3.48 | 5.12 |
+| In the package: greatest \|delta\| | 0.513 | 0.495 | 0.534 | 0.517 |
+| In the package: output power | 11.60 dBm | 10.80 dBm | 11.66 dBm | 10.83 dBm |
+| In the package: PAE | 23.2% | 19.9% | 21.3% | 17.9% |
 
-Before the redraw the same run gave 14.5 dB of gain at tt and 12.2 dB at ff_hot with resistance (commit 9577961). Resistance now costs 3.5 dB of gain at tt, 2.6 dB of it in the stack and 1.0 dB in the driver (sparam bench at tt with one block at a time extracted with resistance), and takes the output power at the compression drive about 1.1 dB lower, because the core now compresses slightly where it expanded. Output power stays over 10 dBm, but PAE at ff_hot falls to 19.0%, under the specification's 20%. The sign-off rows are judged on the capacitance-only netlists, so this figure stands in signoff/pending. The strap resistance that the redraw removed is not its cause, since the metal paths read a few tens of milliohms. The remaining loss is in the devices' own terminals (diffusion contacts and gate poly), which the stack's and driver's finger geometry sets.
+The resistance of the devices' terminals damps the package loop, so K in the package is higher with resistance than without, and every stability, gain and output-power figure is met with resistance. PAE is not: 18.7% at ff_hot on the ideal ground and 17.9% and 19.9% in the package at ff_hot and tt, under the specification's 20%. The sign-off rows are judged on the capacitance-only netlists, so these figures stand in signoff/pending. The strap resistance is not their cause, since the metal paths read a few tens of milliohms. The loss is in the devices' own terminals (diffusion contacts and gate poly), which the stack's and driver's finger geometry sets, and the package work cost about 1.1 points of PAE at ff_hot, most of it in the driver's higher current (22.2% against 23.3% before, capacitance-only, and 18.7% against 19.0% with resistance).
 
+The package_large deck of this run ends 80 ns later than the bench, and the KLU solver pivots at a tenth of the column's largest entry, because the resistance-extracted package transient settled slowly and at KLU's default threshold stopped at its first time point. Before the RF-path redraw the same run gave 14.5 dB of gain at tt and 12.2 dB at ff_hot with resistance (commit 9577961).
