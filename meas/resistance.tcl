@@ -59,9 +59,9 @@ if {[llength $added] != [llength $meters] / 3} {
 }
 write_file build/char/foghorn_core_meter.spice [join $lines \n]
 
-# The resistance-extracted core settles more slowly under drive: at ff_hot
-# its fundamental still moved by 0.052 dB across the large bench's window
-# (0.05 dB allowed), so the tone decks keep the 16 ns window and end it later.
+# The resistance-extracted core settles more slowly under drive: its
+# fundamental moved by more than the 0.05 dB allowed across the large bench's
+# window, so the tone decks keep the 16 ns window and end it later.
 proc later {bench text delay} {
     set stop [expr {40 + $delay}]
     set start [expr {24 + $delay}]
@@ -97,9 +97,9 @@ foreach {pattern replacement} [list \
 }
 write_file build/char/large.sp $large
 
-# The package deck ends 80 ns later. Ended 40 ns later, its fundamental at
-# tt still moved by 0.060 dB across the window, settling with a time
-# constant near 40 ns.
+# The package deck ends 80 ns later, because ended 40 ns later its
+# fundamental at tt still moved by 0.060 dB across the window, settling with
+# a time constant near 40 ns (core of commit 5281642).
 write_file build/char/package_large.sp [later package_large [read_file benches/package_large.sp] 80]
 
 # both extractions
