@@ -105,9 +105,9 @@ The pin order that these figures assume places the macro at the die edge with rf
 
 | Corner | Stated coupling and substrate | Worst coupling and substrate (uncoupled wires, 100 ohm) |
 |---|---|---|
-| tt | above 0.5 nH (end of the sweep) | 0.35 nH |
+| tt | 0.5 nH or more (end of the sweep) | 0.35 nH |
 | ss_cold | 0.35 nH | 0.25 nH |
-| ff_hot | above 0.5 nH (end of the sweep) | above 0.5 nH |
+| ff_hot | 0.5 nH or more (end of the sweep) | 0.5 nH or more |
 
 With pa_stack and pa_driver extracted with wire resistance, the package benches read a least K of 3.41 at tt and 5.12 at ff_hot, 15.6 and 13.4 dB of gain and 10.80 and 10.83 dBm at the compression drive, but PAE falls to 19.9% and 17.9%, under the 20% of the package row (`make resistance`, `doc/resistance.txt`, run on commit ec121d8). The sign-off rows judge the capacitance-only netlists, and these two figures stand in `signoff/pending`.
 
