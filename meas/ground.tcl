@@ -83,16 +83,6 @@ proc ground::figures {log where} {
     return $figures
 }
 
-proc ground::read_text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Every run of one corner's sweep, as the corner's conditions from the
 # title of its decks and a dict of coupling, substrate and inductance keys
 # to the run's figures. The place of each run is read from the parameters
@@ -110,7 +100,7 @@ proc ground::read_runs {folder corner} {
         if {![string match ${corner}_* [file tail $run]]} {
             error "$run is not a run at $corner"
         }
-        set deck [read_text [file join $run run.sp]]
+        set deck [rfmeas::read_text [file join $run run.sp] deck]
         if {![regexp {^\* run at ([^\n]+)} $deck -> title]} {
             error "the deck of $run has no title"
         }
@@ -119,7 +109,7 @@ proc ground::read_runs {folder corner} {
         } elseif {$title ne $conditions} {
             error "$run runs at $title, other runs at $conditions"
         }
-        set cells [read_text [file join $run cells.spice]]
+        set cells [rfmeas::read_text [file join $run cells.spice] "cell netlist"]
         foreach cell $drawn {
             if {![regexp -line "^\\* $cell, extracted by the project$" $cells]} {
                 error "$run simulated $cell from its schematic"
@@ -136,7 +126,7 @@ proc ground::read_runs {folder corner} {
         if {[dict exists $table {*}$place]} {
             error "two runs at coupling, rsub and lpa $place in $folder"
         }
-        dict set table {*}$place [figures [read_text [file join $run run.log]] $run]
+        dict set table {*}$place [figures [rfmeas::read_text [file join $run run.log] "simulator log"] $run]
     }
     return [list $conditions $table]
 }
@@ -325,7 +315,7 @@ if {[info script] eq $argv0} {
         # missed at a large inductance ends the command with a failure. That
         # alone is accepted; any other failure ends the sweep.
         if {[catch {exec {*}$command > $log 2>@1}]} {
-            set text [ground::read_text $log]
+            set text [rfmeas::read_text $log "sweep log"]
             if {![ground::only_rows_missed $text]} {
                 puts stderr $text
                 error "signoff sim at $corner failed, log in $log"

@@ -8,13 +8,6 @@ set root [file dirname $here]
 cd $root
 source [file join $here rfmeas.tcl]
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc write_file {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -31,7 +24,7 @@ set meters {
     xstack rfout rfout
     xstack vss_pa stack_vss
 }
-set core [read_file spice/foghorn_core.spice]
+set core [rfmeas::read_text spice/foghorn_core.spice]
 set lines {}
 set added {}
 foreach line [split $core \n] {
@@ -77,7 +70,7 @@ proc later {bench text delay} {
 
 # the large deck also runs on the metered core, and prints the average, rms
 # and peak of each meter after it writes its raw file
-set large [later large [read_file benches/large.sp] 40]
+set large [later large [rfmeas::read_text benches/large.sp] 40]
 set branches [lmap {instance net meter} $meters {string cat v.xdut.vm_$meter#branch}]
 set measures {}
 foreach branch $branches {instance net meter} $meters {
@@ -100,7 +93,7 @@ write_file build/char/large.sp $large
 # The package deck ends 80 ns later, because ended 40 ns later its
 # fundamental at tt still moved by 0.060 dB across the window, settling with
 # a time constant near 40 ns (core of commit 5281642).
-write_file build/char/package_large.sp [later package_large [read_file benches/package_large.sp] 80]
+write_file build/char/package_large.sp [later package_large [rfmeas::read_text benches/package_large.sp] 80]
 
 # both extractions
 set values {}
@@ -110,7 +103,7 @@ foreach netlists {pex rcx} {
     if {![file readable $path]} {
         error "signoff run with $netlists wrote no values file $path"
     }
-    foreach line [lrange [split [string trim [read_file $path]] \n] 1 end] {
+    foreach line [lrange [split [string trim [rfmeas::read_text $path]] \n] 1 end] {
         lassign [split $line ,] row where value
         dict set values $netlists $where $row $value
     }
@@ -125,7 +118,7 @@ proc printed {netlists corner bench name} {
     set folder [file join build signoff resistance-$netlists spec $bench $corner]
     foreach log {post.log run.log} {
         set path [file join $folder $log]
-        if {[file readable $path] && [regexp -line "^$name = (\\S+)" [read_file $path] -> value]} {
+        if {[file readable $path] && [regexp -line "^$name = (\\S+)" [rfmeas::read_text $path] -> value]} {
             return [rfmeas::number $value "$name in $path"]
         }
     }

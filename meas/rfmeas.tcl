@@ -123,16 +123,21 @@ proc rfmeas::check_stop {data tstop} {
 
 # bench metadata and log
 
-# Reads the key value lines that a deck echoes, refusing a garbled line.
-proc rfmeas::readmeta {path} {
+# Whole text of a file, named by what it holds when it is missing.
+proc rfmeas::read_text {path {what file}} {
     if {![file readable $path]} {
-        error "no metadata file $path"
+        error "no $what $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Reads the key value lines that a deck echoes, refusing a garbled line.
+proc rfmeas::readmeta {path} {
     set meta [dict create]
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path "metadata file"] \n] {
         set line [string trim $line]
         if {$line eq ""} {
             continue
@@ -156,12 +161,7 @@ proc rfmeas::meta {meta key} {
 # The deck echoes a closing marker after its last analysis; a log without
 # it, or with an ngspice error, belongs to a run that did not finish.
 proc rfmeas::check_log {path marker} {
-    if {![file readable $path]} {
-        error "no simulator log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "simulator log"]
     foreach pattern {
         {*simulation aborted*} {*Simulation interrupted*} {*timestep too small*}
         {*doAnalyses: *} {*no simulations run*} {*Error:*} {*error:*}
