@@ -13,7 +13,7 @@ GDS := $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 PEX := $(LAYOUTS:%=$(BUILD)/pex/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rtl layout pex rcx model unit logic signoff test characterise calibrate loadline resistance ground plots clean
+.PHONY: all netlist rtl layout pex rcx model unit logic signoff test characterise calibrate loadline resistance ground rugged plots clean
 all: netlist rtl layout pex model
 
 netlist: $(NETLISTS)
@@ -109,6 +109,9 @@ resistance: all rcx
 
 ground: all
 	tclsh meas/ground.tcl
+
+rugged: all
+	tclsh meas/ruggedness.tcl
 
 # datasheet plots: layout views through the python that has klayout, and
 # curves by gnuplot from the records of make characterise and make calibrate

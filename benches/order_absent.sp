@@ -3,9 +3,14 @@ foghorn-drive supply order, vpa rising while vdd is absent
 .include spice/bench_load.spice
 .include spice/foghorn_core.spice
 
-* both supplies follow a bench control node, so that the operating point
-* after the transient can be taken with vdd absent
-bvdd vdd 0 v = {vdd} * v(vdd_on)
+* Both supplies follow a bench control node, so that the operating point
+* after the transient can be taken with vdd absent. With vdd_open set the
+* absent rail is left floating behind 1 Gohm instead of held at 0 V.
+.param vdd_open = 0
+.param rail_open = {vdd_open}
+.param rail_source = {rail_open > 0.5 ? 1e9 : 1e-3}
+bvdd vdd_source 0 v = {vdd} * v(vdd_on)
+rvdd vdd_source vdd {rail_source}
 vvdd_on vdd_on 0 dc 0
 bvpa vpa 0 v = {vpa} * v(vpa_on)
 vvpa_on vpa_on 0 dc 1 pwl(0 0 1u 1)

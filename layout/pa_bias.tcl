@@ -20,6 +20,7 @@ set nfeed    {16 1 4}
 set ndet     {8 1 2}
 set nshift   {4 1 1}
 set ndiv     {4 0.5 1}
+set ntrack   {40 0.5 4}
 set nvg2off  {4 0.5 1}
 set nls      {4 0.5 1}
 set ninv5    {1 0.5 1}
@@ -45,14 +46,16 @@ set nvg1off  {2 0.15 1}
 set nidleoff {1 0.15 1}
 set ninv     {1 0.15 1}
 set ninv3    {1 1 1}
-set nnand    {2 0.15 1}
+set nnand    {2 0.5 1}
 
 # resistors: segment length, segments; capacitor: w, l
 set rdelay {22.6 10}
 set rsense {2.2 1}
-set rtop   {26.6 1}
-set rmid   {29.4 1}
+set rtop   {15.9 1}
+set rlow   {18 2}
+set rset   {31.15 2}
 set rbot   {34.4 2}
+set rbypass {30.5 10}
 set cdelay {30 30}
 
 # area for the supply sense, under the level shifter and the vg2 clamp
@@ -333,7 +336,9 @@ group 0 [list \
     [list res RSENSE - $rsense {b0 rep_top t0+ setpoint}] ]
 group 1.0 [list \
     [list res RTOP - $rtop {b0 vpa t0+ tap}] \
-    [list res RMID - $rmid {b0 tap t0+ setref}] \
+    [list res RLOW - $rlow {b0 tap b1 track}] \
+    [list res RBYPASS - $rbypass {b0 tap b9 divider_off}] \
+    [list res RSET - $rset {b0 vpa b1 setref}] \
     [list res RBOT - $rbot {b0 setref b1 divider_off}] ]
 
 # supply sense and its clamps
@@ -403,8 +408,8 @@ group $well_gap [list \
     [list mos MNINV4 nfet_01v8 $ninv {S vss G delay_b D delay}] \
     [list mos MNNOR1 nfet_01v8 $ninv {S vss G en_buf D early_b}] \
     [list mos MNNOR2 nfet_01v8 $ninv {S vss G delay D early_b}] \
-    [list mos MNNAND1 nfet_01v8 $nnand {S nand_mid G en_buf D late_b}] \
-    [list mos MNNAND2 nfet_01v8 $nnand {S vss G delay D nand_mid}] ]
+    [list mos MNNAND1 nfet_g5v0d10v5 $nnand {S nand_mid G en_buf D late_b}] \
+    [list mos MNNAND2 nfet_g5v0d10v5 $nnand {S vss G delay D nand_mid B vss}] ]
 set band_top(D) [tracks D $level [expr {$band_peak + $margin}]]
 stubs D
 
@@ -447,7 +452,8 @@ group $hvi_gap [list \
     {*}$idle_diode \
     [list mos MNDET nfet_g5v0d10v5 $ndet {S vss G nbias D dbias}] \
     [list mos MNSETSHIFT nfet_g5v0d10v5 $nshift {S vss G nbias D setshift}] \
-    [list mos MNDIV nfet_g5v0d10v5 $ndiv {S vss G run_hv D divider_off}] ]
+    [list mos MNDIV nfet_g5v0d10v5 $ndiv {S vss G run_hv D divider_off}] \
+    [list mos MNTRACK nfet_g5v0d10v5 $ntrack {S divider_off G track D track}] ]
 set band_top(B) [tracks B $level [expr {$band_peak + $margin}]]
 stubs B
 

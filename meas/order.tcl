@@ -53,7 +53,7 @@ rfmeas::guarded $bench {
         }
         rfmeas::figure $figure [lindex [rfmeas::worst $pairs -max] 1]
     }
-    foreach node {xdut.vg2 xdut.vg1 xdut.xstack.mid} {
+    foreach node {vdd xdut.vg2 xdut.vg1 xdut.xstack.mid} {
         puts [format "%s: %s at %.3f V with vdd absent" $bench $node \
             [lindex [rfmeas::vector $point v($node)] 0]]
     }

@@ -118,16 +118,32 @@ C {devices/lab_pin.sym} 1400 670 0 1 {name=l66 lab=setpoint}
 C {devices/lab_pin.sym} 1380 640 0 0 {name=l67 lab=vss}
 T {3 kohm, the ota reads the replica error current across it} 1510 630 0 0 0.2 0.2 {}
 T {cascode gate and set point} 2060 -160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=RTOP L=26.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=RTOP L=15.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 -30 0 1 {name=l68 lab=vpa}
 C {devices/lab_pin.sym} 2100 30 0 1 {name=l69 lab=tap}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l70 lab=vss}
-T {31 kohm, 0.72 vpa at the tap with 5 uA drawn} 2210 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 160 0 0 {name=RMID L=29.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {with RLOW and MNTRACK, 0.73 vpa at the tap at tt} 2210 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 160 0 0 {name=RLOW L=36 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 130 0 1 {name=l71 lab=tap}
-C {devices/lab_pin.sym} 2100 190 0 1 {name=l72 lab=setref}
+C {devices/lab_pin.sym} 2100 190 0 1 {name=l72 lab=track}
 C {devices/lab_pin.sym} 2080 160 0 0 {name=l73 lab=vss}
-T {33 kohm} 2210 150 0 0 0.2 0.2 {}
+T {tap string apart from the set point, so only vg2 tracks} 2210 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 0 0 0 {name=RSET L=62.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2700 -30 0 1 {name=l300 lab=vpa}
+C {devices/lab_pin.sym} 2700 30 0 1 {name=l301 lab=setref}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l302 lab=vss}
+T {set point string} 2810 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 160 0 0 {name=MNTRACK W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 130 0 1 {name=l303 lab=track}
+C {devices/lab_pin.sym} 2680 160 0 0 {name=l304 lab=track}
+C {devices/lab_pin.sym} 2720 190 0 1 {name=l305 lab=divider_off}
+C {devices/lab_pin.sym} 2720 160 0 1 {name=l306 lab=vss}
+T {M2's density, so the tap follows M2's threshold by RTOP's share} 2810 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 320 0 0 {name=RBYPASS L=305 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2700 290 0 1 {name=l307 lab=tap}
+C {devices/lab_pin.sym} 2700 350 0 1 {name=l308 lab=divider_off}
+C {devices/lab_pin.sym} 2680 320 0 0 {name=l309 lab=vss}
+T {sets the tap's share of vpa apart from its share of the diode} 2810 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 320 0 0 {name=RBOT L=68.8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 290 0 1 {name=l74 lab=setref}
 C {devices/lab_pin.sym} 2100 350 0 1 {name=l75 lab=divider_off}
@@ -314,13 +330,13 @@ C {devices/lab_pin.sym} 4880 1120 0 0 {name=l191 lab=delay}
 C {devices/lab_pin.sym} 4920 1090 0 1 {name=l192 lab=vdd}
 C {devices/lab_pin.sym} 4920 1120 0 1 {name=l193 lab=vdd}
 T {parallel pair} 5010 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4900 1280 0 0 {name=MNNAND1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4900 1280 0 0 {name=MNNAND1 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4920 1250 0 1 {name=l194 lab=late_b}
 C {devices/lab_pin.sym} 4880 1280 0 0 {name=l195 lab=en_buf}
 C {devices/lab_pin.sym} 4920 1310 0 1 {name=l196 lab=nand_mid}
 C {devices/lab_pin.sym} 4920 1280 0 1 {name=l197 lab=vss}
-T {series pair, doubled} 5010 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4900 1440 0 0 {name=MNNAND2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {series pair, thick, since its middle node is kicked below ground as delay falls} 5010 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4900 1440 0 0 {name=MNNAND2 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4920 1410 0 1 {name=l198 lab=nand_mid}
 C {devices/lab_pin.sym} 4880 1440 0 0 {name=l199 lab=delay}
 C {devices/lab_pin.sym} 4920 1470 0 1 {name=l200 lab=vss}
