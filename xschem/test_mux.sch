@@ -264,3 +264,27 @@ C {devices/lab_pin.sym} 980 2400 0 0 {name=l162 lab=vss}
 T {2 M bleed, keeps the cascode conducting with the pin open} 1060 2320 0 0 0.2 0.2 {}
 T {the cascode gate sits one weak-inversion Vgs above vdd and the bleed keeps the cascode on, so iq_out stays below vdd while the pin is open} -400 -200 0 0 0.3 0.3 {}
 T {with atest held at 0.9 V the cascode is deep in triode and the mirror output sits near 1 V} -400 -160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2700 0 0 {name=M37 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2730 0 1 {name=l163 lab=sense_drop}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l164 lab=sense_drop}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l165 lab=vpa}
+C {devices/lab_pin.sym} 20 2700 0 1 {name=l166 lab=vpa}
+T {one Vgs of drop, so the sense pfet stays near threshold while vdd is up} 60 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 2700 0 0 {name=M38 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2730 0 1 {name=l167 lab=vdd_lost}
+C {devices/lab_pin.sym} 480 2700 0 0 {name=l168 lab=vdd}
+C {devices/lab_pin.sym} 520 2670 0 1 {name=l169 lab=sense_drop}
+C {devices/lab_pin.sym} 520 2700 0 1 {name=l170 lab=vpa}
+T {sense pfet, 4 nA at ff_hot with vdd up, flips the latch in under 0.3 us at ss_cold with vdd gone} 560 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 2700 0 0 {name=M39 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2730 0 1 {name=l171 lab=vss}
+C {devices/lab_pin.sym} 980 2700 0 0 {name=l172 lab=vdd}
+C {devices/lab_pin.sym} 1020 2670 0 1 {name=l173 lab=vdd_lost}
+C {devices/lab_pin.sym} 1020 2700 0 1 {name=l174 lab=vss}
+T {holds vdd_lost low while vdd is up} 1060 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 2700 0 0 {name=M40 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2730 0 1 {name=l175 lab=vss}
+C {devices/lab_pin.sym} 1480 2700 0 0 {name=l176 lab=vdd_lost}
+C {devices/lab_pin.sym} 1520 2670 0 1 {name=l177 lab=mirror_on}
+C {devices/lab_pin.sym} 1520 2700 0 1 {name=l178 lab=vss}
+T {sets the level shifter off with vdd absent} 1560 2620 0 0 0.2 0.2 {}
