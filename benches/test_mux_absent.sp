@@ -34,10 +34,10 @@ rsense_c sense_c 0 10k
 .control
 tran 5n 12u 0 5n
 
-* current from vpa and the supply switch's gate drive at the end
-meas tran grounded_a find i(vpa_grounded) at=12u
-meas tran floating_a find i(vpa_floating) at=12u
-meas tran collapse_a find i(vpa_collapse) at=12u
+* current from vpa over the last microsecond, the supply switch's gate drive at the end
+meas tran grounded_a avg i(vpa_grounded) from=11u to=12u
+meas tran floating_a avg i(vpa_floating) from=11u to=12u
+meas tran collapse_a avg i(vpa_collapse) from=11u to=12u
 let grounded_na = -grounded_a * 1e9
 let floating_na = -floating_a * 1e9
 let collapse_na = -collapse_a * 1e9

@@ -14,7 +14,7 @@ C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=sel_iq}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vpa}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=sel_det}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=delay_det}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 480 300 0 0 {name=l23 lab=on_b_det}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l25 lab=vdd}
 T {gate drive inverter} 560 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M6 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 270 0 1 {name=l26 lab=on_det}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l27 lab=on_b_det}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l28 lab=vss}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 1980 300 0 0 {name=l35 lab=on_b_det}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l36 lab=atest}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l37 lab=vdd}
 T {pass pfet, L=0.5 for leakage} 2060 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=R2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l38 lab=sel_ref}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l39 lab=delay_ref}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l40 lab=vss}
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 480 900 0 0 {name=l60 lab=on_b_ref}
 C {devices/lab_pin.sym} 520 870 0 1 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 520 900 0 1 {name=l62 lab=vdd}
 T {gate drive inverter} 560 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=M14 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 870 0 1 {name=l63 lab=on_ref}
 C {devices/lab_pin.sym} 980 900 0 0 {name=l64 lab=on_b_ref}
 C {devices/lab_pin.sym} 1020 930 0 1 {name=l65 lab=vss}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 1980 900 0 0 {name=l72 lab=on_b_ref}
 C {devices/lab_pin.sym} 2020 870 0 1 {name=l73 lab=atest}
 C {devices/lab_pin.sym} 2020 900 0 1 {name=l74 lab=vdd}
 T {pass pfet, L=0.5 for leakage} 2060 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1200 0 0 {name=R3 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l75 lab=sel_iq}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l76 lab=delay_iq}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l77 lab=vss}
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 480 1500 0 0 {name=l97 lab=on_b_iq}
 C {devices/lab_pin.sym} 520 1470 0 1 {name=l98 lab=vdd}
 C {devices/lab_pin.sym} 520 1500 0 1 {name=l99 lab=vdd}
 T {gate drive inverter} 560 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M22 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1470 0 1 {name=l100 lab=on_iq}
 C {devices/lab_pin.sym} 980 1500 0 0 {name=l101 lab=on_b_iq}
 C {devices/lab_pin.sym} 1020 1530 0 1 {name=l102 lab=vss}
@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} -20 1800 0 0 {name=l113 lab=sel_iq}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l114 lab=vdd}
 C {devices/lab_pin.sym} 20 1800 0 1 {name=l115 lab=vdd}
 T {select inverter} 60 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1800 0 0 {name=M26 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1800 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1770 0 1 {name=l116 lab=sel_iq_b}
 C {devices/lab_pin.sym} 480 1800 0 0 {name=l117 lab=sel_iq}
 C {devices/lab_pin.sym} 520 1830 0 1 {name=l118 lab=vss}
@@ -257,7 +257,7 @@ C {devices/lab_pin.sym} 480 2400 0 0 {name=l157 lab=cascode_gate}
 C {devices/lab_pin.sym} 520 2430 0 1 {name=l158 lab=iq_out}
 C {devices/lab_pin.sym} 520 2400 0 1 {name=l159 lab=vss}
 T {cascode, its source stops below vdd} 560 2320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 2400 0 0 {name=R4 W=0.35 L=2000 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 2400 0 0 {name=R4 L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 2370 0 1 {name=l160 lab=iq_out}
 C {devices/lab_pin.sym} 1000 2430 0 1 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 980 2400 0 0 {name=l162 lab=vss}

@@ -1,0 +1,468 @@
+# Devices sit in five bands. Each terminal rises on an m3 stub to its net's
+# m4 track over the band, and m3 spines on the left join a net's tracks.
+
+# transistors: total width, length, fingers (um)
+set nlogic   {1 0.15 1}
+set ninv     {1 0.15 1}
+set plogic   {1 0.15 1}
+set npass    {4 0.5 1}
+set ppass    {8 0.5 2}
+set npass_iq {20 0.5 4}
+set ppass_iq {40 0.5 8}
+set nshift   {4 0.5 1}
+set pshift   {0.5 1 1}
+set nsense   {1 1 1}
+set nlost    {4 0.5 1}
+set pdrop    {1 1 1}
+set psense   {0.5 20 1}
+set pswitch  {100 0.5 10}
+set pbleed   {0.5 4 1}
+set ncasbias {160 0.5 16}
+set ncascode {20 0.5 2}
+
+# mirror: each half of M32 is eight units of 20/2, M33 one unit between them
+set mirror_half {160 2 8}
+set mirror_unit {20 2 1}
+
+# resistors: segment length, segments; delay capacitors: w, l
+set rdelay {10 10}
+set rbleed {20 100}
+set cdelay {10 10}
+
+# pitches and gaps
+set stub_pitch 0.8
+set track_pitch 0.7
+set spine_pitch 0.8
+set ring_gap 0.6
+
+# Rings in different thick-oxide n-wells stand 3 um apart, which leaves the
+# 2 um of nwell.8 between wells that overlap their rings by 0.475 um.
+set well_gap 3.0
+set hvi_gap 2.5
+
+# generator geometry with topc only: ring beyond the outer strips, ring
+# above and below the diffusion, gate pad above the diffusion
+array set geometry {
+    nfet_01v8      {0.57 0.785 0.475 0.16}
+    pfet_01v8      {0.57 0.835 0.475 0.205}
+    nfet_g5v0d10v5 {0.67 0.965 0.655 0.16}
+    pfet_g5v0d10v5 {0.67 1.015 0.655 0.205}
+}
+
+drc off
+load test_mux -silent
+
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
+proc place {x y} { box [um $x] [um $y] [um $x] [um $y] }
+
+# terminal on m3, joined to its track later
+proc terminal {net x y} {
+    global band terminals
+    lappend terminals($band) [list $net $x $y]
+}
+
+# ring tie from li to m3
+proc ring_tie {net xring x y} {
+    rect li [expr {min($xring, $x) - 0.085}] [expr {$y - 0.085}] \
+        [expr {max($xring, $x) + 0.085}] [expr {$y + 0.085}]
+    contact mcon $x $y
+    contact via1 $x $y
+    contact via2 $x $y
+    terminal $net $x $y
+}
+
+proc mos_size {type size} {
+    global geometry
+    lassign $size total length fingers
+    lassign $geometry($type) edge above below
+    set pitch [expr {$length + 0.29}]
+    return [list [expr {$fingers * $pitch + 2 * $edge}] \
+                [expr {double($total) / $fingers + $above + $below}]]
+}
+
+# transistor from its ring's lower-left corner, stubs left to right in
+# the order of terms
+proc mos {name type size x y terms} {
+    global geometry stub_pitch
+    lassign $size total length fingers
+    lassign $geometry($type) edge above below gate_pad
+    set width [expr {double($total) / $fingers}]
+    set pitch [expr {$length + 0.29}]
+    lassign [mos_size $type $size] ring_width ring_height
+    place $x $y
+    magic::gencell sky130::sky130_fd_pr__$type $name w $width l $length nf $fingers \
+        guard 1 topc 1 botc 0
+    set center [expr {$x + $ring_width / 2.0}]
+    set bottom [expr {$y + $below}]
+    set top [expr {$bottom + $width}]
+    set count [expr {[llength $terms] / 2}]
+    set index 0
+    foreach {term net} $terms {
+        set stub [expr {$center + ($index - ($count - 1) / 2.0) * $stub_pitch}]
+        incr index
+        switch $term {
+            S - D {
+                set first [expr {$term eq "S" ? 0 : 1}]
+                if {$fingers == 1} {
+                    set level [expr {($bottom + $top) / 2.0}]
+                    # thin 0.15 um gates leave no room for two via1 pads side by side
+                    if {$pitch < 0.7} {
+                        set level [expr {$term eq "S" ? $bottom + 0.28 : $top - 0.28}]
+                    }
+                } else {
+                    set level [expr {$term eq "S" ? $bottom + 0.4 : $top - 0.4}]
+                }
+                set low $stub
+                set high $stub
+                for {set strip $first} {$strip <= $fingers} {incr strip 2} {
+                    set xs [expr {$center + ($strip - $fingers / 2.0) * $pitch}]
+                    contact via1 $xs $level
+                    set low [expr {min($low, $xs)}]
+                    set high [expr {max($high, $xs)}]
+                }
+                rect m2 [expr {$low - 0.14}] [expr {$level - 0.2}] \
+                    [expr {$high + 0.14}] [expr {$level + 0.2}]
+                contact via2 $stub $level
+                terminal $net $stub $level
+            }
+            G {
+                set pad [expr {max($length / 2.0 - 0.02, 0.145)}]
+                set left [expr {$center - ($fingers - 1) / 2.0 * $pitch - $pad}]
+                set right [expr {$center + ($fingers - 1) / 2.0 * $pitch + $pad}]
+                set level [expr {$top + $gate_pad + 0.13}]
+                rect m1 [expr {min($left, $stub - 0.18)}] [expr {$top + $gate_pad}] \
+                    [expr {max($right, $stub + 0.18)}] [expr {$top + $gate_pad + 0.23}]
+                contact via1 $stub $level
+                contact via2 $stub $level
+                terminal $net $stub $level
+            }
+            B {
+                set xring [expr {max($x, min($x + $ring_width, $stub))}]
+                ring_tie $net $xring $stub $y
+            }
+        }
+    }
+}
+
+proc res_size {size} {
+    lassign $size length segments
+    return [list [expr {1.48 + ($segments - 1) * 0.83}] [expr {$length + 5.29}]]
+}
+
+# Segments in one ring are joined in series at alternate ends. A term b0 or
+# t1 is the bottom or top of a segment, and a trailing + moves its stub one
+# pitch right, so that both ends of one segment can reach their tracks.
+proc res {name size x y terms} {
+    global stub_pitch
+    lassign $size length segments
+    lassign [res_size $size] ring_width ring_height
+    place $x $y
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $length nx $segments \
+        guard 1
+    set center [expr {$x + $ring_width / 2.0}]
+    set middle [expr {$y + $ring_height / 2.0}]
+    set first [expr {$center - ($segments - 1) * 0.415}]
+    for {set segment 0} {$segment < $segments - 1} {incr segment} {
+        set end [expr {$segment % 2 == 0 ? 1 : -1}]
+        set level [expr {$middle + $end * ($length / 2.0 + 1.0)}]
+        set xs [expr {$first + $segment * 0.83}]
+        rect m1 [expr {$xs - 0.125}] [expr {$level - 0.3}] \
+            [expr {$xs + 0.955}] [expr {$level + 0.3}]
+    }
+    foreach {term net} $terms {
+        if {$term eq "ring"} {
+            ring_tie $net $center $center $y
+            continue
+        }
+        set end [expr {[string index $term 0] eq "t" ? 1 : -1}]
+        set xs [expr {$first + [string trim [string range $term 1 end] +] * 0.83}]
+        set level [expr {$middle + $end * ($length / 2.0 + 1.0)}]
+        contact via1 $xs $level
+        set stub $xs
+        if {[string index $term end] eq "+"} {
+            set stub [expr {$xs + $stub_pitch}]
+            rect m2 [expr {$xs - 0.13}] [expr {$level - 0.2}] [expr {$stub + 0.14}] [expr {$level + 0.2}]
+        }
+        contact via2 $stub $level
+        terminal $net $stub $level
+    }
+}
+
+# Neighbours in a group of one height share their ring where the stubs
+# allow. Other rings are joined in li along the bottom, and the n-well is
+# filled over the group. Thick-oxide nfets never share a ring, because their
+# n-tip implants would then lie 0.68 um apart (hvntm.2 needs 0.7 um).
+proc group {gap items} {
+    global cursor band_bottom band_peak block_right geometry stub_pitch ring_gap
+    set cursor [expr {$cursor + $gap}]
+    set previous ""
+    set start $cursor
+    set tallest 0
+    set well ""
+    foreach item $items {
+        lassign $item kind name type size terms
+        if {$kind eq "mos"} {
+            lassign [mos_size $type $size] ring_width ring_height
+            if {[string match p* $type]} {
+                set well [expr {[string match *g5v0d10v5 $type] ? 0.475 : 0.265}]
+            }
+        } else {
+            lassign [res_size $size] ring_width ring_height
+        }
+        set count [expr {[llength $terms] / 2}]
+        set reach [expr {$count / 2.0 * $stub_pitch}]
+        if {$previous ne ""} {
+            lassign $previous last_center last_width last_reach last_height
+            set last_right [expr {$last_center + $last_width / 2.0}]
+            set center [expr {$last_center + max(($last_width + $ring_width) / 2.0, \
+                $last_reach + $reach)}]
+            set x [expr {$center - $ring_width / 2.0}]
+            set shared [expr {$x < $last_right + 0.001 && abs($ring_height - $last_height) < 0.001 \
+                && $type ne "nfet_g5v0d10v5"}]
+            if {!$shared} {
+                set x [expr {max($x, $last_right + $ring_gap)}]
+                set center [expr {$x + $ring_width / 2.0}]
+                rect li [expr {$last_right - 0.085}] [expr {$band_bottom - 0.085}] \
+                    [expr {$x + 0.085}] [expr {$band_bottom + 0.085}]
+            }
+        } else {
+            set center [expr {$cursor + max($ring_width / 2.0, $reach)}]
+            set x [expr {$center - $ring_width / 2.0}]
+            set start $x
+        }
+        if {$kind eq "mos"} {
+            mos $name $type $size $x $band_bottom $terms
+        } else {
+            res $name $size $x $band_bottom $terms
+        }
+        set tallest [expr {max($tallest, $ring_height)}]
+        set band_peak [expr {max($band_peak, $band_bottom + $ring_height)}]
+        set right [expr {$x + $ring_width}]
+        set previous [list $center $ring_width $reach $ring_height]
+        set cursor [expr {max($right, $center + $reach)}]
+        set block_right [expr {max($block_right, $cursor)}]
+    }
+    if {$well ne ""} {
+        rect nwell [expr {$start - $well}] [expr {$band_bottom - $well}] \
+            [expr {$right + $well}] [expr {$band_bottom + $tallest + $well}]
+    }
+}
+
+proc begin_band {name bottom} {
+    global band band_bottom band_peak cursor device_left terminals
+    set band $name
+    set band_bottom $bottom
+    set band_peak $bottom
+    set cursor $device_left
+    set terminals($band) {}
+}
+
+# one track for each net, returns the band's top
+proc tracks {name low top} {
+    global terminals track_pitch track_y band_nets
+    set nets {}
+    foreach item $terminals($name) {
+        set net [lindex $item 0]
+        if {$net ni $nets} { lappend nets $net }
+    }
+    set need [expr {[llength $nets] * $track_pitch}]
+    set high [expr {max($top, $low + $need + 0.2)}]
+    set level [expr {$low + ($high - $low - $need) / 2.0 + $track_pitch / 2.0}]
+    foreach net $nets {
+        set track_y($name,$net) $level
+        set level [expr {$level + $track_pitch}]
+    }
+    set band_nets($name) $nets
+    return $high
+}
+
+proc stubs {name} {
+    global terminals track_y track_span
+    foreach item $terminals($name) {
+        lassign $item net x y
+        set level $track_y($name,$net)
+        set low [expr {min($y, $level) - 0.165}]
+        set high [expr {max($low + 0.6, max($y, $level) + 0.165)}]
+        rect m3 [expr {$x - 0.21}] $low [expr {$x + 0.21}] $high
+        contact via3 $x $level
+        lappend track_span($name,$net) $x
+    }
+}
+
+
+# Delay capacitor at the right end of a band. Its top plate meets the
+# net's track, and the bottom plate reaches the vss track on an m3 ear at
+# its left edge, because m3 must keep 1.34 um from the plate (capm.11).
+proc delay_cap {name net} {
+    global cursor band band_bottom cdelay caps block_right
+    set left [expr {$cursor + 2.5}]
+    place $left $band_bottom
+    lassign $cdelay width length
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $width l $length
+    set caps($band) [list $net $left]
+    set block_right [expr {max($block_right, $left + $width + 2.0)}]
+}
+
+proc cap_ties {name} {
+    global caps track_y track_span
+    lassign $caps($name) net left
+    lappend track_span($name,$net) [expr {$left + 1.5}]
+    set ear_y $track_y($name,vss)
+    set ear_x [expr {$left - 0.6}]
+    rect m3 [expr {$ear_x - 0.21}] [expr {$ear_y - 0.16}] [expr {$left + 0.2}] [expr {$ear_y + 0.16}]
+    contact via3 $ear_x $ear_y
+    lappend track_span($name,vss) $ear_x
+}
+
+# bands from the bottom up
+set spine_left 0.5
+set device_left 12.0
+set band_gap 0.6
+set margin 1.5
+set block_right 0
+
+# one band for each select: delay resistor first, so that its vss and
+# delay tracks run low enough to meet the capacitor
+set level 0.0
+foreach {channel input r c nand_a nand_b inv_n pass_n nand_pa nand_pb inv_p pass_p} {
+    det det R1 C1 M1 M2 M6 M7 M3 M4 M5 M8
+    ref ref R2 C2 M9 M10 M14 M15 M11 M12 M13 M16
+} {
+    begin_band $channel [expr {$level + $margin}]
+    group 0 [list [list res $r - $rdelay [list ring vss b0 delay_$channel b9 sel_$channel]]]
+    group $ring_gap [list \
+        [list mos $nand_a nfet_01v8 $nlogic [list S nand_$channel G sel_$channel D on_b_$channel]] \
+        [list mos $nand_b nfet_01v8 $nlogic [list S vss G delay_$channel D nand_$channel]] \
+        [list mos $inv_n nfet_01v8 $ninv [list S vss G on_b_$channel D on_$channel]] \
+        [list mos $pass_n nfet_01v8 $npass [list S $input G on_$channel D atest B vss]] ]
+    group $well_gap [list \
+        [list mos $nand_pa pfet_01v8 $plogic [list S vdd G sel_$channel D on_b_$channel]] \
+        [list mos $nand_pb pfet_01v8 $plogic [list S vdd G delay_$channel D on_b_$channel]] \
+        [list mos $inv_p pfet_01v8 $plogic [list S vdd G on_b_$channel D on_$channel]] \
+        [list mos $pass_p pfet_01v8 $ppass [list S $input G on_b_$channel D atest B vdd]] ]
+    delay_cap $c delay_$channel
+    set band_top($channel) [tracks $channel $level [expr {max($band_peak + $margin, $band_bottom + [lindex $cdelay 1] + 1.8)}]]
+    stubs $channel
+    cap_ties $channel
+    set level [expr {$band_top($channel) + $band_gap}]
+}
+
+# iq select, its pass gate and the select inverter for the level shifter
+begin_band iq [expr {$level + $margin}]
+group 0 [list [list res R3 - $rdelay {ring vss b0 delay_iq b9 sel_iq}]]
+group $ring_gap [list \
+    [list mos M17 nfet_01v8 $nlogic {S nand_iq G sel_iq D on_b_iq}] \
+    [list mos M18 nfet_01v8 $nlogic {S vss G delay_iq D nand_iq}] \
+    [list mos M22 nfet_01v8 $ninv {S vss G on_b_iq D on_iq}] \
+    [list mos M26 nfet_01v8 $ninv {S vss G sel_iq D sel_iq_b}] \
+    [list mos M23 nfet_01v8 $npass_iq {S iq_out G on_iq D atest B vss}] ]
+group $well_gap [list \
+    [list mos M19 pfet_01v8 $plogic {S vdd G sel_iq D on_b_iq}] \
+    [list mos M20 pfet_01v8 $plogic {S vdd G delay_iq D on_b_iq}] \
+    [list mos M21 pfet_01v8 $plogic {S vdd G on_b_iq D on_iq}] \
+    [list mos M25 pfet_01v8 $plogic {S vdd G sel_iq D sel_iq_b}] \
+    [list mos M24 pfet_01v8 $ppass_iq {S iq_out G on_b_iq D atest B vdd}] ]
+delay_cap C3 delay_iq
+set band_top(iq) [tracks iq $level [expr {max($band_peak + $margin, $band_bottom + [lindex $cdelay 1] + 1.8)}]]
+stubs iq
+cap_ties iq
+set level [expr {$band_top(iq) + $band_gap}]
+
+# level shifter, vdd-loss sense, supply switch and cascode
+begin_band shift [expr {$level + $margin}]
+group 0 [list \
+    [list mos M27 nfet_g5v0d10v5 $nshift {S vss G sel_iq D mirror_on_b}] \
+    [list mos M28 nfet_g5v0d10v5 $nshift {S vss G sel_iq_b D mirror_on}] \
+    [list mos M40 nfet_g5v0d10v5 $nlost {S vss G vdd_lost D mirror_on}] \
+    [list mos M39 nfet_g5v0d10v5 $nsense {S vss G vdd D vdd_lost B vss}] \
+    [list mos M36 nfet_g5v0d10v5 $ncascode {S iq_out G cascode_gate D iq_high}] \
+    [list mos M35 nfet_g5v0d10v5 $ncasbias {S vdd G cascode_gate D cascode_gate}] ]
+group $well_gap [list \
+    [list mos M29 pfet_g5v0d10v5 $pshift {S vpa G mirror_on D mirror_on_b}] \
+    [list mos M30 pfet_g5v0d10v5 $pshift {S vpa G mirror_on_b D mirror_on}] \
+    [list mos M37 pfet_g5v0d10v5 $pdrop {S vpa G sense_drop D sense_drop}] \
+    [list mos M38 pfet_g5v0d10v5 $psense {S sense_drop G vdd D vdd_lost}] \
+    [list mos M34 pfet_g5v0d10v5 $pbleed {S mirror_top G sense D cascode_gate}] \
+    [list mos M31 pfet_g5v0d10v5 $pswitch {S vpa G mirror_on_b D mirror_top B vpa}] ]
+set band_top(shift) [tracks shift $level [expr {$band_peak + $margin}]]
+stubs shift
+set level [expr {$band_top(shift) + $band_gap}]
+
+# Sense mirror, common-centroid: eight units of M32 on each side of M33,
+# and a unit dummy at each end, shorted off to vpa.
+begin_band mirror [expr {$level + $margin}]
+group 0 [list [list res R4 - $rbleed {ring vss b0 iq_out b99 vss}]]
+group $well_gap [list \
+    [list mos MDUMMY_1 pfet_g5v0d10v5 $mirror_unit {S vpa G vpa D vpa}] \
+    [list mos M32_1 pfet_g5v0d10v5 $mirror_half {S mirror_top G sense D sense}] \
+    [list mos M33 pfet_g5v0d10v5 $mirror_unit {S mirror_top G sense D iq_high B vpa}] \
+    [list mos M32_2 pfet_g5v0d10v5 $mirror_half {S mirror_top G sense D sense}] \
+    [list mos MDUMMY_2 pfet_g5v0d10v5 $mirror_unit {S vpa G vpa D vpa}] ]
+set band_top(mirror) [tracks mirror $level [expr {$band_peak + $margin}]]
+stubs mirror
+
+# spines
+set bands {det ref iq shift mirror}
+set spine_nets {}
+foreach name $bands {
+    foreach net $band_nets($name) {
+        set count 0
+        foreach other $bands {
+            if {$net in $band_nets($other)} { incr count }
+        }
+        if {$count > 1 && $net ni $spine_nets} { lappend spine_nets $net }
+    }
+}
+set spine_x $spine_left
+foreach net $spine_nets {
+    set spine_x [expr {$spine_x + $spine_pitch}]
+    set levels {}
+    foreach name $bands {
+        if {$net in $band_nets($name)} {
+            lappend levels $track_y($name,$net)
+            lappend track_span($name,$net) $spine_x
+            contact via3 $spine_x $track_y($name,$net)
+        }
+    }
+    rect m3 [expr {$spine_x - 0.21}] [expr {[tcl::mathfunc::min {*}$levels] - 0.16}] \
+        [expr {$spine_x + 0.21}] [expr {[tcl::mathfunc::max {*}$levels] + 0.16}]
+    set spine($net) $spine_x
+}
+if {$spine_x + 1.0 > $device_left} {
+    puts "spines reach $spine_x um, past the devices at $device_left um"
+}
+
+# substrate ring, tied to the vss spine
+set outer [list 0.2 0.2 [expr {$block_right + 2.0}] [expr {$band_top(mirror) + 0.8}]]
+lassign $outer outer_left outer_bottom outer_right outer_top
+ring p [expr {$outer_left + 0.085}] [expr {$outer_bottom + 0.085}] \
+    [expr {$outer_right - 0.085}] [expr {$outer_top - 0.085}]
+set level [expr {$outer_bottom + 0.085}]
+contact mcon $spine(vss) $level
+contact via1 $spine(vss) $level
+contact via2 $spine(vss) $level
+rect m3 [expr {$spine(vss) - 0.21}] [expr {$level - 0.165}] \
+    [expr {$spine(vss) + 0.21}] [expr {$track_y(det,vss) + 0.16}]
+
+# tracks and port labels
+set ports {atest det ref sense sel_det sel_ref sel_iq vpa vdd vss}
+foreach name $bands {
+    foreach net $band_nets($name) {
+        set span $track_span($name,$net)
+        set left [tcl::mathfunc::min {*}$span]
+        set right [expr {max($left + 0.5, [tcl::mathfunc::max {*}$span])}]
+        set level $track_y($name,$net)
+        rect m4 [expr {$left - 0.17}] [expr {$level - 0.17}] [expr {$right + 0.17}] [expr {$level + 0.17}]
+        if {$net in $ports} {
+            pin $net m4 $left [expr {$level - 0.17}] [expr {$left + 0.3}] [expr {$level + 0.17}]
+            set ports [lsearch -all -inline -not $ports $net]
+        }
+    }
+}
+if {$ports ne ""} { puts "ports without a track: $ports" }
+
+puts [format "test_mux %.2f um by %.2f um" \
+    [expr {$outer_right - $outer_left}] [expr {$outer_top - $outer_bottom}]]
+gds write test_mux.gds
+quit -noprompt
