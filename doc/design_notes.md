@@ -277,3 +277,42 @@ make resistance runs the sparam and large benches, bare and in the package, at t
 The resistance of the devices' terminals damps the package loop, so K in the package is higher with resistance than without, and every stability, gain and output-power figure is met with resistance. PAE is not: 18.7% at ff_hot on the ideal ground and 17.9% and 19.9% in the package at ff_hot and tt, under the specification's 20%. The sign-off rows are judged on the capacitance-only netlists, so these figures stand in signoff/pending. The strap resistance is not their cause, since the metal paths read a few tens of milliohms. The loss is in the devices' own terminals (diffusion contacts and gate poly), which the stack's and driver's finger geometry sets, and the package work cost about 1.1 points of PAE at ff_hot, most of it in the driver's higher current (22.2% against 23.3% before, capacitance-only, and 18.7% against 19.0% with resistance).
 
 The package_large deck of this run ends 80 ns later than the bench, and the KLU solver pivots at a tenth of the column's largest entry, because the resistance-extracted package transient settled slowly and at KLU's default threshold stopped at its first time point. Before the RF-path redraw the same run gave 14.5 dB of gain at tt and 12.2 dB at ff_hot with resistance (commit 9577961).
+
+## Test mux
+
+### Level shifter without a state of its own with vdd absent
+The vpa level shifter (M27 to M30) that drives the supply switch M31 takes both pull-down gates from vdd logic, so with vdd absent neither pull-down conducts and the cross-coupled pair keeps whatever state it had. With M40 left out of the block netlist, the supply-order testbench (benches/test_mux_absent.sp, schematic) selected mode iq with both supplies up and then let vdd fall to 0 V. M31 stayed fully on (|Vgs| 3.61 V) and vpa fed 230 uA at tt and 241 uA at ff_hot into the testbench's 10 kohm load on sense. The vpa ramps with vdd absent came up off at tt, ss_cold and ff_hot, but only by the latch's own imbalance.
+
+A vdd-loss sense now sits on vpa. M39 holds vdd_lost low while vdd is up, M38 (0.5/20 um) pulls it up once vdd is gone, and M40 then pulls mirror_on low, which sets the latch to its off side. M38's source sits one diode drop (M37) below vpa, so with vdd up M38 is near threshold and the sense draws little from vpa. In a DC operating point of the block's schematic with vdd up and vpa at 3.6 V the whole block drew 4.0 nA at ff_hot (vdd 1.98 V), 27.8 nA at ff_hot with vdd at 1.62 V and 10.3 nA at ss_hot. These operating points were run from a scratch deck that is not kept.
+
+### Two drop diodes left the sense too slow at ss_cold
+The first sense stacked two diodes (0.5/4 um, later 2/0.5 um) above a 0.5/4 um sense pfet, which held the vpa current with vdd up under 1 nA at ff_hot. At ss_cold with vpa at 3.0 V the stack has barely three thresholds to share, so the sense current was a few picoamperes. vdd_lost stood at 0.78 to 1.08 V 26 us after vdd collapsed, against 2.30 V in the DC operating point, and the latch did not flip. One diode of 1/1 um and a 0.5/20 um sense pfet turn M31 off 0.29 us after the collapse at ss_cold. All figures are from the schematic.
+
+### Shared pins in the first supply-order testbench
+The first version of the supply-order testbench tied atest, det and ref of its three instances together. The instance in mode iq drove atest toward vdd, which forward-biased the pass pfets' drains into the n-well of the instances without vdd and lifted their vdd to 1.2 V. Every instance now has its own pins.
+
+### Results with vdd absent
+The supply-order testbench on the extracted block (commit 17d809a) ramps vpa to 3.6 V in 1 us with vdd held at 0 V through 1 Gohm and with vdd floating (1 Tohm to ground), and reads the state after 12 us. A third instance runs in mode iq with both supplies up until vdd falls at 6 us.
+
+| Corner | vpa current, vdd through 1 Gohm (nA) | vpa current, vdd floating (nA) | vdd_lost (V) | Floating vdd peak (V) | M31 off after vdd falls (ns) |
+|---|---|---|---|---|---|
+| tt | 1.27 | 1.26 | 2.92 | 0.39 | 235 |
+| ss_cold | 0.83 | 0.79 | 2.72 | 0.38 | 265 |
+| ss_hot | 2.24 | 2.28 | 3.00 | 0.37 | 239 |
+| ff_cold | 0.85 | 0.81 | 2.80 | 0.40 | 231 |
+| ff_hot | 2.24 | 2.26 | 3.08 | 0.38 | 221 |
+
+M31's gate stands within 14 uV of vpa in every case, so the switch is off and the mirror is unpowered. Every thick-oxide node lies between 0 V and vpa (3.6 V), the thin-oxide nets of the floating instance stay between -2 mV and 0.40 V, and the delay capacitors' plates stay near 0 V.
+
+In the whole circuit, with test_mux still simulated from its schematic and its wire-load estimates (signoff sim of the chip configuration, commit 17d809a), the supply-order testbench at ff_hot read 0.445 V on the worst thin-oxide device and 3.6 V on the worst thick one. In its operating point with vdd absent, M31's gate stood at 3.59999 V and vdd_lost at 3.30 V. The power-down current at ff_hot read 22.12 uA, the quiescent power at tt 22.36 mW, and the test-pin copy in mode iq 1.80% at tt and 4.03% at ss_cold from Idq/100, so mode iq still works at the low supplies.
+
+### Narrow inverter nfets broke metal spacing
+The gate-drive and select inverter nfets (M6, M14, M22, M26) were 0.5 um wide. On a 0.15 um gate the layout puts the source and drain via1 pads at opposite ends of the strips, and at 0.5 um they landed at one height 0.44 um apart (met1.2 and met2.2, 64 Magic and 8 KLayout errors). These nfets are now 1 um wide in the schematic and the layout, which only speeds the turn-off of the pass gates.
+
+### Switch well too close to the substrate ring
+The n-tap ring of M31, the last device of its band, stood 0.9 um from the outer substrate ring (diff/tap.20, 139 errors). The outer ring now stands 2 um beyond the widest band.
+
+### Layout
+The block is drawn in five bands by the same band, track and spine scheme as pa_bias: one band for each select (delay resistor, NAND, gate-drive inverter, pass gate and delay capacitor), one for the level shifter, vdd-loss sense, supply switch and cascode, and one for the bleed resistor and the sense mirror. The mirror row holds a unit dummy, eight units of M32, M33, eight units of M32 and a unit dummy, so M33 sits at the centroid of M32. The dummies are shorted off to vpa, and every pfet well is tied to its own supply (vdd for the thin pfets, vpa for the thick ones). The delay and bleed resistors are res_high_po_0p35 in the schematic as in the layout. The block measures 150.9 um by 101.1 um, and the bleed resistor (100 segments of 20 um) takes most of the top band.
+
+The block's own configuration holds the mirror ratio with 800 uA forced into sense and atest held at 0.9 V. On the extracted block the test-pin current lies between -1.32% (ss_cold) and 2.02% (ff_cold) of a sixteenth of the sense current (signoff run of commit 17d809a), against the 10% that the plan's budget allows for the sense copy. Mismatch of the block alone was not simulated.
