@@ -292,7 +292,7 @@ The first sense stacked two diodes (0.5/4 um, later 2/0.5 um) above a 0.5/4 um s
 The first version of the supply-order testbench tied atest, det and ref of its three instances together. The instance in mode iq drove atest toward vdd, which forward-biased the pass pfets' drains into the n-well of the instances without vdd and lifted their vdd to 1.2 V. Every instance now has its own pins.
 
 ### Results with vdd absent
-The supply-order testbench on the extracted block (commit 17d809a) ramps vpa to 3.6 V in 1 us with vdd held at 0 V through 1 Gohm and with vdd floating (1 Tohm to ground), and reads the state after 12 us. A third instance runs in mode iq with both supplies up until vdd falls at 6 us.
+The supply-order testbench on the extracted block (commit 17d809a) ramps vpa to 3.6 V in 1 us with vdd held at 0 V through 1 Gohm and with vdd floating (1 Tohm to ground), and reads the state after 12 us. A third instance runs in mode iq with both supplies up until vdd falls at 6 us. The testbench is listed in the block's configuration for `signoff sim`, but no row reads it, so `signoff run` does not run it.
 
 | Corner | vpa current, vdd through 1 Gohm (nA) | vpa current, vdd floating (nA) | vdd_lost (V) | Floating vdd peak (V) | M31 off after vdd falls (ns) |
 |---|---|---|---|---|---|
@@ -302,7 +302,7 @@ The supply-order testbench on the extracted block (commit 17d809a) ramps vpa to 
 | ff_cold | 0.85 | 0.81 | 2.80 | 0.40 | 231 |
 | ff_hot | 2.24 | 2.26 | 3.08 | 0.38 | 221 |
 
-M31's gate stands within 14 uV of vpa in every case, so the switch is off and the mirror is unpowered. Every thick-oxide node lies between 0 V and vpa (3.6 V), the thin-oxide nets of the floating instance stay between -2 mV and 0.40 V, and the delay capacitors' plates stay near 0 V.
+M31's gate stands within 14 uV of vpa in every case, so the switch is off and the mirror is unpowered. The thin-oxide nets of the floating instance stay between -2.2 mV and 0.40 V. The thick-oxide devices are not measured in this testbench, because no node of the block is driven above vpa, and the whole-circuit run below reads them.
 
 In the whole circuit, with test_mux still simulated from its schematic and its wire-load estimates (signoff sim of the chip configuration, commit 17d809a), the supply-order testbench at ff_hot read 0.445 V on the worst thin-oxide device and 3.6 V on the worst thick one. In its operating point with vdd absent, M31's gate stood at 3.59999 V and vdd_lost at 3.30 V. The power-down current at ff_hot read 22.12 uA, the quiescent power at tt 22.36 mW, and the test-pin copy in mode iq 1.80% at tt and 4.03% at ss_cold from Idq/100, so mode iq still works at the low supplies.
 
