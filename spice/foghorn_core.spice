@@ -72,10 +72,8 @@ cpad_rfout rfout vss_pa 0.2p
 * wire load estimates on the nets that reach a block not yet drawn; the
 * drawn blocks bring their own wiring from extraction
 cwire_drain drain vss_pa 50f
-cwire_sense sense vss 10f
 cwire_ibias ibias_det vss 10f
 cwire_det det vss 5f
 cwire_ref ref vss 5f
-cwire_atest atest vss 20f
 
 .ends

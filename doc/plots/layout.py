@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["pa_driver", "pa_stack", "pa_bias"]
+CELLS = ["pa_driver", "pa_stack", "pa_bias", "det_env", "test_mux"]
 WIDTH = 640
 HEIGHT = 520
 
