@@ -10,16 +10,16 @@ set gate_res_l 20
 set drv_w 5
 set drv_l 0.15
 set drv_nf 16
-set clamp_w 2
-set clamp_l 0.15
 set unit_w 2.85
 set unit_l 7
-set feed_w 40
+set feed_w 672
 set feed_l 0.5
-set feed_nf 4
-set invp_w 4
-set invn_w 2
-set inv_l 0.5
+set feed_nf 48
+set invp_w 0.42
+set invp_l 0.5
+set invn_w 0.42
+set invn_l 3
+set ramp_w 16
 set tank_w 30
 set couple_w 30
 
@@ -74,16 +74,26 @@ set term_y [expr {$cin_y + $cin_w / 2.0 + 1.7 + $term_l / 2.0 + 2.855}]
 set gate_res_x [expr {$cin_edge + 1.69}]
 set gate_res_y 13.5
 set drv_x [expr {$cin_edge + 9.57}]
-set clamp_x [expr {$drv_x + 7.5}]
-set invn_x [expr {$clamp_x + 3.9}]
-set invp_x [expr {$invn_x + 5.0}]
-set feed_x [expr {$invp_x + 1.54 + 0.395 * $feed_nf + 1.145}]
+set invn_half_x [expr {$invn_l / 2.0 + 0.93}]
+set invn_half_y [expr {$invn_w / 2.0 + 1.08}]
+set invp_half_x [expr {$invp_l / 2.0 + 0.93}]
+set invp_half_y [expr {$invp_w / 2.0 + 1.125}]
+set invn_x [expr {$drv_x + 9.82 + $invn_half_x}]
+set invp_x [expr {$invn_x + $invn_half_x + 2.64 + $invp_half_x}]
+set feed_half [expr {$feed_w / $feed_nf / 2.0}]
+set feed_half_x [expr {0.395 * $feed_nf + 0.785}]
+set feed_half_y [expr {$feed_half + 1.125}]
 set couple_x [expr {$cin_edge + 1.64 + $couple_half}]
 set couple_y [expr {$band_top + $couple_w + 1.6}]
 set tank_x [expr {$couple_x + $couple_half + 2.0 + $tank_half}]
 set tank_y [expr {$band_top + $tank_w + 1.6}]
 set unit_x $tank_x
-set right [expr {$tank_x + $tank_half + 1.2}]
+# the switch's well stands 2.5 um off the unit ring
+set feed_x [expr {$unit_x + 13.76 + 2.5 + $feed_half_x + 0.36}]
+set right [expr {$feed_x + $feed_half_x + 1.56}]
+set ramp_half [expr {$ramp_w / 2.0 + 0.2}]
+set ramp_x $feed_x
+set ramp_y [expr {$band_top + $ramp_half + 1.0}]
 set top [expr {$band_top + 2 * max($couple_w, $tank_w) + 3.6}]
 
 # devices
@@ -95,11 +105,9 @@ device sky130_fd_pr__res_high_po_0p69 Rgate w $gate_res_w l $gate_res_l {*}$clos
 place Rgate $gate_res_x $gate_res_y
 device sky130_fd_pr__nfet_01v8 Mdrv w $drv_w l $drv_l nf $array_nf guard 0
 place Mdrv $drv_x $drv_y
-device sky130_fd_pr__nfet_01v8 Mclamp w $clamp_w l $clamp_l guard 0
-place Mclamp $clamp_x $drv_y
-device sky130_fd_pr__nfet_g5v0d10v5 Minvn w $invn_w l $inv_l {*}$closed
+device sky130_fd_pr__nfet_g5v0d10v5 Minvn w $invn_w l $invn_l {*}$closed
 place Minvn $invn_x $drv_y
-device sky130_fd_pr__pfet_g5v0d10v5 Minvp w $invp_w l $inv_l {*}$closed
+device sky130_fd_pr__pfet_g5v0d10v5 Minvp w $invp_w l $invp_l {*}$closed
 place Minvp $invp_x $drv_y
 device sky130_fd_pr__pfet_g5v0d10v5 Mfeed w [expr {$feed_w / $feed_nf}] l $feed_l nf $feed_nf {*}$closed
 place Mfeed $feed_x $drv_y
@@ -109,13 +117,15 @@ device sky130_fd_pr__cap_mim_m3_1 Ccouple w $couple_w l $couple_w ny 2
 place Ccouple $couple_x $couple_y
 device sky130_fd_pr__cap_mim_m3_1 Ctank w $tank_w l $tank_w ny 2
 place Ctank $tank_x $tank_y
+device sky130_fd_pr__cap_mim_m3_1 Cramp w $ramp_w l $ramp_w
+place Cramp $ramp_x $ramp_y
 
 # At 90% via coverage the generator rings keep their corner contacts apart
 # but leave metal 1 open at the corners, so the outlines are closed here.
 foreach {x y half_x half_y} [list \
         $term_x $term_y 12.86 3.88 $gate_res_x $gate_res_y 1.025 12.76 \
-        $invn_x $drv_y 1.18 2.08 $invp_x $drv_y 1.18 3.125 \
-        $feed_x $drv_y 2.365 6.125 $unit_x $unit_y 13.76 $unit_half_y] {
+        $invn_x $drv_y $invn_half_x $invn_half_y $invp_x $drv_y $invp_half_x $invp_half_y \
+        $feed_x $drv_y $feed_half_x $feed_half_y $unit_x $unit_y 13.76 $unit_half_y] {
     set x1 [expr {$x - $half_x}]
     set x2 [expr {$x + $half_x}]
     set y1 [expr {$y - $half_y}]
@@ -191,7 +201,7 @@ set pad_bottom_high [expr {$drv_y - $drv_half - 0.16}]
 set pad_bottom_low [expr {$pad_bottom_high - 0.23}]
 set spine_x [expr {[drv_stripe 0] - 0.92}]
 set ring_left [expr {$spine_x - 0.95}]
-set ring_right [expr {$clamp_x + 1.07}]
+set ring_right [expr {$drv_x + 8.57}]
 set ring_bottom [expr {$pad_bottom_low - 0.91}]
 set ring_top [expr {$pad_top_high + 0.71}]
 ring p $ring_left $ring_bottom $ring_right $ring_top
@@ -262,12 +272,11 @@ via via1 $source_x1 [expr {$ring_bottom - 0.13}] $source_x2 [expr {$ring_bottom 
 stack m2 m4 [expr {$drain_x1 + 0.1}] [expr {$drain_low + 0.05}] [expr {$drain_x2 - 0.1}] $drain_high
 rect m4 $drain_x1 [expr {$drain_low - 0.01}] $drain_x2 [expr {$band_top + 1.6}]
 
-# bias across to the clamp drain and down to its track on metal 3
-set clamp_drain [expr {$clamp_x - 0.22}]
-rect m1 [expr {$outer - 0.115}] [expr {$drv_y - 0.2}] [expr {$clamp_drain + 0.115}] [expr {$drv_y + 0.2}]
+# bias across and down to its track on metal 3
 set bias_low 2.4
 set bias_high 3.2
-set bias_x [expr {($outer + $clamp_x) / 2.0}]
+set bias_x [expr {$drv_x + 6.03}]
+rect m1 [expr {$outer - 0.115}] [expr {$drv_y - 0.2}] [expr {$bias_x + 0.5}] [expr {$drv_y + 0.2}]
 rect m1 [expr {$bias_x - 0.5}] [expr {$drv_y - 0.4}] [expr {$bias_x + 0.5}] [expr {$drv_y + 0.4}]
 stack m1 m3 [expr {$bias_x - 0.3}] [expr {$drv_y - 0.3}] [expr {$bias_x + 0.3}] [expr {$drv_y + 0.3}]
 rect m3 [expr {$bias_x - 0.45}] $bias_low [expr {$bias_x + 0.45}] [expr {$drv_y + 0.4}]
@@ -286,19 +295,12 @@ rect m3 [expr {$gate_res_x - 0.3}] $bias_low [expr {$unit_x + 2.5 * $unit_pitch 
 rect m1 [expr {$gate_res_x - 0.9}] 0.3 [expr {$gate_res_x + 0.9}] [expr {$gate_res_y - $gate_res_l / 2.0 - 2.6}]
 via via1 [expr {$gate_res_x - 0.7}] 0.4 [expr {$gate_res_x + 0.7}] 0.8 0.03
 
-# clamp source to the ring, gate pads out
-set clamp_gate_top [expr {$drv_y + $clamp_w / 2.0 + 0.16}]
-set clamp_gate_bottom [expr {$drv_y - $clamp_w / 2.0 - 0.16}]
-rect m1 [expr {$clamp_x + 0.105}] [expr {$drv_y - 0.8}] $ring_right [expr {$drv_y + 0.8}]
-rect m1 [expr {$clamp_x - 0.2}] $clamp_gate_top [expr {$clamp_x + 0.2}] [expr {$clamp_gate_top + 1.3}]
-via via1 [expr {$clamp_x - 0.13}] [expr {$clamp_gate_top + 0.85}] [expr {$clamp_x + 0.13}] [expr {$clamp_gate_top + 1.15}]
-rect m1 [expr {$clamp_x - 0.145}] [expr {$clamp_gate_bottom - 0.64}] [expr {$clamp_x + 0.145}] $clamp_gate_bottom
-
 # driver and inverter rings to the rail
-rect m1 [expr {$ring_right - 0.2}] [expr {$drv_y - 1.5}] [expr {$invn_x - 1.0}] [expr {$drv_y + 1.5}]
-rect m1 [expr {$ring_right + 0.03}] 0.3 [expr {$invn_x - 1.6}] [expr {$ring_bottom + 0.2}]
-via via1 [expr {$ring_right + 0.13}] 0.4 [expr {$invn_x - 1.7}] 0.8 0.03
-rect m1 [expr {$invn_x - 1.2}] [expr {$drv_y - 0.8}] [expr {$invn_x - 0.28}] [expr {$drv_y + 0.8}]
+rect m1 [expr {$ring_right - 0.2}] [expr {$drv_y - 1.5}] [expr {$invn_x - $invn_half_x + 0.2}] [expr {$drv_y + 1.5}]
+rect m1 [expr {$ring_right + 0.03}] 0.3 [expr {$ring_right + 1.2}] [expr {$ring_bottom + 0.2}]
+via via1 [expr {$ring_right + 0.13}] 0.4 [expr {$ring_right + 1.1}] 0.8 0.03
+set invn_source [expr {$invn_x - $invn_l / 2.0 - 0.145}]
+rect m1 [expr {$invn_x - $invn_half_x - 0.02}] [expr {$drv_y - 0.21}] [expr {$invn_source + 0.115}] [expr {$drv_y + 0.21}]
 
 # en from the bottom edge to both inverter gates on metal 2
 set invn_pad [expr {$drv_y - $invn_w / 2.0 - 0.275}]
@@ -313,23 +315,25 @@ rect m2 [expr {$invn_x - 0.18}] [expr {$en_y - 0.18}] [expr {$invp_x + 0.13}] [e
 rect m2 [expr {$invp_x - 0.13}] [expr {$en_y - 0.18}] [expr {$invp_x + 0.13}] [expr {$invp_pad + 0.18}]
 rect m1 [expr {$en_x - 0.25}] 0 [expr {$en_x + 0.25}] [expr {$en_y + 0.13}]
 
-# en_b: inverter drains, clamp gate and feed switch gates on metal 2
-set invn_drain [expr {$invn_x + 0.395}]
-set invp_drain [expr {$invp_x - 0.395}]
-via via1 [expr {$invn_drain - 0.13}] [expr {$drv_y - 0.25}] [expr {$invn_drain + 0.13}] [expr {$drv_y + 0.25}] 0.03
-via via1 [expr {$invp_drain - 0.13}] [expr {$drv_y - 0.25}] [expr {$invp_drain + 0.13}] [expr {$drv_y + 0.25}] 0.03
+# pull-up source and well ring down to the vdd strip
+set vdd_low 2.6
+set vdd_high 3.4
+set invp_source [expr {$invp_x + $invp_l / 2.0 + 0.145}]
+set vdd_drop [expr {$invp_x + 0.73}]
+rect m1 [expr {$invp_source - 0.115}] [expr {$drv_y - 0.21}] [expr {$invp_x + $invp_half_x}] [expr {$drv_y + 0.21}]
+contact via1 $vdd_drop $drv_y
+rect m2 [expr {$vdd_drop - 0.13}] $vdd_low [expr {$vdd_drop + 0.47}] [expr {$drv_y + 0.18}]
+
+# en_b from the inverter drains up to its track on metal 3
+set invn_drain [expr {$invn_x + $invn_l / 2.0 + 0.145}]
+set invp_drain [expr {$invp_x - $invp_l / 2.0 - 0.145}]
+set en_b_low 19.6
+set en_b_high 20.4
+contact via1 $invn_drain $drv_y
+contact via1 $invp_drain $drv_y
 rect m2 [expr {$invn_drain - 0.13}] [expr {$drv_y - 0.18}] [expr {$invp_drain + 0.13}] [expr {$drv_y + 0.18}]
-set clamp_link [expr {$clamp_gate_top + 1.0}]
-set feed_half [expr {$feed_w / $feed_nf / 2.0}]
-set feed_gate_top [expr {$drv_y + $feed_half + 0.205}]
-set feed_first_gate [expr {$feed_x - ($feed_nf - 1) / 2.0 * $feed_pitch}]
-set feed_last_gate [expr {$feed_x + ($feed_nf - 1) / 2.0 * $feed_pitch}]
-set feed_link [expr {$feed_gate_top + 0.115}]
-rect m2 [expr {$clamp_x - 0.2}] [expr {$clamp_link - 0.25}] [expr {$en_x + 1.0}] [expr {$clamp_link + 0.25}]
-rect m2 [expr {$en_x + 0.5}] [expr {$drv_y - 0.18}] [expr {$en_x + 1.0}] [expr {$feed_link + 0.18}]
-rect m1 [expr {$feed_first_gate - 0.23}] $feed_gate_top [expr {$feed_last_gate + 0.23}] [expr {$feed_gate_top + 0.23}]
-contact via1 $feed_first_gate $feed_link
-rect m2 [expr {$en_x + 0.5}] [expr {$feed_link - 0.18}] [expr {$feed_first_gate + 0.13}] [expr {$feed_link + 0.18}]
+rect m2 [expr {$invp_drain - 0.2}] [expr {$drv_y - 0.18}] [expr {$invp_drain + 0.2}] $en_b_high
+stack m2 m3 [expr {$invp_drain - 0.14}] [expr {$en_b_low + 0.1}] [expr {$invp_drain + 0.14}] [expr {$en_b_high - 0.1}]
 
 # feed switch straps, odd stripes feed and even stripes vdd
 proc feed_stripe {index} {
@@ -340,33 +344,57 @@ set feed_drain_low [expr {$drv_y + 0.3}]
 set feed_drain_high [expr {$drv_y + $feed_half - 0.4}]
 set feed_source_low [expr {$drv_y - $feed_half + 0.4}]
 set feed_source_high [expr {$drv_y - 0.3}]
-stripe_straps feed_stripe {1 3} $feed_drain_low $feed_drain_high
-stripe_straps feed_stripe {0 2 4} $feed_source_low $feed_source_high
-rect m2 [expr {[feed_stripe 1] - 0.3}] [expr {$feed_drain_low - 0.1}] [expr {[feed_stripe [expr {$feed_nf - 1}]] + 0.3}] [expr {$feed_drain_high + 0.1}]
+set drains {}
+set sources {}
+for {set index 0} {$index <= $feed_nf} {incr index} {
+    if {$index % 2} {
+        lappend drains $index
+    } else {
+        lappend sources $index
+    }
+}
+stripe_straps feed_stripe $drains $feed_drain_low $feed_drain_high
+stripe_straps feed_stripe $sources $feed_source_low $feed_source_high
 
-# inverter pull-up source and well ring onto the feed switch source strap,
-# which steps clear of the pull-up gate contact
-set invp_source [expr {$invp_x + 0.395}]
-set strap_step [expr {$invp_pad + 0.35}]
-rect m2 [expr {$invp_x + 0.2}] $strap_step [expr {[feed_stripe $feed_nf] + 0.3}] [expr {$feed_source_high + 0.1}]
-rect m2 [expr {$invp_x + 0.6}] [expr {$feed_source_low - 0.1}] [expr {[feed_stripe $feed_nf] + 0.3}] $strap_step
-rect via1 [expr {$invp_source - 0.13}] [expr {$drv_y - $invp_w / 2.0 + 0.2}] [expr {$invp_source + 0.13}] $feed_source_high
-rect m1 [expr {$invp_source - 0.13}] [expr {$drv_y - $invp_w / 2.0 + 0.12}] [expr {$invp_source + 0.13}] [expr {$feed_source_high + 0.08}]
-rect m1 [expr {$invp_x + 0.28}] [expr {$drv_y + 1.0}] [expr {$invp_x + 1.18}] [expr {$drv_y + 1.4}]
-
-# feed switch sources and well ring to the vdd strip
-set vdd_low 2.6
-set vdd_high 4.0
+# switch sources and well ring down to the vdd strip, which widens to the pin
 set feed_ring [expr {$drv_y - $feed_half - 1.01}]
-rect m2 [feed_stripe 0] $vdd_low [feed_stripe $feed_nf] $feed_source_high
+rect m2 [feed_stripe 0] $vdd_low [feed_stripe $feed_nf] [expr {$feed_source_high + 0.1}]
 via via1 [expr {[feed_stripe 0] + 0.1}] [expr {$feed_ring - 0.13}] [expr {[feed_stripe $feed_nf] - 0.1}] [expr {$feed_ring + 0.13}] 0.03
-rect m2 [feed_stripe 0] $vdd_low $right $vdd_high
+rect m2 $vdd_drop $vdd_low [feed_stripe 0] $vdd_high
+rect m2 [feed_stripe 0] $vdd_low $right 4.6
 
-# feed switch drain down to the feed track on metal 3
-set feed_low 6.0
-set feed_high 7.4
-stack m2 m3 [expr {[feed_stripe 1] - 0.2}] [expr {$feed_drain_high - 1.0}] [expr {[feed_stripe 3] + 0.2}] [expr {$feed_drain_high - 0.2}]
-rect m3 [expr {[feed_stripe 1] - 0.26}] $feed_low [expr {[feed_stripe 3] + 0.26}] [expr {$feed_drain_high - 0.14}]
+# The feed leaves the drain plate down a 2 um column and runs back under
+# the units on a 1.8 um bar, which carry the whole 4.8 mA at ff_hot.
+set feed_low 3.8
+set feed_high 5.6
+set column [expr {$feed_x - $feed_half_x - 2.155}]
+rect m2 $column [expr {$feed_drain_low - 0.1}] [expr {[feed_stripe [expr {$feed_nf - 1}]] + 0.3}] [expr {$feed_drain_high + 0.1}]
+rect m2 $column $feed_low [expr {$column + 2.0}] [expr {$feed_drain_high + 0.1}]
+
+# switch gates: bar along the top, en_b from its track at the left end
+set feed_gate_top [expr {$drv_y + $feed_half + 0.205}]
+set feed_first_gate [expr {$feed_x - ($feed_nf - 1) / 2.0 * $feed_pitch}]
+set feed_last_gate [expr {$feed_x + ($feed_nf - 1) / 2.0 * $feed_pitch}]
+set feed_link [expr {$feed_gate_top + 0.115}]
+rect m1 [expr {$feed_first_gate - 0.23}] $feed_gate_top [expr {$feed_last_gate + 0.23}] [expr {$feed_gate_top + 0.23}]
+contact via1 $feed_first_gate $feed_link
+set en_b_x [expr {$column + 0.6}]
+rect m2 [expr {$en_b_x - 0.4}] [expr {$feed_link - 0.18}] [expr {$feed_first_gate + 0.13}] [expr {$feed_link + 0.18}]
+stack m2 m3 [expr {$en_b_x - 0.2}] [expr {$feed_link - 0.14}] [expr {$en_b_x + 0.2}] [expr {$feed_link + 0.14}]
+rect m3 [expr {$invp_drain - 0.26}] $en_b_low [expr {$en_b_x + 0.26}] $en_b_high
+rect m3 [expr {$en_b_x - 0.26}] $en_b_low [expr {$en_b_x + 0.26}] [expr {$feed_link + 0.2}]
+
+# ramp capacitor: en_b up to the top plate on metal 4, clear of the tank
+# return, and feed to the bottom plate through a metal 3 tab from the
+# drain plate
+set plate_link [expr {$feed_first_gate + 1.0}]
+rect m2 $feed_first_gate [expr {$feed_link - 0.18}] [expr {$plate_link + 0.21}] [expr {$feed_link + 0.18}]
+stack m2 m4 [expr {$plate_link - 0.25}] [expr {$feed_link - 0.25}] [expr {$plate_link + 0.25}] [expr {$feed_link + 0.25}]
+rect m4 [expr {$plate_link - 0.5}] [expr {$feed_link - 0.31}] [expr {$plate_link + 0.5}] [expr {$ramp_y + 1.0}]
+rect m4 [expr {$plate_link - 0.5}] [expr {$ramp_y - 1.0}] [expr {$ramp_x - 7.5}] [expr {$ramp_y + 1.0}]
+set tab_low [expr {$feed_drain_high - 1.3}]
+stack m2 m3 [expr {$ramp_x - 4.0}] $tab_low [expr {$ramp_x + 4.0}] [expr {$feed_drain_high - 0.1}]
+rect m3 [expr {$ramp_x - 4.2}] [expr {$tab_low - 0.1}] [expr {$ramp_x + 4.2}] [expr {$ramp_y - $ramp_half + 0.3}]
 
 # resistor units
 # Rfeed takes units 0 3 4 7 and the replica chain 1 2 5 6, so both groups
@@ -397,19 +425,19 @@ rect m2 [unit_x 3] $top_low [unit_x 4] [expr {$band_top - 0.8}]
 stack m2 m4 [expr {[unit_x 3] + 0.3}] [expr {$band_top - 1.9}] [expr {[unit_x 4] - 0.3}] [expr {$band_top - 1.0}]
 rect m4 [unit_x 3] [expr {$band_top - 2.0}] [unit_x 4] [expr {$band_top + 1.6}]
 
-# bottom ends: vdd stubs on metal 2, rep2 jumper on metal 3, feed and bias stacks
-foreach index {0 3 4 7} {
+# bottom ends: feed stubs down to the feed bar on metal 2, rep2 jumper on
+# metal 3, bias stack
+foreach index {0 1 3 4 7} {
     stack m1 m2 [expr {[unit_x $index] - 0.8}] [expr {$bottom_low + 0.2}] [expr {[unit_x $index] + 0.8}] [expr {$bottom_high - 0.2}]
-    rect m2 [expr {[unit_x $index] - 1.0}] $vdd_low [expr {[unit_x $index] + 1.0}] [expr {$bottom_high - 0.14}]
+    rect m2 [expr {[unit_x $index] - 1.0}] $feed_low [expr {[unit_x $index] + 1.0}] [expr {$bottom_high - 0.14}]
 }
+rect m2 [expr {[unit_x 0] - 1.0}] $feed_low [expr {$column + 2.0}] $feed_high
 foreach index {2 5} {
     stack m1 m3 [expr {[unit_x $index] - 0.6}] [expr {$bottom_low + 0.4}] [expr {[unit_x $index] + 0.6}] [expr {$bottom_high - 0.4}]
 }
 rect m3 [expr {[unit_x 2] - 0.8}] [expr {$bottom_low + 0.2}] [expr {[unit_x 5] + 0.8}] [expr {$bottom_high - 0.2}]
-stack m1 m3 [expr {[unit_x 1] - 0.6}] [expr {$feed_low + 0.2}] [expr {[unit_x 1] + 0.6}] [expr {$feed_high - 0.2}]
-rect m3 [expr {[feed_stripe 1] - 0.26}] $feed_low [expr {[unit_x 1] + 0.7}] $feed_high
-stack m1 m3 [expr {[unit_x 6] - 0.6}] [expr {$feed_low + 0.2}] [expr {[unit_x 6] + 0.6}] [expr {$feed_high - 0.2}]
-rect m3 [expr {[unit_x 6] - 0.7}] $bias_low [expr {[unit_x 6] + 0.7}] $feed_high
+stack m1 m3 [expr {[unit_x 6] - 0.6}] 6.2 [expr {[unit_x 6] + 0.6}] 7.2
+rect m3 [expr {[unit_x 6] - 0.7}] $bias_low [expr {[unit_x 6] + 0.7}] 7.4
 
 # unit ring to the rail
 set unit_ring [expr {$unit_x + 4 * $unit_pitch + 0.145}]
@@ -442,7 +470,7 @@ pin drv_out m4 $couple_strip [expr {$top - 0.5}] [expr {$couple_strip + 1.9}] $t
 pin drv_drain m4 $drain_x1 [expr {$top - 0.5}] $drain_x2 $top 3
 pin drv_tank m4 [unit_x 3] [expr {$top - 0.5}] [unit_x 4] $top 4
 pin en m1 [expr {$en_x - 0.25}] 0 [expr {$en_x + 0.25}] 0.5 5
-pin vdd m2 [expr {$right - 0.5}] $vdd_low $right $vdd_high 6
+pin vdd m2 [expr {$right - 0.5}] $vdd_low $right 4.6 6
 pin vss m5 0 0 $right 2.4 7
 
 select top cell

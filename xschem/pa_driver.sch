@@ -73,49 +73,43 @@ C {devices/lab_pin.sym} 1000 190 0 1 {name=l36 lab=bias}
 C {devices/lab_pin.sym} 980 160 0 0 {name=l37 lab=vss}
 T {four units in series} 1030 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=Rfeed1 W=2.85 L=7 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 290 0 1 {name=l38 lab=vdd}
+C {devices/lab_pin.sym} 0 290 0 1 {name=l38 lab=feed}
 C {devices/lab_pin.sym} 0 350 0 1 {name=l39 lab=drv_tank}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l40 lab=vss}
 T {four units in parallel, 1/16 of the replica feed at 16 times its current} 30 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 320 0 0 {name=Rfeed2 W=2.85 L=7 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 290 0 1 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 200 290 0 1 {name=l41 lab=feed}
 C {devices/lab_pin.sym} 200 350 0 1 {name=l42 lab=drv_tank}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l43 lab=vss}
 T {four units in parallel, 1/16 of the replica feed at 16 times its current} 230 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 320 0 0 {name=Rfeed3 W=2.85 L=7 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 290 0 1 {name=l44 lab=vdd}
+C {devices/lab_pin.sym} 400 290 0 1 {name=l44 lab=feed}
 C {devices/lab_pin.sym} 400 350 0 1 {name=l45 lab=drv_tank}
 C {devices/lab_pin.sym} 380 320 0 0 {name=l46 lab=vss}
 T {four units in parallel, 1/16 of the replica feed at 16 times its current} 430 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 320 0 0 {name=Rfeed4 W=2.85 L=7 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 290 0 1 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 600 290 0 1 {name=l47 lab=feed}
 C {devices/lab_pin.sym} 600 350 0 1 {name=l48 lab=drv_tank}
 C {devices/lab_pin.sym} 580 320 0 0 {name=l49 lab=vss}
 T {four units in parallel, 1/16 of the replica feed at 16 times its current} 630 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 320 0 0 {name=Mfeed L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_g5v0d10v5}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 320 0 0 {name=Mfeed L=0.5 W=672 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_g5v0d10v5}
 C {devices/lab_pin.sym} 820 350 0 1 {name=l50 lab=feed}
 C {devices/lab_pin.sym} 780 320 0 0 {name=l51 lab=en_b}
 C {devices/lab_pin.sym} 820 290 0 1 {name=l52 lab=vdd}
 C {devices/lab_pin.sym} 820 320 0 1 {name=l53 lab=vdd}
-T {cuts the replica current when disabled, 50 mV drop} 830 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 320 0 0 {name=Mclamp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
-C {devices/lab_pin.sym} 1020 290 0 1 {name=l54 lab=bias}
-C {devices/lab_pin.sym} 980 320 0 0 {name=l55 lab=en_b}
-C {devices/lab_pin.sym} 1020 350 0 1 {name=l56 lab=vss}
-C {devices/lab_pin.sym} 1020 320 0 1 {name=l57 lab=vss}
-T {holds the driver gate at vss when disabled} 1030 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 480 0 0 {name=Minvp L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_g5v0d10v5}
+T {feeds the replica and the tank together, so the drain tracks the replica gate while the current ramps} 830 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 480 0 0 {name=Minvp L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_g5v0d10v5}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l58 lab=en_b}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l59 lab=en}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l61 lab=vdd}
-T {thick oxide, so no thin device spans the rail} 30 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 480 0 0 {name=Minvn L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_g5v0d10v5}
+T {weak pull-up, so the feed ramps off in about 80 ns at ff} 30 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 480 0 0 {name=Minvn L=3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_g5v0d10v5}
 C {devices/lab_pin.sym} 220 450 0 1 {name=l62 lab=en_b}
 C {devices/lab_pin.sym} 180 480 0 0 {name=l63 lab=en}
 C {devices/lab_pin.sym} 220 510 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 220 480 0 1 {name=l65 lab=vss}
-T {thick oxide, so no thin device spans the rail} 230 430 0 0 0.2 0.2 {}
+T {long and narrow, so the feed ramps on over 100 ns or more} 230 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 480 0 0 {name=Ctank1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 450 0 1 {name=l66 lab=drv_tank}
 C {devices/lab_pin.sym} 400 510 0 1 {name=l67 lab=vss}
@@ -132,3 +126,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 480 0 0 {name=Cc2 model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 1000 450 0 1 {name=l72 lab=drv_drain}
 C {devices/lab_pin.sym} 1000 510 0 1 {name=l73 lab=drv_out}
 T {interstage coupling, several times the stack gate} 1030 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 320 0 0 {name=Cramp model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 290 0 1 {name=l54 lab=en_b}
+C {devices/lab_pin.sym} 1000 350 0 1 {name=l55 lab=feed}
+T {gate to drain feedback, which sets the feed slew from the inverter current} 1030 270 0 0 0.2 0.2 {}
+T {no gate clamp: with the feed off, the replica diode holds the gate below threshold} 830 240 0 0 0.2 0.2 {}
