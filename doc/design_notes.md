@@ -316,3 +316,55 @@ The n-tap ring of M31, the last device of its band, stood 0.9 um from the outer 
 The block is drawn in five bands by the same band, track and spine scheme as pa_bias: one band for each select (delay resistor, NAND, gate-drive inverter, pass gate and delay capacitor), one for the level shifter, vdd-loss sense, supply switch and cascode, and one for the bleed resistor and the sense mirror. The mirror row holds a unit dummy, eight units of M32, M33, eight units of M32 and a unit dummy, so M33 sits at the centroid of M32. The dummies are shorted off to vpa, and every pfet well is tied to its own supply (vdd for the thin pfets, vpa for the thick ones). The delay and bleed resistors are res_high_po_0p35 in the schematic as in the layout. The block measures 150.9 um by 101.1 um, and the bleed resistor (100 segments of 20 um) takes most of the top band.
 
 The block's own configuration holds the mirror ratio with 800 uA forced into sense and atest held at 0.9 V. On the extracted block the test-pin current lies between -1.32% (ss_cold) and 2.02% (ff_cold) of a sixteenth of the sense current (signoff run of commit 17d809a), against the 10% that the plan's budget allows for the sense copy. Mismatch of the block alone was not simulated.
+
+## Driver off state and enable ramp
+
+The driver's tank feed (Rfeed1 to Rfeed4) and its replica chain now hang from one node, feed, which Mfeed (pfet_g5v0d10v5, W 672 um, L 0.5 um, 48 fingers) switches from vdd. Because the replica and the tank share the switch, the drain sits at the replica's gate voltage at every current, so it follows the bias up and down while the switch opens and closes. Mfeed's gate is en_b, driven by a weak enable inverter (Minvn W 0.42 um, L 3 um, Minvp W 0.42 um, L 0.5 um), and Cramp (cap_mim_m3_1, 16 um by 16 um, 0.5 pF) from en_b to feed acts as a gate-to-drain capacitor, so the feed slews at the inverter current divided by Cramp while the switch conducts. The gate clamp Mclamp is removed. With the feed off, the replica diode pulls the driver gate to the level where its current meets the switch's leakage (0.05 to 0.2 V), and the drain and feed settle near the same level.
+
+| Figure | Corner | Value | Run |
+|---|---|---|---|
+| Feed rise, 10% to 90% | ff_hot | 200 ns, starting 105 ns after en | scratch copy of the edge_rise deck, extracted core, commit 8abb3de |
+| Feed fall, 90% to 30% | ff_cold, ff_hot | 50 ns, 80 ns, over by 140 ns after en | scratch driver bench, schematic |
+| Drain in the off state | tt, ff_hot, ss_cold | 0.06 V, 0.08 V, 0.20 V | scratch driver bench, schematic |
+| Enable settling | tt, ss_cold | 0.462 us, 0.712 us | startup, extracted core, commit 8abb3de |
+
+### Driver drain at vdd while off
+With the tank feed straight from vdd, the drain sat at vdd with en low and stepped down about 1.1 V as en rose, which pulled vg1 below ground through the interstage capacitors (design review, case E4). On the extracted core of commit 27e335f the edge_rise bench at ff_hot read 2.294 V drain to source and 2.199 V gate to drain on Mdrv, and 2.148 V on the vg1 clamp MNVG1OFF. A soft start on the driver's enable alone had not helped, because the off state was still at vdd. Feeding the tank through the replica's switch removes the cause.
+
+### Switched feed sized for the old current
+The common switch carries about 17 times the replica current, so it was sized at 17 times the old replica switch to keep the replica's drop (78 mV at tt, 84 mV before). The replica current is then unchanged, but the drain now sits at the replica's Vgs where it used to sit one switch drop above it, about 55 mV lower. Through drain-induced barrier lowering the driver draws 3% less (3.46 mA against 3.56 mA at tt in the scratch driver bench, schematic). pa_driver's own configuration (extracted with wire resistance) reads 8.885 dB of driver gain at ff_hot and 17.85 mS at ss_hot, against 9.11 dB and 18.16 mS for commit 27e335f, both above their rows. The large-signal benches, whose settling check reacts to the driver's current, read as below, so the current was not trimmed back.
+
+### Ramp from the inverter alone was too steep
+A weak inverter driving the switch gate alone, with no ramp capacitor, gave a feed rise (1.0 V to 1.7 V) of 30 to 45 ns at ff_cold with pull-downs of L 4 to 6 um, because the switch goes from off to fully on within 0.3 V of its gate. With a pull-up of L 2 um the fall started 150 ns after en and ended about 280 ns after it at ff_hot, close to the time at which pa_bias grounds the idle node under vg1 (about 300 ns, estimated by hand from its RC delay). Cramp makes the slew linear and set by the inverter current, and the stronger pull-up ends the fall within 140 ns at ff (scratch driver bench, schematic).
+
+### No gate clamp
+Mclamp held the driver gate at vss while en_b was high. Driven from en_b it would ground the gate before the feed had ramped down, and the drain would jump to the feed level. A thin device with its gate on vdd also sits at the 1.98 V rating at the fast corners. With the feed off no current reaches the replica or the driver, so the replica diode holds the gate below threshold and the clamp is not needed. A weak keeper from feed to vss on en_b was also tried on the extracted core (W 0.42 um, L 1 um) and left the vg1 dip below unchanged, so it was not added.
+
+### Results on the extracted core
+Edge benches at ff_hot and ff_cold, commit 8abb3de. The peaks of Mdrv are the running swing only, and every other thin device of pa_driver stays at the replica's Vgs.
+
+| Device | edge_rise ff_hot | edge_rise ff_cold | edge_fall ff_hot | edge_fall ff_cold |
+|---|---|---|---|---|
+| Mdrv, drain to source | 1.489 V | 1.315 V | 1.488 V | 1.289 V |
+| Mdrv, gate to source | 0.811 V | 0.581 V | 0.858 V | 0.641 V |
+| Mrep | 0.894 V | 0.876 V | 0.894 V | 0.876 V |
+| MNVG1OFF in pa_bias | 1.997 V | 1.998 V | 1.980 V | 1.980 V |
+| Worst thin device of the core | 2.143 V (MPDOFF, pa_bias) | 2.159 V (MPDOFF, pa_bias) | 2.084 V (MNNAND1, pa_bias) | 2.098 V (MNNAND1, pa_bias) |
+
+MNVG1OFF's 1.997 V on the rising edge comes at the edge of en itself (30.8 ns), where pa_bias's NAND lifts late_b 17 mV above vdd, and it read 1.993 V with the driver held on throughout. After that vg1 drifts to -4.5 mV (1.984 V on the clamp) with the driver held off throughout as well, so neither figure comes from the driver's coupling. det_env's xm9 reads 2.050 V on the rising edge at ff_cold. The four edge rows stay unmet through pa_bias and det_env.
+
+The other chip rows on the extracted core of commit 8abb3de, one bench at one corner each:
+
+| Bench | Corner | Figures |
+|---|---|---|
+| large | ss_cold | 10.96 dBm, 24.2% PAE, gain 19.78 dB |
+| large | ff_hot | 11.72 dBm, 22.3% PAE, gain 16.07 dB |
+| package_large | ss_cold | 10.95 dBm, 23.3% PAE |
+| package_large | ff_hot | 11.66 dBm, 21.4% PAE |
+| sparam | ff_cold | gain 21.12 dB, least K 152, greatest \|delta\| 0.457 |
+| package_sparam | ff_cold | gain 21.01 dB, least K 1.74, greatest \|delta\| 0.459 |
+| quiescent | tt | 22.2 mW |
+| startup | tt, ss_cold | 0.462 us, 0.712 us |
+| powerdown | tt, ff_hot | 17.9 uA, 22.1 uA |
+
+The large-signal settling check passed in every large and package_large run above. Power-down current at ff_hot rose from 21.5 uA to 22.1 uA, most likely the leakage of the wider switch. The other corners of these benches were not run.
