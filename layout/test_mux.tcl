@@ -13,6 +13,7 @@ set nshift   {4 0.5 1}
 set pshift   {0.5 1 1}
 set nsense   {1 1 1}
 set nlost    {4 0.5 1}
+set ncasoff  {1 0.5 1}
 set pdrop    {1 1 1}
 set psense   {0.5 20 1}
 set pswitch  {100 0.5 10}
@@ -377,7 +378,8 @@ group 0 [list \
     [list mos M40 nfet_g5v0d10v5 $nlost {S vss G vdd_lost D mirror_on}] \
     [list mos M39 nfet_g5v0d10v5 $nsense {S vss G vdd D vdd_lost B vss}] \
     [list mos M36 nfet_g5v0d10v5 $ncascode {S iq_out G cascode_gate D iq_high}] \
-    [list mos M35 nfet_g5v0d10v5 $ncasbias {S vdd G cascode_gate D cascode_gate}] ]
+    [list mos M35 nfet_g5v0d10v5 $ncasbias {S vdd G cascode_gate D cascode_gate}] \
+    [list mos M41 nfet_g5v0d10v5 $ncasoff {S vss G mirror_on_b D cascode_gate}] ]
 group $well_gap [list \
     [list mos M29 pfet_g5v0d10v5 $pshift {S vpa G mirror_on D mirror_on_b}] \
     [list mos M30 pfet_g5v0d10v5 $pshift {S vpa G mirror_on_b D mirror_on}] \

@@ -288,3 +288,9 @@ C {devices/lab_pin.sym} 1480 2700 0 0 {name=l176 lab=vdd_lost}
 C {devices/lab_pin.sym} 1520 2670 0 1 {name=l177 lab=mirror_on}
 C {devices/lab_pin.sym} 1520 2700 0 1 {name=l178 lab=vss}
 T {sets the level shifter off with vdd absent} 1560 2620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 2700 0 0 {name=M41 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2730 0 1 {name=l400 lab=vss}
+C {devices/lab_pin.sym} 1980 2700 0 0 {name=l401 lab=mirror_on_b}
+C {devices/lab_pin.sym} 2020 2670 0 1 {name=l402 lab=cascode_gate}
+C {devices/lab_pin.sym} 2020 2700 0 1 {name=l403 lab=vss}
+T {cascode off outside mode iq, so a kick on iq_high cannot pull iq_out below ground} 2060 2620 0 0 0.2 0.2 {}
