@@ -26,9 +26,9 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l7 lab=vss}
 T {500 k, sets tap_mid at 2/3 of the drain DC} 1060 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=R2 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -30 0 1 {name=l8 lab=tap_mid}
-C {devices/lab_pin.sym} 1500 30 0 1 {name=l9 lab=vss}
+C {devices/lab_pin.sym} 1500 30 0 1 {name=l9 lab=divider_foot}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l10 lab=vss}
-T {1 M, with R1 shares the DC between C1 and C2} 1560 -80 0 0 0.2 0.2 {}
+T {1 M, with R1 shares the DC between C1 and C2, open in power-down} 1560 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -30 0 1 {name=l11 lab=tap}
 C {devices/lab_pin.sym} 2000 30 0 1 {name=l12 lab=vss}
@@ -106,30 +106,30 @@ C {devices/lab_pin.sym} 1980 900 0 0 {name=l53 lab=ibias}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 2020 900 0 1 {name=l55 lab=vss}
 T {bias diode, four units, 10 uA in} 2060 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=M6 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l56 lab=ibias}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l57 lab=en_b}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l59 lab=vss}
-T {holds the sinks off in power-down} 60 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1200 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {holds the sinks off in power-down, thick because en_b swings the full rail} 60 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 1200 0 0 {name=M7 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1230 0 1 {name=l60 lab=en_b}
 C {devices/lab_pin.sym} 480 1200 0 0 {name=l61 lab=en}
 C {devices/lab_pin.sym} 520 1170 0 1 {name=l62 lab=vdd}
 C {devices/lab_pin.sym} 520 1200 0 1 {name=l63 lab=vdd}
 T {enable inverter} 560 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=M8 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1200 0 0 {name=M8 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1170 0 1 {name=l64 lab=en_b}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l65 lab=en}
 C {devices/lab_pin.sym} 1020 1230 0 1 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=l67 lab=vss}
 T {enable inverter} 1060 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 1200 0 0 {name=M9 L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1230 0 1 {name=l68 lab=bias_top}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l69 lab=en_b}
 C {devices/lab_pin.sym} 1520 1170 0 1 {name=l70 lab=vdd}
 C {devices/lab_pin.sym} 1520 1200 0 1 {name=l71 lab=vdd}
-T {gate bias switch, 20 uA} 1560 1120 0 0 0.2 0.2 {}
+T {gate bias switch, 20 uA, thick against the edge kick on bias_top} 1560 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=R6 W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1170 0 1 {name=l72 lab=bias_top}
 C {devices/lab_pin.sym} 2000 1230 0 1 {name=l73 lab=gate_bias}
@@ -140,7 +140,13 @@ C {devices/lab_pin.sym} 0 1470 0 1 {name=l75 lab=gate_bias}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l76 lab=vss}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l77 lab=vss}
 T {gate bias lower, 55 k, 0.61 vdd} 60 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1500 0 0 {name=C11 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 1470 0 1 {name=l78 lab=gate_bias}
-C {devices/lab_pin.sym} 500 1530 0 1 {name=l79 lab=vss}
-T {keeps tap ripple off the replica gate} 560 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1500 0 0 {name=C11 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1470 0 1 {name=l78 lab=gate_bias}
+C {devices/lab_pin.sym} 1000 1530 0 1 {name=l79 lab=vss}
+T {keeps tap ripple off the replica gate} 1060 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 1500 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1470 0 1 {name=l80 lab=divider_foot}
+C {devices/lab_pin.sym} 480 1500 0 0 {name=l81 lab=en}
+C {devices/lab_pin.sym} 520 1530 0 1 {name=l82 lab=vss}
+C {devices/lab_pin.sym} 520 1500 0 1 {name=l83 lab=vss}
+T {divider switch, its drain floats to vpa while off} 560 1420 0 0 0.2 0.2 {}
