@@ -186,7 +186,7 @@ proc res {name size x y terms} {
 }
 
 # Neighbours in a group of one height share their ring where the stubs
-# allow. Other rings are joined in li along the bottom, and the n-well is
+# allow. Other rings are joined in li and m1 along the bottom, and the n-well is
 # filled over the group. Thick-oxide nfets never share a ring, because their
 # n-tip implants would then lie 0.68 um apart (hvntm.2 needs 0.7 um).
 proc group {gap items} {
@@ -219,8 +219,10 @@ proc group {gap items} {
             if {!$shared} {
                 set x [expr {max($x, $last_right + $ring_gap)}]
                 set center [expr {$x + $ring_width / 2.0}]
-                rect li [expr {$last_right - 0.085}] [expr {$band_bottom - 0.085}] \
-                    [expr {$x + 0.085}] [expr {$band_bottom + 0.085}]
+                foreach layer {li m1} {
+                    rect $layer [expr {$last_right - 0.085}] [expr {$band_bottom - 0.085}] \
+                        [expr {$x + 0.085}] [expr {$band_bottom + 0.085}]
+                }
             }
         } else {
             set center [expr {$cursor + max($ring_width / 2.0, $reach)}]

@@ -368,3 +368,44 @@ The other chip rows on the extracted core of commit 8abb3de, one bench at one co
 | powerdown | tt, ff_hot | 17.9 uA, 22.1 uA |
 
 The large-signal settling check passed in every large and package_large run above. Power-down current at ff_hot rose from 21.5 uA to 22.1 uA, most likely the leakage of the wider switch. The other corners of these benches were not run.
+
+## Detector
+
+det_env is drawn in three bands over one row of MIMs. The followers M1 and M3 are split into two 4 um fingers each and placed in the order M1, M3, M3, M1, and the sinks M2 and M4 sit side by side in the middle of the four units of the bias diode M5. Each row has a shorted dummy at both ends. The hold capacitors C5 and C10 are placed side by side in one orientation. Every MIM plate rises on metal 5 to a wide metal 4 track over the row, and a closed metal 1 tap ring surrounds the block. The block measures 171.2 um by 93.6 um.
+
+| Port | Function |
+|---|---|
+| rf | the PA drain, through the MIM tap |
+| det | detector follower output, held on C5 |
+| ref | idle replica output, held on C10 |
+| ibias | 10 uA from pa_bias into the bias diode |
+| en | PA enable, high to run |
+| vdd, vss | core supply and ground |
+
+The block's own configuration runs one row on the extracted det_env, the idle offset of det against ref with en high and no tone. Its bench also prints the step of det minus ref for a 1 V drain tone, for which the extracted block reads 72.0 mV at tt and 66.3 to 78.1 mV over the five corners, against 75.4 mV from the schematic at tt (signoff run of commit 4b98845).
+
+### Tap divider drew current in power-down
+The 1.5 Mohm divider that sets the DC across the series MIMs C1 and C2 stayed across the drain, which the choke holds at vpa in power-down, and drew 2.4 uA at ff_hot. The foot of R2 now returns to vss through M10, an nfet_g5v0d10v5 driven by en. While M10 is off, tap_mid rises to the drain's DC through R1, so M10's drain and C2 both see vpa. The power-down bench reads 19.38 uA at ff_hot against 22.12 uA before (schematic, commits 4b98845 and 27e335f). The remainder is the drain shunt's share resistors in pa_stack.
+
+### Gate bias switch over its rating as en rose
+The edge_rise bench at ff_cold found the thin pfet M9, which switches the follower gate bias, at 2.050 V from drain to source (schematic, commit 27e335f). Before en rises, bias_top is held at ground through R6 and R7 with vdd across M9, and the falling edge of en_b pulls it below ground through the gate overlap. The thin enable inverter and the sink clamp M6 reached 1.988 V, because en_b overshoots the rails by a few millivolts. M6 to M9 are now g5v0d10v5 devices of 0.5 um length. M9 is 10 um wide in two fingers, so that it drops 28 mV at 20 uA at tt, as the thin switch did (30 mV), and the gate bias is unchanged. The chip's detector bench at tt reads an error of 0.034 dB (0.031 dB before), with readings of 25.9, 68.7 and 163.1 mV at the three levels, and 0.045 to 0.640 dB over the eight mismatch samples (schematic, commit 4b98845).
+
+Peaks in det_env across the edges of en with the tone on (schematic, commit 4b98845, other blocks as committed):
+
+| Bench and corner | Thin vds | Thin vgs | Thick vds | MIM |
+|---|---|---|---|---|
+| edge_rise, ff_cold | 1.628 V (M1) | 0.853 V (M1) | 3.640 V (M10) | 3.600 V (C2) |
+| edge_rise, ff_hot | 1.941 V (M1) | 0.800 V (M1) | 3.631 V (M10) | 3.600 V (C2) |
+| edge_fall, ff_cold | 1.521 V (M3) | 1.000 V (M1) | 3.570 V (M10) | 3.567 V (C2) |
+| edge_fall, ff_hot | 1.455 V (M3) | 0.958 V (M1) | 3.561 V (M10) | 3.559 V (C2) |
+
+The closest is M1 while en rises at ff_hot. In power-down its gate is at ground and det leaks down to about 40 mV, so nearly all of vdd stands across it. The thick devices' largest gate-to-source peak is 2.019 V (M6).
+
+### Ring tie shorted the tap to ground
+The first layout tied the ring of the short resistors through R3, whose single segment puts its lower end at the ring's middle, so the two metal 3 stubs coincided and LVS found tap joined to vss. The rings of R3, R5, R6 and R7 now share one group with R4 and are tied through R4's ring. Rings that do not share a side are joined in metal 1 as well as local interconnect along their bottom edges.
+
+### Idle offset read before the replica had settled
+With the idle window 1.35 us after en rose, the offset bench read 0.146 mV on the extracted block and 0.098 mV on the schematic (tt), against its 0.15 mV row. The replica's middle node and tap_mid settle with time constants near 0.45 us and 0.2 us after enable, and det and ref differ until they have. The window now starts 2.85 us after en rises, where the offset is 0.0018 to 0.0256 mV over the five corners (extracted, signoff run of commit 4b98845).
+
+### Reading lower on the extracted block
+Extraction gives the tap 72 fF to nets that are quiet at 2.44 GHz (45 fF of it to vss), against its 0.4 pF shunt, and 17 fF to tap_mid beside C2, so the extracted block reads a given drain tone about 4% lower than the schematic (72.0 mV against 75.4 mV at tt in the offset bench). In a trial of the chip configuration with the extracted det_env and without its wire-load estimates, which is not committed, the chip's detector bench at tt read 24.7, 65.9 and 156.8 mV at the three levels and an error of 0.262 dB, with 0.168 to 0.583 dB over the eight mismatch samples (commit 4b98845). The law and its 10 dBm constant were measured with the schematic, so they should be measured again once the chip simulates the extracted block.
