@@ -6,7 +6,6 @@
 # transistors: width of one part, length, fingers (um)
 set follower {4 1 1}
 set sink     {2 4 1}
-set sink_parts 4
 set clamp    {1 0.5 1}
 set inv_p    {2 0.5 1}
 set inv_n    {1 0.5 1}

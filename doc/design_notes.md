@@ -399,7 +399,7 @@ Peaks in det_env across the edges of en with the tone on (schematic, commit 4b98
 | edge_fall, ff_cold | 1.521 V (M3) | 1.000 V (M1) | 3.570 V (M10) | 3.567 V (C2) |
 | edge_fall, ff_hot | 1.455 V (M3) | 0.958 V (M1) | 3.561 V (M10) | 3.559 V (C2) |
 
-The closest is M1 while en rises at ff_hot. In power-down its gate is at ground and det leaks down to about 40 mV, so nearly all of vdd stands across it. The thick devices' largest gate-to-source peak is 2.019 V (M6).
+The closest is M1 while en rises at ff_hot. In power-down its gate is at ground and det leaks down to about 40 mV, so nearly all of vdd stands across it. The thick devices' largest gate-to-source peak is 2.019 V (M6). In the chip trial with the extracted det_env described below, the same four runs (commit 532ee62) moved these peaks by 37 mV or less, with 1.942 V (M3, edge_rise, ff_hot) as the largest thin peak, 3.640 V on M10 and 3.601 V on C2.
 
 ### Ring tie shorted the tap to ground
 The first layout tied the ring of the short resistors through R3, whose single segment puts its lower end at the ring's middle, so the two metal 3 stubs coincided and LVS found tap joined to vss. The rings of R3, R5, R6 and R7 now share one group with R4 and are tied through R4's ring. Rings that do not share a side are joined in metal 1 as well as local interconnect along their bottom edges.
@@ -408,4 +408,4 @@ The first layout tied the ring of the short resistors through R3, whose single s
 With the idle window 1.35 us after en rose, the offset bench read 0.146 mV on the extracted block and 0.098 mV on the schematic (tt), against its 0.15 mV row. The replica's middle node and tap_mid settle with time constants near 0.45 us and 0.2 us after enable, and det and ref differ until they have. The window now starts 2.85 us after en rises, where the offset is 0.0018 to 0.0256 mV over the five corners (extracted, signoff run of commit 4b98845).
 
 ### Reading lower on the extracted block
-Extraction gives the tap 72 fF to nets that are quiet at 2.44 GHz (45 fF of it to vss), against its 0.4 pF shunt, and 17 fF to tap_mid beside C2, so the extracted block reads a given drain tone about 4% lower than the schematic (72.0 mV against 75.4 mV at tt in the offset bench). In a trial of the chip configuration with the extracted det_env and without its wire-load estimates, which is not committed, the chip's detector bench at tt read 24.7, 65.9 and 156.8 mV at the three levels and an error of 0.262 dB, with 0.168 to 0.583 dB over the eight mismatch samples (commit 4b98845). The law and its 10 dBm constant were measured with the schematic, so they should be measured again once the chip simulates the extracted block.
+Extraction gives the tap 72 fF to nets that are quiet at 2.44 GHz (45 fF of it to vss), against its 0.4 pF shunt, and 17 fF to tap_mid beside C2, so the extracted block reads a given drain tone about 4% lower than the schematic (72.0 mV against 75.4 mV at tt in the offset bench). In a trial of the chip configuration with the extracted det_env and without its wire-load estimates, which is not committed, the chip's detector bench at tt read 24.7, 65.9 and 156.8 mV at the three levels and an error of 0.262 dB, with 0.168 to 0.583 dB over the eight mismatch samples (commit 4b98845). At ss_cold, where the schematic reads 0.501 dB, the trial read 0.393 dB (commit 532ee62, without mismatch samples), because the lower reading offsets part of that corner's excess. The law and its 10 dBm constant were measured with the schematic, so they should be measured again once the chip simulates the extracted block.
