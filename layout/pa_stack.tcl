@@ -11,6 +11,8 @@ set rb_w 0.69
 set rb_l 2
 set share_w 0.35
 set share_l 107
+set switch_w 1
+set switch_l 0.5
 set vg1_cap 26
 set vg2_cap 29
 set shunt_cap 22
@@ -365,10 +367,41 @@ rect m2 0.5 [expr {$y_tie - 0.5}] $m1_left [expr {$y_tie + 0.5}]
 via via1 [expr {$m2_left - 0.13}] [expr {$thick_y - 0.5}] [expr {$m2_left + 0.13}] [expr {$thick_y + 0.5}]
 rect m2 0.5 [expr {$thick_y - 0.6}] [expr {$m2_left + 0.2}] [expr {$thick_y + 0.6}]
 
+# share switch at the foot of rshare2, in its own ring beside the side column
+set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
+    w $switch_w l $switch_l nf 1 guard 0 topc 0 botc 1]
+set switch_left 4.6
+set switch_source [expr {$switch_left + 0.83}]
+set switch_drain [expr {$switch_source + $thick_pitch}]
+set switch_right [expr {$switch_drain + 0.83}]
+set switch_x [expr {($switch_source + $switch_drain) / 2.0}]
+set switch_y [expr {$share2_y + 0.4}]
+set switch_half [expr {$switch_w / 2.0}]
+set switch_lift [expr {[lindex [bbox $switch] 3] - 0.13 - $switch_half}]
+place $switch mshare $switch_x [expr {$switch_y - $switch_lift}]
+set switch_lo [expr {$switch_y - $switch_half + 0.3}]
+set switch_hi [expr {$switch_y + $switch_half - 0.3}]
+foreach x [list $switch_source $switch_drain] {
+    strip_via $x $switch_lo $switch_hi
+}
+ring mvp $switch_left [expr {$switch_y - $switch_half - 0.885}] $switch_right [expr {$switch_y + $switch_half + 0.685}]
+
+# switch source and ring to the vss column
+rect m2 3.0 [expr {$switch_lo - 0.03}] [expr {$switch_source + 0.13}] [expr {$switch_hi + 0.03}]
+via via1 [expr {$switch_left - 0.13}] [expr {$switch_y - 0.13}] [expr {$switch_left + 0.13}] [expr {$switch_y + 0.13}]
+
+# switch gate down to the vg2 column on metal 4
+set y_switch_gate [expr {$switch_y - $switch_half - 0.33}]
+rect m1 [expr {$switch_x - 0.23}] [expr {$switch_y - $switch_half - 0.5}] [expr {$switch_x + 0.23}] [expr {$switch_y - $switch_half - 0.16}]
+via via1 [expr {$switch_x - 0.13}] [expr {$y_switch_gate - 0.13}] [expr {$switch_x + 0.13}] [expr {$y_switch_gate + 0.13}]
+stack m2 m4 [expr {$switch_x - 0.16}] [expr {$y_switch_gate - 0.16}] [expr {$switch_x + 0.16}] [expr {$y_switch_gate + 0.16}]
+rect m3 [expr {$switch_x - 0.26}] [expr {$y_switch_gate - 0.26}] [expr {$switch_x + 0.26}] [expr {$y_switch_gate + 0.26}]
+rect m4 2.3 [expr {$y_switch_gate - 0.27}] [expr {$switch_x + 0.25}] [expr {$y_switch_gate + 0.27}]
+
 # sharing resistors above the thick row, rings shared
 set share [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $share_w l $share_l guard 1 \
     viagb 60 viagt 60 viagl 90 viagr 90]
-set share_x [expr {$column + 1.5 + ($share_l + 5.8) / 2.0}]
+set share_x [expr {$switch_right + 2.2 + 56.145}]
 place $share rshare2 $share_x $share2_y 90
 place $share rshare1 $share_x $share1_y 90
 set share_end [expr {$share_l / 2.0 + 1.05}]
@@ -378,15 +411,18 @@ via via1 [expr {$share_left - 0.13}] [expr {$share1_y - 0.13}] [expr {$share_lef
 stack m2 m4 [expr {$share_left - 0.16}] [expr {$share1_y - 0.16}] [expr {$share_left + 0.16}] [expr {$share1_y + 0.16}]
 rect m3 [expr {$share_left - 0.26}] [expr {$share1_y - 0.26}] [expr {$share_left + 0.26}] [expr {$share1_y + 0.26}]
 via via1 [expr {$share_left - 0.13}] [expr {$share2_y - 0.13}] [expr {$share_left + 0.13}] [expr {$share2_y + 0.13}]
-rect m2 0.5 [expr {$share2_y - 0.3}] [expr {$share_left + 0.2}] [expr {$share2_y + 0.3}]
+rect m2 [expr {$share_left - 0.2}] [expr {$share2_y - 0.3}] [expr {$share_left + 0.2}] [expr {$switch_hi + 0.03}]
+rect m2 [expr {$switch_drain - 0.13}] [expr {$switch_lo - 0.03}] [expr {$share_left + 0.2}] [expr {$switch_hi + 0.03}]
 
 # the shared ring side runs between the two right ends, so they are joined on metal 2
 foreach y [list $share2_y $share1_y] {
     via via1 [expr {$share_right - 0.13}] [expr {$y - 0.13}] [expr {$share_right + 0.13}] [expr {$y + 0.13}]
 }
 rect m2 [expr {$share_right - 0.2}] [expr {$share2_y - 0.2}] [expr {$share_right + 0.2}] [expr {$share1_y + 0.2}]
+
+# the share rings reach vss through the switch ring, since rshare2's foot is no longer vss
 set y_share_ring [expr {$share2_y - 0.74}]
-rect m1 [expr {$share_left + 0.65}] [expr {$y_share_ring - 0.115}] [expr {$share_left + 0.95}] $share2_y
+rect m1 $switch_right [expr {$y_share_ring - 0.115}] [expr {$share_x - 56.145}] [expr {$y_share_ring + 0.115}]
 
 # MIM grid of five columns and three rows, shunt pair beside the array
 set caps {}

@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} -20 480 0 0 {name=l52 lab=vss}
 T {100 kohm, splits the dc across the shunt pair} 30 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 480 0 0 {name=Rshare2 W=0.35 L=107 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 450 0 1 {name=l53 lab=shunt_mid}
-C {devices/lab_pin.sym} 200 510 0 1 {name=l54 lab=vss}
+C {devices/lab_pin.sym} 200 510 0 1 {name=l54 lab=share_foot}
 C {devices/lab_pin.sym} 180 480 0 0 {name=l55 lab=vss}
 T {100 kohm, splits the dc across the shunt pair} 230 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 480 0 0 {name=Cblock1 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
@@ -131,3 +131,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 640 0 0 {name=Cblock6 model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 200 610 0 1 {name=l66 lab=drain}
 C {devices/lab_pin.sym} 200 670 0 1 {name=l67 lab=rfout}
 T {dc block to the pad, 10 pF in all} 230 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 640 0 0 {name=Mshare L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_g5v0d10v5}
+C {devices/lab_pin.sym} 420 610 0 1 {name=l68 lab=share_foot}
+C {devices/lab_pin.sym} 380 640 0 0 {name=l69 lab=vg2}
+C {devices/lab_pin.sym} 420 670 0 1 {name=l70 lab=vss}
+C {devices/lab_pin.sym} 420 640 0 1 {name=l71 lab=vss}
+T {opens the share pair in power-down, when vg2 is clamped} 430 590 0 0 0.2 0.2 {}
+T {1/0.5 um: 3 to 5 kohm on beside 100 kohm, under 1 nA off at ff_hot} 430 570 0 0 0.2 0.2 {}
