@@ -409,3 +409,27 @@ With the idle window 1.35 us after en rose, the offset bench read 0.146 mV on th
 
 ### Reading lower on the extracted block
 Extraction gives the tap 72 fF to nets that are quiet at 2.44 GHz (45 fF of it to vss), against its 0.4 pF shunt, and 17 fF to tap_mid beside C2, so the extracted block reads a given drain tone about 4% lower than the schematic (72.0 mV against 75.4 mV at tt in the offset bench). In a trial of the chip configuration with the extracted det_env and without its wire-load estimates, which is not committed, the chip's detector bench at tt read 24.7, 65.9 and 156.8 mV at the three levels and an error of 0.262 dB, with 0.168 to 0.583 dB over the eight mismatch samples (commit 4b98845). At ss_cold, where the schematic reads 0.501 dB, the trial read 0.393 dB (commit 532ee62, without mismatch samples), because the lower reading offsets part of that corner's excess. The law and its 10 dBm constant were measured with the schematic, so they should be measured again once the chip simulates the extracted block.
+
+## Share resistors in power-down
+
+Rshare1 and Rshare2 (100 kohm each) hold the middle node of the drain shunt pair at half the drain voltage. In power-down the choke holds the drain at vpa, so at 3.6 V the pair drew 18 uA of the 22.1 uA that the power-down bench read at ff_hot. Without a switch they would have to be about 12 Mohm to fit the 2 uA, which is too large to draw.
+
+Mshare, an nfet_g5v0d10v5 of W 1 um and L 0.5 um, now sits between the foot of Rshare2 and vss, with its gate on vg2. vg2 stands near 0.72 vpa while the PA runs and is clamped to vss in power-down and while vdd is absent, so the block needs no new pin. With 2.16 V on its gate (the least vg2, at vpa 3.0 V) the switch reads 3.1 to 4.9 kohm at tt, ss_cold, ss_hot and ff_hot, in series with 100 kohm, and the middle node sits at 0.505 to 0.507 vpa in place of 0.5 vpa. With the switch open, Rshare1 pulls the middle node up to the drain. Cshunt1 then holds almost nothing, while Cshunt2 and Mshare hold vpa (3.6 V at ff_hot, against 5 V for the MIMs and 5.5 V for the thick devices). Mshare leaks 0.68 nA with 3.6 V across it at ff_hot. These figures are scratch operating points of the device and of the block's schematic and extracted netlist. The extracted block draws 4.1 nA from its drain in power-down at ff, 85 C and 3.6 V.
+
+In the layout Mshare has its own thick-oxide tap ring between the side column and the foot of rshare2, and the share resistors moved 2.5 um to the right to make room. Its gate reaches the vg2 column on metal 4. Because rshare2's foot is no longer vss, the share resistors' ring is tied in metal 1 to the switch ring, which joins the vss column on metal 2. The block's own configuration passes with the switch drawn (DRC, LVS, extraction, both rows and the three planted faults).
+
+The figures below are from signoff sim of the chip configuration with pa_driver, pa_stack, pa_bias and test_mux extracted (capacitance only, parallel fingers merged) and det_env from its schematic. Before is commit b5d0e34, after is commit 9be1c8b.
+
+| Figure | Bench, corner | Before | After |
+|---|---|---|---|
+| Supply current in power-down | powerdown, ff_hot | 22.12 uA | 3.74 uA |
+| Output power, PAE | large, tt | 11.54 dBm, 23.783% | 11.54 dBm, 23.783% |
+| Thin-oxide peak \|Vds\|, \|Vgs\| | stress, ff_hot, vpa 3.6 V | 1.981 V, 1.985 V | 1.981 V, 1.985 V |
+| Thick-oxide peak \|Vds\|, MIM peak | stress, ff_hot, vpa 3.6 V | 3.858 V, 3.6 V | 3.858 V, 3.6 V |
+| Thin-oxide peak \|Vds\|, \|Vgs\| | edge_fall, ff_hot, vpa 3.6 V | 2.046 V, 2.2 V | 2.046 V, 2.2 V |
+| Thick-oxide peak \|Vds\|, MIM peak | edge_fall, ff_hot, vpa 3.6 V | 4.698 V, 3.6 V | 4.698 V, 3.6 V |
+| Thin-oxide peak \|Vds\|, \|Vgs\| | edge_rise, ff_hot, vpa 3.6 V | 2.295 V, 2.2 V | 2.295 V, 2.2 V |
+| Thick-oxide peak \|Vds\|, MIM peak | edge_rise, ff_hot, vpa 3.6 V | 4.077 V, 3.601 V | 4.077 V, 3.609 V |
+| Thick-oxide peak with vdd absent | order_absent, ff_hot, vpa 3.6 V | 3.6 V | 3.6 V (Mshare) |
+
+Of the 3.74 uA, 3.2 uA comes from vpa, and most of that is the detector tap's 1.5 Mohm divider (2.4 uA at 3.6 V). Across both enable edges every device but the shunt pair and Mshare peaks within 1 mV of its earlier value, and Cshunt1 peaks 27 mV lower. While en falls, Cshunt2 charges toward vpa through Rshare1 and reaches 3.34 V (3.14 V before) by the end of the 0.8 us run, with Mshare at 3.34 V. While en rises, both start from vpa, and the driver's turn-on step, which lifts the drain by about 19 mV before vg2 rises, takes Cshunt2 to 3.609 V (2.83 V before) and Mshare to 3.60 V. Mshare turns on as vg2 passes about 1 V, and the middle node then falls to half of vpa over about 0.3 us while the drain swing grows. From 120 ns after en rises, Cshunt2 peaks at 3.20 V at most, and at 2.88 V once the drive is full (a scratch rerun of the edge_rise deck at ff_hot that saved the drain and the middle node).
