@@ -34,17 +34,17 @@ set psetshift {8 0.5 4}
 set pset     {32 0.5 16}
 set pinv5    {2 0.5 1}
 set psense   {0.5 8 1}
-set ppass    {1 0.15 1}
+set ppass    {2 0.5 1}
 set pdet_mirror {4 1 1}
-set pdoff    {1 0.15 1}
-set pinv     {2 0.15 1}
-set pinv3    {1 1 1}
-set pnor     {4 0.15 1}
-set pnand    {2 0.15 1}
-set npass    {1 0.15 1}
-set nvg1off  {2 0.15 1}
-set nidleoff {1 0.15 1}
-set ninv     {1 0.15 1}
+set pdoff    {1 0.5 1}
+set pinv     {3 0.5 1}
+set pinv3    {2 1 1}
+set pnor     {6 0.5 1}
+set pnand    {3 0.5 1}
+set npass    {1 0.5 1}
+set nvg1off  {4 0.5 1}
+set nidleoff {1 0.5 1}
+set ninv     {1 0.5 1}
 set ninv3    {1 1 1}
 set nnand    {2 0.5 1}
 
@@ -376,18 +376,18 @@ lappend track_span(E,vss) $ear_x
 set level [expr {$band_top(E) + $band_gap}]
 begin_band D [expr {$level + $margin}]
 group 0 [list \
-    [list mos MPPASS pfet_01v8 $ppass {S iref G early_b D nbias}] \
-    [list mos MPDOFF pfet_01v8 $pdoff {S vdd G early D dbias}] \
-    [list mos MPDREF pfet_01v8 $pdet_mirror {S vdd G dbias D dbias}] \
-    [list mos MPDOUT pfet_01v8 $pdet_mirror {S vdd G dbias D ibias_det}] \
-    [list mos MPINV1 pfet_01v8 $pinv {S vdd G en D en_b}] \
-    [list mos MPINV2 pfet_01v8 $pinv {S vdd G en_b D en_buf}] \
-    [list mos MPINV3 pfet_01v8 $pinv3 {S vdd G delay_rc D delay_b}] \
-    [list mos MPINV4 pfet_01v8 $pinv {S vdd G delay_b D delay}] \
-    [list mos MPNOR1 pfet_01v8 $pnor {S vdd G en_buf D nor_mid}] \
-    [list mos MPNOR2 pfet_01v8 $pnor {S nor_mid G delay D early_b}] \
-    [list mos MPNAND1 pfet_01v8 $pnand {S vdd G en_buf D late_b}] \
-    [list mos MPNAND2 pfet_01v8 $pnand {S vdd G delay D late_b B vdd}] ]
+    [list mos MPDREF pfet_g5v0d10v5 $pdet_mirror {S vdd G dbias D dbias}] \
+    [list mos MPDOUT pfet_g5v0d10v5 $pdet_mirror {S vdd G dbias D ibias_det}] \
+    [list mos MPPASS pfet_g5v0d10v5 $ppass {S iref G run_hv_b D nbias}] \
+    [list mos MPDOFF pfet_g5v0d10v5 $pdoff {S vdd G early D dbias}] \
+    [list mos MPINV1 pfet_g5v0d10v5 $pinv {S vdd G en D en_b}] \
+    [list mos MPINV2 pfet_g5v0d10v5 $pinv {S vdd G en_b D en_buf}] \
+    [list mos MPINV3 pfet_g5v0d10v5 $pinv3 {S vdd G delay_rc D delay_b}] \
+    [list mos MPINV4 pfet_g5v0d10v5 $pinv {S vdd G delay_b D delay}] \
+    [list mos MPNOR1 pfet_g5v0d10v5 $pnor {S vdd G en_buf D nor_mid}] \
+    [list mos MPNOR2 pfet_g5v0d10v5 $pnor {S nor_mid G delay D early_b}] \
+    [list mos MPNAND1 pfet_g5v0d10v5 $pnand {S vdd G en_buf D late_b}] \
+    [list mos MPNAND2 pfet_g5v0d10v5 $pnand {S vdd G delay D late_b B vdd}] ]
 set cursor [expr {max($cursor + $well_gap, $spare_left + 2.0)}]
 group 0 [list \
     [list mos MNVG2OFF nfet_g5v0d10v5 $nvg2off {S vss G early_b D vg2}] \
@@ -398,16 +398,16 @@ group $hvi_gap [list \
     [list mos MPLS2 pfet_g5v0d10v5 $pls {S vpa G run_hv_b D run_hv B vpa}] ]
 group $well_gap [list \
     [list mos MNINV5 nfet_g5v0d10v5 $ninv5 {S vss G early_b D early B vss}] \
-    [list mos MNPASS nfet_01v8 $npass {S nbias G early D iref}] \
-    [list mos MNBOFF nfet_01v8 $npass {S vss G early_b D nbias}] \
-    [list mos MNVG1OFF nfet_01v8 $nvg1off {S vg1_idle G late_b D vg1}] \
-    [list mos MNIDLEOFF nfet_01v8 $nidleoff {S vss G early_b D vg1_idle}] \
-    [list mos MNINV1 nfet_01v8 $ninv {S vss G en D en_b}] \
-    [list mos MNINV2 nfet_01v8 $ninv {S vss G en_b D en_buf}] \
-    [list mos MNINV3 nfet_01v8 $ninv3 {S vss G delay_rc D delay_b}] \
-    [list mos MNINV4 nfet_01v8 $ninv {S vss G delay_b D delay}] \
-    [list mos MNNOR1 nfet_01v8 $ninv {S vss G en_buf D early_b}] \
-    [list mos MNNOR2 nfet_01v8 $ninv {S vss G delay D early_b}] \
+    [list mos MNPASS nfet_g5v0d10v5 $npass {S nbias G run_hv D iref}] \
+    [list mos MNBOFF nfet_g5v0d10v5 $npass {S vss G early_b D nbias}] \
+    [list mos MNVG1OFF nfet_g5v0d10v5 $nvg1off {S vg1_idle G late_b D vg1}] \
+    [list mos MNIDLEOFF nfet_g5v0d10v5 $nidleoff {S vss G early_b D vg1_idle}] \
+    [list mos MNINV1 nfet_g5v0d10v5 $ninv {S vss G en D en_b}] \
+    [list mos MNINV2 nfet_g5v0d10v5 $ninv {S vss G en_b D en_buf}] \
+    [list mos MNINV3 nfet_g5v0d10v5 $ninv3 {S vss G delay_rc D delay_b}] \
+    [list mos MNINV4 nfet_g5v0d10v5 $ninv {S vss G delay_b D delay}] \
+    [list mos MNNOR1 nfet_g5v0d10v5 $ninv {S vss G en_buf D early_b}] \
+    [list mos MNNOR2 nfet_g5v0d10v5 $ninv {S vss G delay D early_b}] \
     [list mos MNNAND1 nfet_g5v0d10v5 $nnand {S nand_mid G en_buf D late_b}] \
     [list mos MNNAND2 nfet_g5v0d10v5 $nnand {S vss G delay D nand_mid B vss}] ]
 set band_top(D) [tracks D $level [expr {$band_peak + $margin}]]

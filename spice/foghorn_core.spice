@@ -69,11 +69,4 @@ xbuffer_iq sel_iq vss vss vdd vdd mux_iq sky130_fd_sc_hd__buf_2
 cpad_rfin rfin vss_drv 0.2p
 cpad_rfout rfout vss_pa 0.2p
 
-* wire load estimates on the nets that reach a block not yet drawn; the
-* drawn blocks bring their own wiring from extraction
-cwire_drain drain vss_pa 50f
-cwire_ibias ibias_det vss 10f
-cwire_det det vss 5f
-cwire_ref ref vss 5f
-
 .ends

@@ -20,19 +20,19 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=ref_low}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {four 5 uA units, 20 uA reference diode} 110 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MNPASS W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 160 0 0 {name=MNPASS W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l5 lab=iref}
-C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=early}
+C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=run_hv}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l7 lab=nbias}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l8 lab=vss}
-T {gate line pass, no dc current} 110 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MPPASS W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {gate line pass, no dc current, driven from the vpa latch since a 1.62 V gate could not pass 1 V on thick oxide} 110 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 320 0 0 {name=MPPASS W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l9 lab=nbias}
-C {devices/lab_pin.sym} -20 320 0 0 {name=l10 lab=early_b}
+C {devices/lab_pin.sym} -20 320 0 0 {name=l10 lab=run_hv_b}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l11 lab=iref}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l12 lab=vdd}
 T {completes the pass gate near 1 V} 110 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNBOFF W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 480 0 0 {name=MNBOFF W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l13 lab=nbias}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=early_b}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l15 lab=vss}
@@ -198,56 +198,56 @@ C {devices/lab_pin.sym} 2120 1630 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 2120 1600 0 1 {name=l108 lab=vss}
 T {clamps vg2 after the delay} 2210 1590 0 0 0.2 0.2 {}
 T {vg1 clamp} 2760 -160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MNVG1OFF W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 0 0 0 {name=MNVG1OFF W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l109 lab=vg1}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l110 lab=late_b}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l111 lab=vg1_idle}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l112 lab=vss}
 T {holds vg1 at the idle bias at once on en low} 2910 -10 0 0 0.2 0.2 {}
 T {detector bias} 3460 -160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MPDREF W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 0 0 0 {name=MPDREF W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 30 0 1 {name=l113 lab=dbias}
 C {devices/lab_pin.sym} 3480 0 0 0 {name=l114 lab=dbias}
 C {devices/lab_pin.sym} 3520 -30 0 1 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 3520 0 0 1 {name=l116 lab=vdd}
 T {10 uA diode} 3610 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 160 0 0 {name=MPDOUT W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 160 0 0 {name=MPDOUT W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 190 0 1 {name=l117 lab=ibias_det}
 C {devices/lab_pin.sym} 3480 160 0 0 {name=l118 lab=dbias}
 C {devices/lab_pin.sym} 3520 130 0 1 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 3520 160 0 1 {name=l120 lab=vdd}
-T {10 uA to the detector} 3610 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 320 0 0 {name=MPDOFF W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {10 uA to the detector, thick as its drain dips below ground when det_env releases its sinks} 3610 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 320 0 0 {name=MPDOFF W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 350 0 1 {name=l121 lab=dbias}
 C {devices/lab_pin.sym} 3480 320 0 0 {name=l122 lab=early}
 C {devices/lab_pin.sym} 3520 290 0 1 {name=l123 lab=vdd}
 C {devices/lab_pin.sym} 3520 320 0 1 {name=l124 lab=vdd}
 T {holds the gate line at vdd in power-down} 3610 310 0 0 0.2 0.2 {}
 T {enable delay} 4160 -160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 0 0 0 {name=MNINV1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 0 0 0 {name=MNINV1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 -30 0 1 {name=l125 lab=en_b}
 C {devices/lab_pin.sym} 4180 0 0 0 {name=l126 lab=en}
 C {devices/lab_pin.sym} 4220 30 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 4220 0 0 1 {name=l128 lab=vss}
-T {minimum inverter} 4310 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 160 0 0 {name=MPINV1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {thick oxide, since a logic node kicked past the rail would overstress a thin device} 4310 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4200 160 0 0 {name=MPINV1 W=3 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 190 0 1 {name=l129 lab=en_b}
 C {devices/lab_pin.sym} 4180 160 0 0 {name=l130 lab=en}
 C {devices/lab_pin.sym} 4220 130 0 1 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} 4220 160 0 1 {name=l132 lab=vdd}
-T {twice the nfet for even edges} 4310 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 320 0 0 {name=MNINV2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {three times the nfet, for even edges from 1.62 V} 4310 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 320 0 0 {name=MNINV2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 290 0 1 {name=l133 lab=en_buf}
 C {devices/lab_pin.sym} 4180 320 0 0 {name=l134 lab=en_b}
 C {devices/lab_pin.sym} 4220 350 0 1 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 4220 320 0 1 {name=l136 lab=vss}
 T {drives the delay resistor} 4310 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 480 0 0 {name=MPINV2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4200 480 0 0 {name=MPINV2 W=3 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 510 0 1 {name=l137 lab=en_buf}
 C {devices/lab_pin.sym} 4180 480 0 0 {name=l138 lab=en_b}
 C {devices/lab_pin.sym} 4220 450 0 1 {name=l139 lab=vdd}
 C {devices/lab_pin.sym} 4220 480 0 1 {name=l140 lab=vdd}
-T {twice the nfet} 4310 470 0 0 0.2 0.2 {}
+T {three times the nfet} 4310 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4200 640 0 0 {name=RDELAY L=226 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4200 610 0 1 {name=l141 lab=en_buf}
 C {devices/lab_pin.sym} 4200 670 0 1 {name=l142 lab=delay_rc}
@@ -257,50 +257,50 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 800 0 0 {name=CDELAY model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} 4200 770 0 1 {name=l144 lab=delay_rc}
 C {devices/lab_pin.sym} 4200 830 0 1 {name=l145 lab=vss}
 T {1.8 pF} 4310 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 960 0 0 {name=MNINV3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 960 0 0 {name=MNINV3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 930 0 1 {name=l146 lab=delay_b}
 C {devices/lab_pin.sym} 4180 960 0 0 {name=l147 lab=delay_rc}
 C {devices/lab_pin.sym} 4220 990 0 1 {name=l148 lab=vss}
 C {devices/lab_pin.sym} 4220 960 0 1 {name=l149 lab=vss}
 T {long channel limits crowbar current on the slow edge} 4310 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 1120 0 0 {name=MPINV3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4200 1120 0 0 {name=MPINV3 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 1150 0 1 {name=l150 lab=delay_b}
 C {devices/lab_pin.sym} 4180 1120 0 0 {name=l151 lab=delay_rc}
 C {devices/lab_pin.sym} 4220 1090 0 1 {name=l152 lab=vdd}
 C {devices/lab_pin.sym} 4220 1120 0 1 {name=l153 lab=vdd}
 T {long channel as MNINV3} 4310 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 1280 0 0 {name=MNINV4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4200 1280 0 0 {name=MNINV4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 1250 0 1 {name=l154 lab=delay}
 C {devices/lab_pin.sym} 4180 1280 0 0 {name=l155 lab=delay_b}
 C {devices/lab_pin.sym} 4220 1310 0 1 {name=l156 lab=vss}
 C {devices/lab_pin.sym} 4220 1280 0 1 {name=l157 lab=vss}
-T {minimum inverter} 4310 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 1440 0 0 {name=MPINV4 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {thick as MNINV1} 4310 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4200 1440 0 0 {name=MPINV4 W=3 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4220 1470 0 1 {name=l158 lab=delay}
 C {devices/lab_pin.sym} 4180 1440 0 0 {name=l159 lab=delay_b}
 C {devices/lab_pin.sym} 4220 1410 0 1 {name=l160 lab=vdd}
 C {devices/lab_pin.sym} 4220 1440 0 1 {name=l161 lab=vdd}
-T {twice the nfet} 4310 1430 0 0 0.2 0.2 {}
+T {three times the nfet} 4310 1430 0 0 0.2 0.2 {}
 T {early and late enables} 4860 -160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4900 0 0 0 {name=MPNOR1 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4900 0 0 0 {name=MPNOR1 W=6 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4920 30 0 1 {name=l162 lab=nor_mid}
 C {devices/lab_pin.sym} 4880 0 0 0 {name=l163 lab=en_buf}
 C {devices/lab_pin.sym} 4920 -30 0 1 {name=l164 lab=vdd}
 C {devices/lab_pin.sym} 4920 0 0 1 {name=l165 lab=vdd}
 T {series pair, doubled} 5010 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4900 160 0 0 {name=MPNOR2 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4900 160 0 0 {name=MPNOR2 W=6 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4920 190 0 1 {name=l166 lab=early_b}
 C {devices/lab_pin.sym} 4880 160 0 0 {name=l167 lab=delay}
 C {devices/lab_pin.sym} 4920 130 0 1 {name=l168 lab=nor_mid}
 C {devices/lab_pin.sym} 4920 160 0 1 {name=l169 lab=vdd}
 T {series pair, doubled} 5010 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4900 320 0 0 {name=MNNOR1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4900 320 0 0 {name=MNNOR1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4920 290 0 1 {name=l170 lab=early_b}
 C {devices/lab_pin.sym} 4880 320 0 0 {name=l171 lab=en_buf}
 C {devices/lab_pin.sym} 4920 350 0 1 {name=l172 lab=vss}
 C {devices/lab_pin.sym} 4920 320 0 1 {name=l173 lab=vss}
 T {minimum} 5010 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4900 480 0 0 {name=MNNOR2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4900 480 0 0 {name=MNNOR2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4920 450 0 1 {name=l174 lab=early_b}
 C {devices/lab_pin.sym} 4880 480 0 0 {name=l175 lab=delay}
 C {devices/lab_pin.sym} 4920 510 0 1 {name=l176 lab=vss}
@@ -318,13 +318,13 @@ C {devices/lab_pin.sym} 4880 800 0 0 {name=l183 lab=early_b}
 C {devices/lab_pin.sym} 4920 770 0 1 {name=l184 lab=vdd}
 C {devices/lab_pin.sym} 4920 800 0 1 {name=l185 lab=vdd}
 T {thick oxide, twice the nfet} 5010 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4900 960 0 0 {name=MPNAND1 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4900 960 0 0 {name=MPNAND1 W=3 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4920 990 0 1 {name=l186 lab=late_b}
 C {devices/lab_pin.sym} 4880 960 0 0 {name=l187 lab=en_buf}
 C {devices/lab_pin.sym} 4920 930 0 1 {name=l188 lab=vdd}
 C {devices/lab_pin.sym} 4920 960 0 1 {name=l189 lab=vdd}
 T {parallel pair} 5010 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4900 1120 0 0 {name=MPNAND2 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4900 1120 0 0 {name=MPNAND2 W=3 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 4920 1150 0 1 {name=l190 lab=late_b}
 C {devices/lab_pin.sym} 4880 1120 0 0 {name=l191 lab=delay}
 C {devices/lab_pin.sym} 4920 1090 0 1 {name=l192 lab=vdd}
@@ -416,7 +416,7 @@ C {devices/lab_pin.sym} 2780 320 0 0 {name=l1005 lab=pbias}
 C {devices/lab_pin.sym} 2820 350 0 1 {name=l1006 lab=vg1_idle}
 C {devices/lab_pin.sym} 2820 320 0 1 {name=l1007 lab=vpa}
 T {three 20 uA units, stiff enough to pull vg1 back from the driver turn-on step} 2910 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 480 0 0 {name=MNIDLEOFF W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 480 0 0 {name=MNIDLEOFF W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 450 0 1 {name=l1008 lab=vg1_idle}
 C {devices/lab_pin.sym} 2780 480 0 0 {name=l1009 lab=early_b}
 C {devices/lab_pin.sym} 2820 510 0 1 {name=l1010 lab=vss}
