@@ -56,11 +56,6 @@ meas tran vdd_floating_max max v(vdd_f)
 meas tran switch_off when v(xcollapse.mirror_on_b)=3.0 rise=1
 let off_after_ns = (switch_off - 6e-6) * 1e9
 
-* thin-oxide nets of the floating instance
-let thin_high = max(max(max(v(vdd_f), v(atest_f)), max(v(xfloating.on_b_iq), v(xfloating.iq_out))), max(v(xfloating.sel_iq_b), v(xfloating.on_iq)))
-let thin_low = min(min(min(v(vdd_f), v(atest_f)), min(v(xfloating.on_b_iq), v(xfloating.iq_out))), min(v(xfloating.sel_iq_b), v(xfloating.on_iq)))
-meas tran thin_net_max max thin_high
-meas tran thin_net_min min thin_low
-print grounded_na floating_na collapse_na switch_vsg_grounded switch_vsg_floating switch_vsg_collapse switch_vsg_iq lost_grounded lost_floating vdd_floating_max off_after_ns thin_net_max thin_net_min
+print grounded_na floating_na collapse_na switch_vsg_grounded switch_vsg_floating switch_vsg_collapse switch_vsg_iq lost_grounded lost_floating vdd_floating_max off_after_ns
 .endc
 .end

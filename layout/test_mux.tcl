@@ -2,9 +2,9 @@
 # m4 track over the band, and m3 spines on the left join a net's tracks.
 
 # transistors: total width, length, fingers (um)
-set nlogic   {1 0.15 1}
-set ninv     {1 0.15 1}
-set plogic   {1 0.15 1}
+set nlogic   {2 0.5 1}
+set ninv     {1 0.5 1}
+set plogic   {2 0.5 1}
 set npass    {4 0.5 1}
 set ppass    {8 0.5 2}
 set npass_iq {20 0.5 4}
@@ -333,15 +333,15 @@ foreach {channel input r c nand_a nand_b inv_n pass_n nand_pa nand_pb inv_p pass
     begin_band $channel [expr {$level + $margin}]
     group 0 [list [list res $r - $rdelay [list ring vss b0 delay_$channel b9 sel_$channel]]]
     group $ring_gap [list \
-        [list mos $nand_a nfet_01v8 $nlogic [list S nand_$channel G sel_$channel D on_b_$channel]] \
-        [list mos $nand_b nfet_01v8 $nlogic [list S vss G delay_$channel D nand_$channel]] \
-        [list mos $inv_n nfet_01v8 $ninv [list S vss G on_b_$channel D on_$channel]] \
-        [list mos $pass_n nfet_01v8 $npass [list S $input G on_$channel D atest B vss]] ]
+        [list mos $nand_a nfet_g5v0d10v5 $nlogic [list S nand_$channel G sel_$channel D on_b_$channel]] \
+        [list mos $nand_b nfet_g5v0d10v5 $nlogic [list S vss G delay_$channel D nand_$channel]] \
+        [list mos $inv_n nfet_g5v0d10v5 $ninv [list S vss G on_b_$channel D on_$channel]] \
+        [list mos $pass_n nfet_g5v0d10v5 $npass [list S $input G on_$channel D atest B vss]] ]
     group $well_gap [list \
-        [list mos $nand_pa pfet_01v8 $plogic [list S vdd G sel_$channel D on_b_$channel]] \
-        [list mos $nand_pb pfet_01v8 $plogic [list S vdd G delay_$channel D on_b_$channel]] \
-        [list mos $inv_p pfet_01v8 $plogic [list S vdd G on_b_$channel D on_$channel]] \
-        [list mos $pass_p pfet_01v8 $ppass [list S $input G on_b_$channel D atest B vdd]] ]
+        [list mos $nand_pa pfet_g5v0d10v5 $plogic [list S vdd G sel_$channel D on_b_$channel]] \
+        [list mos $nand_pb pfet_g5v0d10v5 $plogic [list S vdd G delay_$channel D on_b_$channel]] \
+        [list mos $inv_p pfet_g5v0d10v5 $plogic [list S vdd G on_b_$channel D on_$channel]] \
+        [list mos $pass_p pfet_g5v0d10v5 $ppass [list S $input G on_b_$channel D atest B vdd]] ]
     delay_cap $c delay_$channel
     set band_top($channel) [tracks $channel $level [expr {max($band_peak + $margin, $band_bottom + [lindex $cdelay 1] + 1.8)}]]
     stubs $channel
@@ -349,21 +349,19 @@ foreach {channel input r c nand_a nand_b inv_n pass_n nand_pa nand_pb inv_p pass
     set level [expr {$band_top($channel) + $band_gap}]
 }
 
-# iq select, its pass gate and the select inverter for the level shifter
+# iq select and its pass gate, which the vpa latch drives
 begin_band iq [expr {$level + $margin}]
 group 0 [list [list res R3 - $rdelay {ring vss b0 delay_iq b9 sel_iq}]]
 group $ring_gap [list \
-    [list mos M17 nfet_01v8 $nlogic {S nand_iq G sel_iq D on_b_iq}] \
-    [list mos M18 nfet_01v8 $nlogic {S vss G delay_iq D nand_iq}] \
-    [list mos M22 nfet_01v8 $ninv {S vss G on_b_iq D on_iq}] \
-    [list mos M26 nfet_01v8 $ninv {S vss G sel_iq D sel_iq_b}] \
-    [list mos M23 nfet_01v8 $npass_iq {S iq_out G on_iq D atest B vss}] ]
+    [list mos M17 nfet_g5v0d10v5 $nlogic {S nand_iq G sel_iq D on_b_iq}] \
+    [list mos M18 nfet_g5v0d10v5 $nlogic {S vss G delay_iq D nand_iq}] \
+    [list mos M22 nfet_g5v0d10v5 $ninv {S vss G on_b_iq D on_iq}] \
+    [list mos M23 nfet_g5v0d10v5 $npass_iq {S iq_out G mirror_on D atest B vss}] ]
 group $well_gap [list \
-    [list mos M19 pfet_01v8 $plogic {S vdd G sel_iq D on_b_iq}] \
-    [list mos M20 pfet_01v8 $plogic {S vdd G delay_iq D on_b_iq}] \
-    [list mos M21 pfet_01v8 $plogic {S vdd G on_b_iq D on_iq}] \
-    [list mos M25 pfet_01v8 $plogic {S vdd G sel_iq D sel_iq_b}] \
-    [list mos M24 pfet_01v8 $ppass_iq {S iq_out G on_b_iq D atest B vdd}] ]
+    [list mos M19 pfet_g5v0d10v5 $plogic {S vdd G sel_iq D on_b_iq}] \
+    [list mos M20 pfet_g5v0d10v5 $plogic {S vdd G delay_iq D on_b_iq}] \
+    [list mos M21 pfet_g5v0d10v5 $plogic {S vdd G on_b_iq D on_iq}] \
+    [list mos M24 pfet_g5v0d10v5 $ppass_iq {S iq_out G mirror_on_b D atest B vdd}] ]
 delay_cap C3 delay_iq
 set band_top(iq) [tracks iq $level [expr {max($band_peak + $margin, $band_bottom + [lindex $cdelay 1] + 1.8)}]]
 stubs iq
@@ -373,8 +371,8 @@ set level [expr {$band_top(iq) + $band_gap}]
 # level shifter, vdd-loss sense, supply switch and cascode
 begin_band shift [expr {$level + $margin}]
 group 0 [list \
-    [list mos M27 nfet_g5v0d10v5 $nshift {S vss G sel_iq D mirror_on_b}] \
-    [list mos M28 nfet_g5v0d10v5 $nshift {S vss G sel_iq_b D mirror_on}] \
+    [list mos M27 nfet_g5v0d10v5 $nshift {S vss G on_iq D mirror_on_b}] \
+    [list mos M28 nfet_g5v0d10v5 $nshift {S vss G on_b_iq D mirror_on}] \
     [list mos M40 nfet_g5v0d10v5 $nlost {S vss G vdd_lost D mirror_on}] \
     [list mos M39 nfet_g5v0d10v5 $nsense {S vss G vdd D vdd_lost B vss}] \
     [list mos M36 nfet_g5v0d10v5 $ncascode {S iq_out G cascode_gate D iq_high}] \

@@ -23,49 +23,49 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=1
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l4 lab=delay_det}
 C {devices/lab_pin.sym} 500 30 0 1 {name=l5 lab=vss}
 T {0.2 pF delay cap} 560 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 0 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l6 lab=on_b_det}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l7 lab=sel_det}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l8 lab=nand_det}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l9 lab=vss}
 T {nand, a falling select opens at once} 1060 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 0 0 0 {name=M2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l10 lab=nand_det}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l11 lab=delay_det}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l12 lab=vss}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l13 lab=vss}
 T {nand} 1560 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 0 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l14 lab=on_b_det}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l15 lab=sel_det}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l17 lab=vdd}
 T {nand} 2060 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l18 lab=on_b_det}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l19 lab=delay_det}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l21 lab=vdd}
 T {nand} 60 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 300 0 0 {name=M5 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l22 lab=on_det}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l23 lab=on_b_det}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l25 lab=vdd}
 T {gate drive inverter} 560 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 300 0 0 {name=M6 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 270 0 1 {name=l26 lab=on_det}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l27 lab=on_b_det}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l29 lab=vss}
 T {gate drive inverter} 1060 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 300 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l30 lab=atest}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l31 lab=on_det}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l32 lab=det}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l33 lab=vss}
 T {pass nfet, voltage path, L=0.5 for leakage} 1560 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=M8 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 300 0 0 {name=M8 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l34 lab=det}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l35 lab=on_b_det}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l36 lab=atest}
@@ -80,49 +80,49 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C2 model=cap_mim_m3_1 W=10 L
 C {devices/lab_pin.sym} 500 570 0 1 {name=l41 lab=delay_ref}
 C {devices/lab_pin.sym} 500 630 0 1 {name=l42 lab=vss}
 T {0.2 pF delay cap} 560 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 600 0 0 {name=M9 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 570 0 1 {name=l43 lab=on_b_ref}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l44 lab=sel_ref}
 C {devices/lab_pin.sym} 1020 630 0 1 {name=l45 lab=nand_ref}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l46 lab=vss}
 T {nand, a falling select opens at once} 1060 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 600 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 1 {name=l47 lab=nand_ref}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l48 lab=delay_ref}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l50 lab=vss}
 T {nand} 1560 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 600 0 0 {name=M11 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l51 lab=on_b_ref}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l52 lab=sel_ref}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l54 lab=vdd}
 T {nand} 2060 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 900 0 0 {name=M12 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l55 lab=on_b_ref}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l56 lab=delay_ref}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l58 lab=vdd}
 T {nand} 60 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 900 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 900 0 0 {name=M13 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 520 930 0 1 {name=l59 lab=on_ref}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l60 lab=on_b_ref}
 C {devices/lab_pin.sym} 520 870 0 1 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 520 900 0 1 {name=l62 lab=vdd}
 T {gate drive inverter} 560 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 900 0 0 {name=M14 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 870 0 1 {name=l63 lab=on_ref}
 C {devices/lab_pin.sym} 980 900 0 0 {name=l64 lab=on_b_ref}
 C {devices/lab_pin.sym} 1020 930 0 1 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 1020 900 0 1 {name=l66 lab=vss}
 T {gate drive inverter} 1060 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=M15 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 900 0 0 {name=M15 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 870 0 1 {name=l67 lab=atest}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l68 lab=on_ref}
 C {devices/lab_pin.sym} 1520 930 0 1 {name=l69 lab=ref}
 C {devices/lab_pin.sym} 1520 900 0 1 {name=l70 lab=vss}
 T {pass nfet, voltage path, L=0.5 for leakage} 1560 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 900 0 0 {name=M16 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 900 0 0 {name=M16 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l71 lab=ref}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l72 lab=on_b_ref}
 C {devices/lab_pin.sym} 2020 870 0 1 {name=l73 lab=atest}
@@ -137,75 +137,63 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1200 0 0 {name=C3 model=cap_mim_m3_1 W=10 
 C {devices/lab_pin.sym} 500 1170 0 1 {name=l78 lab=delay_iq}
 C {devices/lab_pin.sym} 500 1230 0 1 {name=l79 lab=vss}
 T {0.2 pF delay cap} 560 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1200 0 0 {name=M17 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1170 0 1 {name=l80 lab=on_b_iq}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l81 lab=sel_iq}
 C {devices/lab_pin.sym} 1020 1230 0 1 {name=l82 lab=nand_iq}
 C {devices/lab_pin.sym} 1020 1200 0 1 {name=l83 lab=vss}
 T {nand, a falling select opens at once} 1060 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1200 0 0 {name=M18 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1170 0 1 {name=l84 lab=nand_iq}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l85 lab=delay_iq}
 C {devices/lab_pin.sym} 1520 1230 0 1 {name=l86 lab=vss}
 C {devices/lab_pin.sym} 1520 1200 0 1 {name=l87 lab=vss}
 T {nand} 1560 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1200 0 0 {name=M19 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1230 0 1 {name=l88 lab=on_b_iq}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l89 lab=sel_iq}
 C {devices/lab_pin.sym} 2020 1170 0 1 {name=l90 lab=vdd}
 C {devices/lab_pin.sym} 2020 1200 0 1 {name=l91 lab=vdd}
 T {nand} 2060 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1500 0 0 {name=M20 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l92 lab=on_b_iq}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l93 lab=delay_iq}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l94 lab=vdd}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l95 lab=vdd}
 T {nand} 60 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1500 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 1500 0 0 {name=M21 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1530 0 1 {name=l96 lab=on_iq}
 C {devices/lab_pin.sym} 480 1500 0 0 {name=l97 lab=on_b_iq}
 C {devices/lab_pin.sym} 520 1470 0 1 {name=l98 lab=vdd}
 C {devices/lab_pin.sym} 520 1500 0 1 {name=l99 lab=vdd}
 T {gate drive inverter} 560 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1500 0 0 {name=M22 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1470 0 1 {name=l100 lab=on_iq}
 C {devices/lab_pin.sym} 980 1500 0 0 {name=l101 lab=on_b_iq}
 C {devices/lab_pin.sym} 1020 1530 0 1 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 1020 1500 0 1 {name=l103 lab=vss}
 T {gate drive inverter} 1060 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=M23 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1500 0 0 {name=M23 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1470 0 1 {name=l104 lab=atest}
-C {devices/lab_pin.sym} 1480 1500 0 0 {name=l105 lab=on_iq}
+C {devices/lab_pin.sym} 1480 1500 0 0 {name=l105 lab=mirror_on}
 C {devices/lab_pin.sym} 1520 1530 0 1 {name=l106 lab=iq_out}
 C {devices/lab_pin.sym} 1520 1500 0 1 {name=l107 lab=vss}
-T {pass nfet, carries 50 uA with little drop, L=0.5 for leakage} 1560 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=M24 L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pass nfet, gate from the vpa latch so it carries 50 uA at 0.9 V with little drop} 1560 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1500 0 0 {name=M24 L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1530 0 1 {name=l108 lab=iq_out}
-C {devices/lab_pin.sym} 1980 1500 0 0 {name=l109 lab=on_b_iq}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=l109 lab=mirror_on_b}
 C {devices/lab_pin.sym} 2020 1470 0 1 {name=l110 lab=atest}
 C {devices/lab_pin.sym} 2020 1500 0 1 {name=l111 lab=vdd}
 T {pass pfet, L=0.5 for leakage} 2060 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1830 0 1 {name=l112 lab=sel_iq_b}
-C {devices/lab_pin.sym} -20 1800 0 0 {name=l113 lab=sel_iq}
-C {devices/lab_pin.sym} 20 1770 0 1 {name=l114 lab=vdd}
-C {devices/lab_pin.sym} 20 1800 0 1 {name=l115 lab=vdd}
-T {select inverter} 60 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1800 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1770 0 1 {name=l116 lab=sel_iq_b}
-C {devices/lab_pin.sym} 480 1800 0 0 {name=l117 lab=sel_iq}
-C {devices/lab_pin.sym} 520 1830 0 1 {name=l118 lab=vss}
-C {devices/lab_pin.sym} 520 1800 0 1 {name=l119 lab=vss}
-T {select inverter} 560 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1800 0 0 {name=M27 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1770 0 1 {name=l120 lab=mirror_on_b}
-C {devices/lab_pin.sym} 980 1800 0 0 {name=l121 lab=sel_iq}
+C {devices/lab_pin.sym} 980 1800 0 0 {name=l121 lab=on_iq}
 C {devices/lab_pin.sym} 1020 1830 0 1 {name=l122 lab=vss}
 C {devices/lab_pin.sym} 1020 1800 0 1 {name=l123 lab=vss}
 T {shifter pull-down, outruns the 0.5/1 load} 1060 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1800 0 0 {name=M28 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1770 0 1 {name=l124 lab=mirror_on}
-C {devices/lab_pin.sym} 1480 1800 0 0 {name=l125 lab=sel_iq_b}
+C {devices/lab_pin.sym} 1480 1800 0 0 {name=l125 lab=on_b_iq}
 C {devices/lab_pin.sym} 1520 1830 0 1 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 1520 1800 0 1 {name=l127 lab=vss}
 T {shifter pull-down} 1560 1720 0 0 0.2 0.2 {}

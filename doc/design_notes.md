@@ -69,6 +69,12 @@ At the fast corners the core supply is 1.98 V, equal to the thin-oxide limit, so
 
 With pa_driver's source and drain on stacked metal, the driver's drain peak as it turns on into the tone rose from 2.181 V to 2.235 V at ff_hot (edge_rise, make test of commit 9b021ce). The other three rows moved by 5 mV or less. The rise was not traced further, because its cause, the driver's off state at vdd, is the open design review case E4.
 
+### Logic nodes kicked past the rails
+Apart from the driver's own peaks (section Driver off state and enable ramp), the edge benches found thin-oxide peaks in pa_bias's enable logic. Each logic node is kicked beyond its rail by the gate-drain overlap of the stage that it drives or is driven by, for a few tens of picoseconds while its holding device turns off. At ff_cold with the extracted pa_bias (signoff sim of edge_fall with the pa_bias of commit 7a8be48, whose NAND series pair was already thick) en_buf reached 2.043 V, delay 2.049 V and late_b -0.058 V, so the inverters and the NAND's pfets read 2.04 V to 2.05 V. At the fast corners the core supply equals the thin-oxide limit, so any kick at all is an overstress.
+
+Channels of 1 um on the thin logic made it worse, because the weaker holding devices let the input edges kick their outputs further: en_b swung 0.19 V past both rails (2.172 V falling, 2.224 V rising at ff_cold). The enable logic and every switch that it drives (inverters, NOR, NAND, reference pass gate, nbias, dbias and idle clamps, the vg1 clamp MNVG1OFF and the detector bias mirror MPDREF and MPDOUT) are now g5v0d10v5 devices, with pfets three times their nfets so the edges stay even from 1.62 V. The only thin device left in pa_bias is the idle diode MNIDLE. The reference pass gate MNPASS passes about 1 V, which a 1.62 V gate on thick oxide cannot do at ss_cold: with it on early, nbias stopped at 0.82 V, vg2 never rose and the function bench read -33.8 dBm at ss_cold. Its gates now come from the vpa latch (run_hv and run_hv_b), and function reads 10.93 dBm at ss_cold with startup settling in 0.708 us (signoff sim on the extracted core of commit 115a54c).
+
+
 ## Test path
 
 ### Frame marker fooled by two empty frames
@@ -105,7 +111,7 @@ With a 1 ns print step, linearize wrote 51 points for a 50 ns window, and the fu
 The stability figures were printed after a second sp analysis at 2.44 GHz, whose plot no longer holds them. They are now printed before it.
 
 ### Power-down current through the drain shunt
-The power-down bench reads 21.5 uA at ff_hot, nearly all from vpa. The drain shunt's two 100 kohm share resistors (18 uA at 3.6 V) and the detector tap's 1.5 Mohm divider (2.4 uA) stay across the drain, which the choke holds at vpa. Larger share resistors would cut it. The figure is reported only, and no change has been made.
+The power-down bench reads 21.5 uA at ff_hot, nearly all from vpa. The drain shunt's two 100 kohm share resistors (18 uA at 3.6 V) and the detector tap's 1.5 Mohm divider (2.4 uA) stay across the drain, which the choke holds at vpa. Both are now opened in power-down, the share resistors by a switch on vg2 and the divider by a switch on en (sections Share resistors in power-down and Detector).
 
 ### Bias enable inverter over the rail at the fast corners
 With the whole circuit in the stress run, the pfet of the inverter that drives early in pa_bias read a peak |Vgs| of 1.981 V at ff_cold and ff_hot. Its input early_b also drives the gate of the vg2 clamp, whose gate-drain capacitance couples the ripple on vg2 into early_b and pulls it about half a millivolt below ground. That inverter is now g5v0d10v5, and the thin-oxide peaks read 1.980 V at both fast corners.
