@@ -42,7 +42,8 @@ proc ground_run {folder name deck log cells} {
 set ground_cells {* pa_driver, extracted by the project
 * pa_stack, extracted by the project
 * pa_bias, extracted by the project
-* det_env}
+* det_env, extracted by the project
+* test_mux, extracted by the project}
 
 # reading
 
