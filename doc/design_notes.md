@@ -69,6 +69,16 @@ At the fast corners the core supply is 1.98 V, equal to the thin-oxide limit, so
 
 With pa_driver's source and drain on stacked metal, the driver's drain peak as it turns on into the tone rose from 2.181 V to 2.235 V at ff_hot (edge_rise, make test of commit 9b021ce). The other three rows moved by 5 mV or less. The rise was not traced further, because its cause, the driver's off state at vdd, is the open design review case E4.
 
+### M1's drain under a load mismatch
+Into a 2:1 mismatch at 3.6 V, 3 dB over the compression drive, M1's drain reached 2.026 V at ff_hot with the reflection at 90 degrees (rugged bench, signoff sim on the extracted core of commit 27e335f), where the thin-oxide limit is 1.98 V. Into 50 ohm it read 1.913 V. At the output peak M1 is off and its drain floats to vg2 less M2's threshold, which is lowest at ff_hot. vg2 was a fixed 0.72 of vpa, and a lower ratio had no room, since ss_hot already read 0.704 against the 0.70 floor of the vg2 row.
+
+The tap that sets vg2 now has a string of its own, RTOP and RLOW into a g5v0d10v5 diode MNTRACK at about M2's current density, with RBYPASS from the tap to the divider's foot, and the set point keeps its own string (RSET and RBOT), so the OTA's set point does not move. The tap is then about 0.67 vpa plus 0.3 of the diode's Vgs less a fixed drop, so vg2 falls where M2's threshold falls and rises at 3.0 V and at ss. The steps, on pa_bias alone (vg2 bench):
+1. A 4 um diode at 10 uA/um tracked too little. Its Vgs moved -30 mV at ff_hot and +48 mV at ss_cold, and ss_cold read 0.742, over the 0.74 ceiling (schematic).
+2. A 40 um diode at about 1 uA/um moved -79 mV at ff_hot and +94 mV at ss_cold, but with only RTOP and RLOW the tap's share of the diode also fixed its share of vpa, and every corner read 0.689 to 0.725 (schematic).
+3. RBYPASS (305 um) sets the two shares apart. RTOP was trimmed on the extracted block to 15.9 um, for 0.717 (tt), 0.735 (ss_cold), 0.719 (ss_hot), 0.717 (ff_cold) and 0.705 (ff_hot) (signoff run of pa_bias on the layout of commit 115a54c).
+
+At ff_hot and 3.6 V vg2 fell from 2.604 V to 2.539 V. M1's drain then read 1.848 V into 50 ohm (stress) and 1.966 V at 2:1 and 90 degrees (rugged), and the function bench read 10.93 dBm at ss_cold, all on the extracted core of commit 115a54c with det_env and test_mux drawn. The eight-phase record at every corner is doc/rugged.txt (make rugged).
+
 ### Logic nodes kicked past the rails
 Apart from the driver's own peaks (section Driver off state and enable ramp), the edge benches found thin-oxide peaks in pa_bias's enable logic. Each logic node is kicked beyond its rail by the gate-drain overlap of the stage that it drives or is driven by, for a few tens of picoseconds while its holding device turns off. At ff_cold with the extracted pa_bias (signoff sim of edge_fall with the pa_bias of commit 7a8be48, whose NAND series pair was already thick) en_buf reached 2.043 V, delay 2.049 V and late_b -0.058 V, so the inverters and the NAND's pfets read 2.04 V to 2.05 V. At the fast corners the core supply equals the thin-oxide limit, so any kick at all is an overstress.
 
@@ -133,6 +143,9 @@ Tcl reads "inf" as a number, so a raw file holding an infinite value passed the 
 
 ### Resistance-extracted transients too slow and unsettled
 With the stack and driver extracted with wire resistance and every finger apart (26,000 resistors in the stack alone, most of them in the substrate taps), the large bench took about 25 minutes a corner with ngspice's default solver, and the currents run passed the 30-minute limit. The resistance run (make resistance) selects KLU, which took the large bench at tt to 4 minutes 45 seconds with the same result, and none of its analyses is a noise analysis. Its fundamental then still moved by 0.052 dB across the large bench's window at ff_hot, over the 0.05 dB that the measurement allows, so that run's large deck takes the same 16 ns window 40 ns later. The branch currents are read by zero-volt meters in a copy of the core within that same transient, in place of a second one.
+
+### Load mismatch as a bench
+The rugged bench is the stress bench with its load moved to the end of a 50 ohm line: port 2 and a 50 ohm resistor in parallel give 25 ohm (reflection -1/3), and the line's length, 0.25 to 0.75 wavelengths at 2.44 GHz, turns the reflection at the load plane to the angle phase. The resistor is open for the S-parameter step, which then sees a matched line, so the drive is set into 50 ohm as the specification asks. The simulator prints the peak of every device over the last 10 ns of the 40 ns run, as in the edge benches, so the raw file holds only a few nodes. CI runs four angles at every corner (20 runs), and make rugged runs eight.
 
 ## Model
 
