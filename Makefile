@@ -8,7 +8,7 @@ CELLS := pa_driver pa_stack pa_bias det_env test_mux
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL_IMAGES := $(BUILD)/rtl/test_ctrl_pins.so
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUTS := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(filter-out draw bands,$(basename $(notdir $(wildcard layout/*.tcl))))
 GDS := $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 PEX := $(LAYOUTS:%=$(BUILD)/pex/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -30,7 +30,7 @@ rtl: $(RTL_IMAGES)
 layout: $(GDS)
 
 # each script draws its cell in a fresh magic and writes CELL.gds where it runs
-$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/bands.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
