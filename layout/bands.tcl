@@ -247,3 +247,83 @@ proc stubs {name} {
         lappend track_span($name,$net) $x
     }
 }
+
+# An m3 spine on the left for every net with tracks in more than one band,
+# taken in the order of nets. Returns the spines' right edge.
+proc spines {bands nets} {
+    global band_nets spine_left spine_pitch track_y track_span spine
+    set spine_x $spine_left
+    foreach net $nets {
+        set levels {}
+        foreach name $bands {
+            if {$net in $band_nets($name)} {
+                lappend levels $track_y($name,$net)
+            }
+        }
+        if {[llength $levels] < 2 || [info exists spine($net)]} {
+            continue
+        }
+        set spine_x [expr {$spine_x + $spine_pitch}]
+        foreach name $bands {
+            if {$net in $band_nets($name)} {
+                lappend track_span($name,$net) $spine_x
+                contact via3 $spine_x $track_y($name,$net)
+            }
+        }
+        rect m3 [expr {$spine_x - 0.21}] [expr {[tcl::mathfunc::min {*}$levels] - 0.16}] \
+            [expr {$spine_x + 0.21}] [expr {[tcl::mathfunc::max {*}$levels] + 0.16}]
+        set spine($net) $spine_x
+    }
+    return $spine_x
+}
+
+# every net of the bands, band by band
+proc band_order {bands} {
+    global band_nets
+    set nets {}
+    foreach name $bands {
+        foreach net $band_nets($name) {
+            if {$net ni $nets} { lappend nets $net }
+        }
+    }
+    return $nets
+}
+
+# Substrate ring round the block, tied to the vss spine up to the vss track
+# of the lowest band. Returns the ring's outer box.
+proc substrate_ring {right top lowest} {
+    global spine track_y
+    set outer [list 0.2 0.2 $right $top]
+    lassign $outer outer_left outer_bottom outer_right outer_top
+    ring p [expr {$outer_left + 0.085}] [expr {$outer_bottom + 0.085}] \
+        [expr {$outer_right - 0.085}] [expr {$outer_top - 0.085}]
+    set level [expr {$outer_bottom + 0.085}]
+    contact mcon $spine(vss) $level
+    contact via1 $spine(vss) $level
+    contact via2 $spine(vss) $level
+    rect m3 [expr {$spine(vss) - 0.21}] [expr {$level - 0.165}] \
+        [expr {$spine(vss) + 0.21}] [expr {$track_y($lowest,vss) + 0.16}]
+    return $outer
+}
+
+# m4 tracks over their spans, with a port label at the left end of the
+# first track of each port. A band in wide gives its tracks' half width
+# and right reach.
+proc track_pins {bands ports {wide {}}} {
+    global band_nets track_span track_y
+    foreach name $bands {
+        lassign [expr {[dict exists $wide $name] ? [dict get $wide $name] : {0.17 0.17}}] half reach
+        foreach net $band_nets($name) {
+            set span $track_span($name,$net)
+            set left [tcl::mathfunc::min {*}$span]
+            set right [expr {max($left + 0.5, [tcl::mathfunc::max {*}$span])}]
+            set level $track_y($name,$net)
+            rect m4 [expr {$left - 0.17}] [expr {$level - $half}] [expr {$right + $reach}] [expr {$level + $half}]
+            if {$net in $ports} {
+                pin $net m4 $left [expr {$level - $half}] [expr {$left + 0.3}] [expr {$level + $half}]
+                set ports [lsearch -all -inline -not $ports $net]
+            }
+        }
+    }
+    if {$ports ne ""} { puts "ports without a track: $ports" }
+}

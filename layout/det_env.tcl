@@ -161,63 +161,17 @@ stubs K
 
 # spines
 set bands {M R T K}
-set spine_nets {}
-foreach net $spine_order {
-    set count 0
-    foreach name $bands {
-        if {$net in $band_nets($name)} { incr count }
-    }
-    if {$count > 1} { lappend spine_nets $net }
-}
-set spine_x $spine_left
-foreach net $spine_nets {
-    set spine_x [expr {$spine_x + $spine_pitch}]
-    set levels {}
-    foreach name $bands {
-        if {$net in $band_nets($name)} {
-            lappend levels $track_y($name,$net)
-            lappend track_span($name,$net) $spine_x
-            contact via3 $spine_x $track_y($name,$net)
-        }
-    }
-    rect m3 [expr {$spine_x - 0.21}] [expr {[tcl::mathfunc::min {*}$levels] - 0.16}] \
-        [expr {$spine_x + 0.21}] [expr {[tcl::mathfunc::max {*}$levels] + 0.16}]
-    set spine($net) $spine_x
-}
+set spine_x [spines $bands $spine_order]
 if {$spine_x + 1.5 > $device_left} {
     puts "spines reach $spine_x um, past the devices at $device_left um"
 }
 
 # substrate ring, tied to the vss spine
-set outer [list 0.2 0.2 [expr {$block_right + 1.0}] [expr {$band_top(K) + 0.8}]]
-lassign $outer outer_left outer_bottom outer_right outer_top
-ring p [expr {$outer_left + 0.085}] [expr {$outer_bottom + 0.085}] \
-    [expr {$outer_right - 0.085}] [expr {$outer_top - 0.085}]
-set level [expr {$outer_bottom + 0.085}]
-contact mcon $spine(vss) $level
-contact via1 $spine(vss) $level
-contact via2 $spine(vss) $level
-rect m3 [expr {$spine(vss) - 0.21}] [expr {$level - 0.165}] \
-    [expr {$spine(vss) + 0.21}] [expr {$track_y(M,vss) + 0.16}]
+lassign [substrate_ring [expr {$block_right + 1.0}] [expr {$band_top(K) + 0.8}] M] \
+    outer_left outer_bottom outer_right outer_top
 
 # tracks and port labels, the plate tracks wide enough for via4
-set ports {rf det ref ibias en vdd vss}
-foreach name $bands {
-    set half [expr {$name eq "M" ? $plate_track_half : 0.17}]
-    foreach net $band_nets($name) {
-        set span $track_span($name,$net)
-        set left [tcl::mathfunc::min {*}$span]
-        set right [expr {max($left + 0.5, [tcl::mathfunc::max {*}$span])}]
-        set level $track_y($name,$net)
-        set reach [expr {$name eq "M" ? 0.8 : 0.17}]
-        rect m4 [expr {$left - 0.17}] [expr {$level - $half}] [expr {$right + $reach}] [expr {$level + $half}]
-        if {$net in $ports} {
-            pin $net m4 $left [expr {$level - $half}] [expr {$left + 0.3}] [expr {$level + $half}]
-            set ports [lsearch -all -inline -not $ports $net]
-        }
-    }
-}
-if {$ports ne ""} { puts "ports without a track: $ports" }
+track_pins $bands {rf det ref ibias en vdd vss} [dict create M [list $plate_track_half 0.8]]
 
 puts [format "det_env %.2f um by %.2f um" [expr {$outer_right - $outer_left}] [expr {$outer_top - $outer_bottom}]]
 gds write det_env.gds

@@ -232,64 +232,18 @@ stubs A
 
 # spines
 set bands {E D C B A}
-set spine_nets {}
-foreach name $bands {
-    foreach net $band_nets($name) {
-        set count 0
-        foreach other $bands {
-            if {$net in $band_nets($other)} { incr count }
-        }
-        if {$count > 1 && $net ni $spine_nets} { lappend spine_nets $net }
-    }
-}
-set spine_x $spine_left
-foreach net $spine_nets {
-    set spine_x [expr {$spine_x + $spine_pitch}]
-    set levels {}
-    foreach name $bands {
-        if {$net in $band_nets($name)} {
-            lappend levels $track_y($name,$net)
-            lappend track_span($name,$net) $spine_x
-            contact via3 $spine_x $track_y($name,$net)
-        }
-    }
-    rect m3 [expr {$spine_x - 0.21}] [expr {[tcl::mathfunc::min {*}$levels] - 0.16}] \
-        [expr {$spine_x + 0.21}] [expr {[tcl::mathfunc::max {*}$levels] + 0.16}]
-    set spine($net) $spine_x
-}
+set spine_x [spines $bands [band_order $bands]]
 if {$spine_x + 1.0 > $device_left} {
     puts "spines reach $spine_x um, past the devices at $device_left um"
 }
 
 # substrate ring, tied to the vss spine
 set block_right [expr {max($block_right, $cap_right)}]
-set outer [list 0.2 0.2 [expr {$block_right + 1.0}] [expr {$band_top(A) + 0.8}]]
-lassign $outer outer_left outer_bottom outer_right outer_top
-ring p [expr {$outer_left + 0.085}] [expr {$outer_bottom + 0.085}] \
-    [expr {$outer_right - 0.085}] [expr {$outer_top - 0.085}]
-set level [expr {$outer_bottom + 0.085}]
-contact mcon $spine(vss) $level
-contact via1 $spine(vss) $level
-contact via2 $spine(vss) $level
-rect m3 [expr {$spine(vss) - 0.21}] [expr {$level - 0.165}] \
-    [expr {$spine(vss) + 0.21}] [expr {$track_y(E,vss) + 0.16}]
+lassign [substrate_ring [expr {$block_right + 1.0}] [expr {$band_top(A) + 0.8}] E] \
+    outer_left outer_bottom outer_right outer_top
 
 # tracks and port labels
-set ports {iref en rep_top vg1 vg2 ibias_det vpa vdd vss}
-foreach name $bands {
-    foreach net $band_nets($name) {
-        set span $track_span($name,$net)
-        set left [tcl::mathfunc::min {*}$span]
-        set right [expr {max($left + 0.5, [tcl::mathfunc::max {*}$span])}]
-        set level $track_y($name,$net)
-        rect m4 [expr {$left - 0.17}] [expr {$level - 0.17}] [expr {$right + 0.17}] [expr {$level + 0.17}]
-        if {$net in $ports} {
-            pin $net m4 $left [expr {$level - 0.17}] [expr {$left + 0.3}] [expr {$level + 0.17}]
-            set ports [lsearch -all -inline -not $ports $net]
-        }
-    }
-}
-if {$ports ne ""} { puts "ports without a track: $ports" }
+track_pins $bands {iref en rep_top vg1 vg2 ibias_det vpa vdd vss}
 
 puts [format "pa_bias %.2f um by %.2f um, supply sense %.1f um of %.1f um at (%.2f, %.2f)" \
     [expr {$outer_right - $outer_left}] [expr {$outer_top - $outer_bottom}] $spare_used \
