@@ -1,5 +1,17 @@
-# Sourced after draw.tcl, once the cell script has set its sizes, pitches,
-# gaps and ring_join and loaded its cell.
+# Sourced after draw.tcl, once the cell script has set its sizes and loaded
+# its cell. A script may change the pitches and gaps below after sourcing.
+
+# pitches and gaps
+set stub_pitch 0.8
+set track_pitch 0.7
+set spine_pitch 0.8
+set ring_gap 0.6
+set ring_join {li}
+
+# Rings in different thick-oxide n-wells stand 3 um apart, which leaves the
+# 2 um of nwell.8 between wells that overlap their rings by 0.475 um.
+set well_gap 3.0
+set hvi_gap 2.5
 
 # generator geometry with topc only: ring beyond the outer strips, ring
 # above and below the diffusion, gate pad above the diffusion

@@ -25,13 +25,6 @@ set c_unit 10
 set c_hold 16
 
 # pitches and gaps
-set stub_pitch 0.8
-set track_pitch 0.7
-set spine_pitch 0.8
-set ring_gap 0.6
-set ring_join {li m1}
-set well_gap 3.0
-set hvi_gap 2.5
 set cap_gap 1.3
 set plate_track_pitch 2.0
 set plate_track_half 0.8
@@ -42,6 +35,9 @@ load det_env -silent
 set here [file dirname [file normalize [info script]]]
 source [file join $here draw.tcl]
 source [file join $here bands.tcl]
+
+# rings joined on metal 1 as well, beside the local interconnect
+set ring_join {li m1}
 
 # MIM cell from its lower-left corner. Its bottom plate's m4 strip is
 # widened into the gap so that both plates take a via4 and an m5 riser.

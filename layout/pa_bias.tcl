@@ -61,18 +61,6 @@ set cdelay {30 30}
 # area for the supply sense, under the level shifter and the vg2 clamp
 set spare_width 30.0
 
-# pitches and gaps
-set stub_pitch 0.8
-set track_pitch 0.7
-set spine_pitch 0.8
-set ring_gap 0.6
-set ring_join {li}
-
-# Rings in different thick-oxide n-wells stand 3 um apart, which leaves the
-# 2 um of nwell.8 between wells that overlap their rings by 0.475 um.
-set well_gap 3.0
-set hvi_gap 2.5
-
 drc off
 load pa_bias -silent
 

@@ -30,18 +30,6 @@ set rdelay {10 10}
 set rbleed {20 100}
 set cdelay {10 10}
 
-# pitches and gaps
-set stub_pitch 0.8
-set track_pitch 0.7
-set spine_pitch 0.8
-set ring_gap 0.6
-set ring_join {li}
-
-# Rings in different thick-oxide n-wells stand 3 um apart, which leaves the
-# 2 um of nwell.8 between wells that overlap their rings by 0.475 um.
-set well_gap 3.0
-set hvi_gap 2.5
-
 drc off
 load test_mux -silent
 
