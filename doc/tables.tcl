@@ -102,10 +102,14 @@ set rows {
     {edge_rise_thin_vds "Peak thin-oxide \\|Vds\\| while en rises, tone on, 3.6 V" "at most 1.98 V" 3 edge_rise}
     {edge_rise_thin_vgs "Peak thin-oxide \\|Vgs\\|, same" "at most 1.98 V" 3 edge_rise}
     {edge_rise_thick_vds "Peak g5v0d10v5 \\|Vds\\|, same" "at most 5.5 V" 2 edge_rise}
-    {supply_order_thin "Peak thin-oxide voltage, vpa up with vdd absent" "at most 1.98 V" 3 order_absent}
+    {supply_order_thin "Peak thin-oxide voltage, vpa up with vdd absent, held at 0 V or floating" "at most 1.98 V" 3 order_absent}
     {supply_order_thick "Peak g5v0d10v5 \\|Vds\\|, same" "at most 5.5 V" 2 order_absent}
     {supply_collapse_thin "Peak thin-oxide voltage, vdd collapsing under a running PA" "at most 1.98 V" 3 order_collapse}
     {supply_collapse_thick "Peak g5v0d10v5 \\|Vds\\|, same" "at most 5.5 V" 2 order_collapse}
+    {rugged_thin_vds "Peak thin-oxide \\|Vds\\| into a 2:1 mismatch at 0, 90, 180 and 270 degrees, 3 dB over the drive, 3.6 V" "at most 1.98 V" 3 rugged}
+    {rugged_thin_vgs "Peak thin-oxide \\|Vgs\\|, same" "at most 1.98 V" 3 rugged}
+    {rugged_thick_vds "Peak g5v0d10v5 \\|Vds\\|, same" "at most 5.5 V" 2 rugged}
+    {rugged_mim_voltage "Peak voltage across a MIM capacitor, same" "at most 5 V" 2 rugged}
 }
 
 set corners [load $corners_csv]
@@ -122,12 +126,14 @@ foreach entry $rows {
     if {[dict exists $crossings $row]} {
         lappend all {*}[dict get $crossings $row]
     }
+    # a row run at several points takes its worst one at tt as typical
+    set upper [regexp {^(at most|below)} $limit]
     set typical ""
     set least {}
     set most {}
     foreach pair $all {
         lassign $pair where value
-        if {[lindex $where 0] eq "tt"} {
+        if {[lindex $where 0] eq "tt" && ($typical eq "" || ($upper ? $value > $typical : $value < $typical))} {
             set typical $value
         }
         if {$least eq "" || $value < [lindex $least 1]} {
