@@ -77,7 +77,7 @@ The tap that sets vg2 now has a string of its own, RTOP and RLOW into a g5v0d10v
 2. A 40 um diode at about 1 uA/um moved -79 mV at ff_hot and +94 mV at ss_cold, but with only RTOP and RLOW the tap's share of the diode also fixed its share of vpa, and every corner read 0.689 to 0.725 (schematic).
 3. RBYPASS (305 um) sets the two shares apart. RTOP was trimmed on the extracted block to 15.9 um, for 0.717 (tt), 0.735 (ss_cold), 0.719 (ss_hot), 0.717 (ff_cold) and 0.705 (ff_hot) (signoff run of pa_bias on the layout of commit 115a54c).
 
-At ff_hot and 3.6 V vg2 fell from 2.604 V to 2.539 V. M1's drain then read 1.848 V into 50 ohm (stress) and 1.966 V at 2:1 and 90 degrees (rugged), and the function bench read 10.93 dBm at ss_cold, all on the extracted core of commit 115a54c with det_env and test_mux drawn. The eight-phase record at every corner is doc/rugged.txt (make rugged).
+At ff_hot and 3.6 V vg2 fell from 2.604 V to 2.539 V. M1's drain then read 1.848 V into 50 ohm (stress) and 1.966 V at 2:1 and 90 degrees (rugged) on the extracted core of commit 451ee44, with every block drawn, and the function bench read 10.93 dBm at ss_cold on that of commit 115a54c. The eight-phase record at every corner is doc/rugged.txt (make rugged).
 
 ### Logic nodes kicked past the rails
 Apart from the driver's own peaks (section Driver off state and enable ramp), the edge benches found thin-oxide peaks in pa_bias's enable logic. Each logic node is kicked beyond its rail by the gate-drain overlap of the stage that it drives or is driven by, for a few tens of picoseconds while its holding device turns off. At ff_cold with the extracted pa_bias (signoff sim of edge_fall with the pa_bias of commit 7a8be48, whose NAND series pair was already thick) en_buf reached 2.043 V, delay 2.049 V and late_b -0.058 V, so the inverters and the NAND's pfets read 2.04 V to 2.05 V. At the fast corners the core supply equals the thin-oxide limit, so any kick at all is an overstress.
