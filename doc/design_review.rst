@@ -142,12 +142,12 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - The driver's tank feed ties its drain to vdd with no switch, so with en low the drain sits at vdd while the tone adds to its gate-to-drain voltage (2.14 V at ff_hot). As en rises the drain steps down 1.13 V through the interstage coupling and pulls vg1 to -0.35 V, and the vg1 clamp then sees 2.34 V at ff_cold (signoff run, extracted core).
      - serious
      - The driver's tank feed and replica hang from one g5v0d10v5 switch whose gate ramps over about 200 ns, so the drain follows the replica's gate voltage at every current and sits well below vdd while off, and the gate clamp is gone. With the driver mended, logic nodes kicked past the rail by their neighbours' edges still overstressed thin devices at 1.98 V, so pa_bias's enable logic and every switch that it drives, det_env's enable switches, and test_mux's select logic and pass gates are g5v0d10v5 devices. The reference and iq pass gates take their gates from the vpa latches (design notes, bias and driver sections).
-     - edge_fall and edge_rise rows at every corner, met (CIREF)
+     - edge_fall and edge_rise rows at every corner, met (make test of commit d900fe4)
    * - E5
      - Under a 2:1 load mismatch at 3.6 V and 3 dB over the compression drive, M1's drain reaches 2.015 V at ff_hot and 90 degrees, against 1.91 V into the nominal load.
      - serious
      - vg2 follows M2's threshold through a g5v0d10v5 diode in the tap's own string, so M1's drain reads 1.848 V at ff_hot into 50 ohm and 1.966 V at 2:1 and 90 degrees, its worst angle (extracted core).
-     - rugged bench at 0, 90, 180 and 270 degrees at every corner, rows rugged_thin_vds, rugged_thin_vgs, rugged_thick_vds and rugged_mim_voltage, met (CIREF); make rugged at eight angles (doc/rugged.txt)
+     - rugged bench at 0, 90, 180 and 270 degrees at every corner, rows rugged_thin_vds, rugged_thin_vgs, rugged_thick_vds and rugged_mim_voltage, met (make test of commit d900fe4); make rugged at eight angles (doc/rugged.txt)
    * - E6
      - The driver's bias replica was the outer finger of the driver array with no dummy beyond it, so edge and diffusion-length mismatch entered the 16:1 bias.
      - minor
@@ -157,7 +157,7 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - The supply-order benches hold an absent vdd at a hard 0 V, where an unpowered rail floats, and test_mux's vpa level shifter has no state of its own with vdd absent.
      - minor
      - order_absent also runs with vdd floating behind 1 Gohm. A vdd-loss sense on vpa in test_mux (M37 to M40) forces the level shifter to its off side, and the cascode is held off outside mode iq.
-     - rows supply_order_thin and supply_order_thick with vdd held at 0 V and floating (CIREF); rows absent_switch_grounded and absent_switch_floating on test_mux alone
+     - rows supply_order_thin and supply_order_thick with vdd held at 0 V and floating (make test of commit d900fe4); rows absent_switch_grounded and absent_switch_floating on test_mux alone
    * - E8
      - The output-power row sets its drive from each corner's gain, so a loss of gain never lowers the figure, and a user reads the absolute 1 dB compression point.
      - minor
@@ -182,7 +182,7 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - A 1.92 V target for M1's drain into 50 ohm becomes 2.025 V under a 2:1 mismatch at ff_hot.
      - serious
      - vg2 follows M2's threshold (E5). M1's drain reads 1.848 V at ff_hot into 50 ohm, under the 1.86 V aim (stress bench, extracted core).
-     - stress bench at ff_hot, m1_drain_at_peak_v (CIREF); rugged rows
+     - stress bench at ff_hot, m1_drain_at_peak_v (make test of commit d900fe4); rugged rows
    * - P5
      - Sign-off was blind to the strap resistance that broke stability (E2) and to a return through diffusion (E3): a dropped via array would fail nothing.
      - serious

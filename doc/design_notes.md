@@ -336,6 +336,9 @@ The block is drawn in five bands by the same band, track and spine scheme as pa_
 
 The block's own configuration holds the mirror ratio with 800 uA forced into sense and atest held at 0.9 V. On the extracted block the test-pin current lies between -1.32% (ss_cold) and 2.02% (ff_cold) of a sixteenth of the sense current (signoff run of commit 17d809a), against the 10% that the plan's budget allows for the sense copy. Mismatch of the block alone was not simulated.
 
+### Mirror output and logic nodes past the rails across the enable edges
+With test_mux extracted in the chip (signoff sim of edge_rise at ff_cold, test_mux of commit b5d0e34), the iq pass pfet M24 read 2.219 V from gate to source. While the PA turns on, the sense node falls fast and kicks iq_high below ground through M33's gate, and the cascode M36, whose gate sat one Vgs above vdd, carried the kick to iq_out, so iq_out went below ground under M24's gate at vdd. M41 now grounds the cascode gate outside mode iq, but iq_out still dipped to -43 mV through the cascode's own capacitance (2.023 V on M24, same bench on the core of commit 115a54c), and the static select logic, whose nodes moved 0.3 to 0.8 mV past the rails, read up to 1.981 V. At the fast corners vdd equals the thin-oxide limit, so the select logic, the gate drives and the three pass gates are now g5v0d10v5 devices, and test_mux holds no thin device. A 1.62 V gate cannot pass 0.9 V on thick oxide, so the iq pass gate takes its gates from the vpa latch (mirror_on and mirror_on_b), and the latch is driven from the delayed selects (on_iq and on_b_iq) so that the iq path still breaks before it makes, which made the select inverter M25 and M26 unnecessary. On the extracted core of commit 451ee44 the edge benches then read 1.980 V at worst at ff_cold and ff_hot, across the kit's select buffers, the copy error in mode iq was 0.60% at ss_cold and the locked pin drew 1.6 nA at tt (signoff sim).
+
 ## Driver off state and enable ramp
 
 The driver's tank feed (Rfeed1 to Rfeed4) and its replica chain now hang from one node, feed, which Mfeed (pfet_g5v0d10v5, W 672 um, L 0.5 um, 48 fingers) switches from vdd. Because the replica and the tank share the switch, the drain sits at the replica's gate voltage at every current, so it follows the bias up and down while the switch opens and closes. Mfeed's gate is en_b, driven by a weak enable inverter (Minvn W 0.42 um, L 3 um, Minvp W 0.42 um, L 0.5 um), and Cramp (cap_mim_m3_1, 16 um by 16 um, 0.5 pF) from en_b to feed acts as a gate-to-drain capacitor, so the feed slews at the inverter current divided by Cramp while the switch conducts. The gate clamp Mclamp is removed. With the feed off, the replica diode pulls the driver gate to the level where its current meets the switch's leakage (0.05 to 0.2 V), and the drain and feed settle near the same level.
