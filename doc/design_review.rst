@@ -26,7 +26,7 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - With vg2 at 0.65 vpa, body effect on M2 left M1's drain at 1.0 V and M2 at 5.4 V at the drain peak at 3.6 V.
      - serious
      - vg2 at 0.72 vpa.
-     - rows thin_vds and thick_vds at every corner; the stress bench prints M1's drain at the drain peak (1.91 V at ff_hot on the extracted core)
+     - rows thin_vds and thick_vds at every corner; the stress bench prints M1's drain at the drain peak (1.85 V at ff_hot on the extracted core, make test of commit d900fe4)
    * - R4
      - A fixed driver current through a res_high_po feed moved the driver drain from 0.54 to 1.22 V over the resistor corners, and a clipped tank then peaked at 2.4 V.
      - serious

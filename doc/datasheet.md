@@ -109,7 +109,7 @@ The pin order that these figures assume places the macro at the die edge with rf
 | ss_cold | 0.35 nH | 0.25 nH |
 | ff_hot | 0.5 nH or more (end of the sweep) | 0.5 nH or more |
 
-With pa_stack and pa_driver extracted with wire resistance, the package benches read a least K of 3.41 at tt and 5.12 at ff_hot, 15.6 and 13.4 dB of gain and 10.80 and 10.83 dBm at the compression drive, but PAE falls to 19.9% and 17.9%, under the 20% of the package row (`make resistance`, `doc/resistance.txt`, run on commit ec121d8). The sign-off rows judge the capacitance-only netlists, and these two figures stand in `signoff/pending`.
+With pa_stack and pa_driver extracted with wire resistance, the package benches read a least K of 3.50 at tt and 5.30 at ff_hot, 15.8 and 13.3 dB of gain and 10.69 and 10.75 dBm at the compression drive, and PAE of 20.1% at tt but 18.1% at ff_hot, under the 20% of the package row (`make resistance`, `doc/resistance.txt`, run on commit 786b915). The sign-off rows judge the capacitance-only netlists, and the ff_hot figure stands in `signoff/pending`.
 
 The pads swing as follows at 3.6 V with the tone 3 dB above the compression drive into 50 ohm (stress bench, extracted core, `make test` of commit d900fe4), so that the integrator's protection can be fitted. rfout swings about 2.7 V either side of ground after the on-chip DC block, so a single diode to ground cannot sit there. The supplies, grounds, logic pins and atest stay within their domains.
 

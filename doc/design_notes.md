@@ -279,21 +279,21 @@ Every path is under its average rule, the drain band by the least margin (14.8 m
 
 ### Resistance run
 
-make resistance runs the sparam and large benches, bare and in the package, at tt and ff_hot with the stack and driver extracted with wire resistance and every finger apart, beside the same benches on the capacitance-only netlists with merged fingers (doc/resistance.txt, run on commit ec121d8, 45 minutes on four cores):
+make resistance runs the sparam and large benches, bare and in the package, at tt and ff_hot with the stack and driver extracted with wire resistance and every finger apart, beside the same benches on the capacitance-only netlists with merged fingers (doc/resistance.txt, run on commit 786b915 with every block drawn, 41 minutes on four cores beside other runs):
 
 | Figure | tt, capacitance | tt, resistance | ff_hot, capacitance | ff_hot, resistance |
 |---|---|---|---|---|
-| Gain | 18.86 dB | 16.19 dB | 16.31 dB | 13.95 dB |
-| Least K, 0.1 to 10 GHz | 132 | 92.6 | 192 | 144 |
-| Output power at the compression drive | 11.57 dBm | 10.81 dBm | 11.71 dBm | 10.89 dBm |
-| PAE at the compression drive | 23.9% | 20.6% | 22.2% | 18.7% |
-| In the package: gain | 18.59 dB | 15.63 dB | 15.94 dB | 13.40 dB |
-| In the package: least K | 2.32 | 3.41 | 3.48 | 5.12 |
-| In the package: greatest \|delta\| | 0.513 | 0.495 | 0.534 | 0.517 |
-| In the package: output power | 11.60 dBm | 10.80 dBm | 11.66 dBm | 10.83 dBm |
-| In the package: PAE | 23.2% | 19.9% | 21.3% | 17.9% |
+| Gain | 19.00 dB | 16.33 dB | 16.26 dB | 13.92 dB |
+| Least K, 0.1 to 10 GHz | 129 | 90.3 | 191 | 144 |
+| Output power at the compression drive | 11.52 dBm | 10.71 dBm | 11.70 dBm | 10.82 dBm |
+| PAE at the compression drive | 24.5% | 20.9% | 22.7% | 19.0% |
+| In the package: gain | 18.71 dB | 15.77 dB | 15.84 dB | 13.34 dB |
+| In the package: least K | 2.38 | 3.50 | 3.52 | 5.30 |
+| In the package: greatest \|delta\| | 0.430 | 0.402 | 0.452 | 0.427 |
+| In the package: output power | 11.54 dBm | 10.69 dBm | 11.65 dBm | 10.75 dBm |
+| In the package: PAE | 23.7% | 20.1% | 21.9% | 18.1% |
 
-The resistance of the devices' terminals damps the package loop, so K in the package is higher with resistance than without, and every stability, gain and output-power figure is met with resistance. PAE is not: 18.7% at ff_hot on the ideal ground and 17.9% and 19.9% in the package at ff_hot and tt, under the specification's 20%. The sign-off rows are judged on the capacitance-only netlists, so these figures stand in signoff/pending. The strap resistance is not their cause, since the metal paths read a few tens of milliohms. The loss is in the devices' own terminals (diffusion contacts and gate poly), which the stack's and driver's finger geometry sets, and the package work cost about 1.1 points of PAE at ff_hot, most of it in the driver's higher current (22.2% against 23.3% before, capacitance-only, and 18.7% against 19.0% with resistance).
+The resistance of the devices' terminals damps the package loop, so K in the package is higher with resistance than without, and every stability, gain and output-power figure is met with resistance. PAE is not at ff_hot: 19.0% on the ideal ground and 18.1% in the package, under the specification's 20%, while tt reads 20.9% and 20.1%. The earlier run on commit ec121d8, before the driver's feed switch and the bias changes, read 18.7% and 17.9% at ff_hot and 19.9% in the package at tt. The sign-off rows are judged on the capacitance-only netlists, so these figures stand in signoff/pending. The strap resistance is not their cause, since the metal paths read a few tens of milliohms. The loss is in the devices' own terminals (diffusion contacts and gate poly), which the stack's and driver's finger geometry sets, and the package work cost about 1.1 points of PAE at ff_hot, most of it in the driver's higher current (22.2% against 23.3% before, capacitance-only, and 18.7% against 19.0% with resistance).
 
 The package_large deck of this run ends 80 ns later than the bench, and the KLU solver pivots at a tenth of the column's largest entry, because the resistance-extracted package transient settled slowly and at KLU's default threshold stopped at its first time point. Before the RF-path redraw the same run gave 14.5 dB of gain at tt and 12.2 dB at ff_hot with resistance (commit 9577961).
 
