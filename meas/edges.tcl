@@ -34,6 +34,16 @@ proc edges::read_peaks {log} {
     return $peaks
 }
 
+# Prints the worst device of each kind of a read_peaks dict as the bench's
+# figures.
+proc edges::report {bench peaks} {
+    foreach {figure key} {thin_vds_max thin_vds thin_vgs_max thin_vgs thick_vds_max thick_vds mim_v_max mim_across} {
+        lassign [rfmeas::worst [dict get $peaks $key] -max] path value
+        rfmeas::figure $figure $value
+        puts [format "%s: %s %.3f V at %s" $bench $figure $value $path]
+    }
+}
+
 if {[info script] ne $argv0} {
     return
 }
@@ -52,10 +62,5 @@ rfmeas::guarded $bench {
     set source [rfmeas::tone_fit $time [rfmeas::vector $raw v(source)] $f [expr {$stop - 16 / $f}] $stop]
     rfmeas::check_drive [rfmeas::meta $meta drive_dbm] [rfmeas::dbm [rfmeas::available_power $source 50.0]]
 
-    set peaks [edges::read_peaks [file join [rfmeas::rundir] run.log]]
-    foreach {figure key} {thin_vds_max thin_vds thin_vgs_max thin_vgs thick_vds_max thick_vds mim_v_max mim_across} {
-        lassign [rfmeas::worst [dict get $peaks $key] -max] path value
-        rfmeas::figure $figure $value
-        puts [format "%s: %s %.3f V at %s" $bench $figure $value $path]
-    }
+    edges::report $bench [edges::read_peaks [file join [rfmeas::rundir] run.log]]
 }

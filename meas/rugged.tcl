@@ -22,12 +22,7 @@ rfmeas::guarded rugged {
     rfmeas::check_drive [rfmeas::meta $meta drive_dbm] [rfmeas::dbm [rfmeas::available_power $source 50.0]]
 
     # peaks over the saved window, printed by the simulator itself
-    set peaks [edges::read_peaks [file join [rfmeas::rundir] run.log]]
-    foreach {figure key} {thin_vds_max thin_vds thin_vgs_max thin_vgs thick_vds_max thick_vds mim_v_max mim_across} {
-        lassign [rfmeas::worst [dict get $peaks $key] -max] path value
-        rfmeas::figure $figure $value
-        puts [format "rugged: %s %.3f V at %s" $figure $value $path]
-    }
+    edges::report rugged [edges::read_peaks [file join [rfmeas::rundir] run.log]]
 
     rfmeas::figure m1_drain_peak_v [rfmeas::peak $time [rfmeas::vector $raw v(xdut.xstack.mid)] $tstart $tstop]
     rfmeas::figure drain_peak_v [rfmeas::peak $time [rfmeas::vector $raw v(xdut.drain)] $tstart $tstop]

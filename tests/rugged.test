@@ -66,21 +66,25 @@ test rugged-runs-2 {a run outside the sweep ends the record} -setup {
     removeDirectory rugged_outside
 } -returnCodes error -match glob -result {*tt_phase_30.0_vpa_3.6 is not a run of the sweep}
 
-test rugged-document-1 {a missed limit is marked and listed} -setup {
-    set folder [makeDirectory rugged_missed]
+test rugged-verdicts-1 {the rows' verdict lines of a sweep log} -body {
+    ruggedness::verdicts "rugged ff_hot phase=90.0 vpa=3.6: thin_vds_max=1.98
+row rugged_thin_vds, met on the schematic: 1.98 V (at most 1.98) at ff_cold phase=0.0 vpa=3.6; 40 values from 1.62 to 1.98
+row rugged_mim_voltage, missed on the schematic: 5.1 V (at most 5) at tt phase=0.0 vpa=3.6; 40 values from 3.6 to 5.1
+Not a sign-off."
+} -result {{row rugged_thin_vds, met on the schematic: 1.98 V (at most 1.98) at ff_cold phase=0.0 vpa=3.6; 40 values from 1.62 to 1.98} {row rugged_mim_voltage, missed on the schematic: 5.1 V (at most 5) at tt phase=0.0 vpa=3.6; 40 values from 3.6 to 5.1}}
+
+test rugged-verdicts-2 {a sweep log without verdicts is refused} -body {
+    ruggedness::verdicts "ERROR: fatal error in ngspice"
+} -returnCodes error -result {the sweep log holds no verdict of a rugged row}
+
+test rugged-document-1 {every run is a line of the record, and the verdicts close it} -setup {
+    set folder [makeDirectory rugged_met]
     rugged_sweep $folder {} {ss_hot 135}
 } -body {
-    lassign [ruggedness::document [ruggedness::read_runs $folder]] text missed
-    list [regexp -line {^ss_hot\s+135\s+2\.010\*} $text] $missed
-} -cleanup {
-    removeDirectory rugged_missed
-} -result {1 {{thin_vds_max 2.010 V at ss_hot, phase 135 (xdut.xstack.x0)}}}
-
-test rugged-document-2 {a sweep within every limit lists nothing} -setup {
-    set folder [makeDirectory rugged_met]
-    rugged_sweep $folder
-} -body {
-    lindex [ruggedness::document [ruggedness::read_runs $folder]] 1
+    set text [ruggedness::document [ruggedness::read_runs $folder] {{row rugged_thin_vds, missed}}]
+    list [regexp -line {^ss_hot\s+135\s+2\.010\s} $text] \
+        [llength [regexp -all -inline -line {^(?:tt|ss_cold|ss_hot|ff_cold|ff_hot) } $text]] \
+        [lindex [split [string trim $text] \n] end]
 } -cleanup {
     removeDirectory rugged_met
-} -result {}
+} -result {1 40 {# row rugged_thin_vds, missed}}
