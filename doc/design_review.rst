@@ -188,3 +188,8 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - serious
      - pa_stack's and pa_driver's own configurations extract with wire resistance and each carries a row that the straps move: the stack's drain-to-vss resistance with both devices fully on, and the driver's transconductance into a short at 2.44 GHz. A planted fault leaves out the via3 arrays of M1's source return over half the array. The chip configurations keep capacitance-only netlists with merged fingers.
      - rows on_resistance (pa_stack) and driver_gm (pa_driver) at every corner; fault source_via3_half caught by on_resistance; make resistance
+   * - W1
+     - Extracted with wire resistance, ss_hot misses output power and PAE, PAE misses at ff_cold and most crossings, and M1's stress-bench Vds exceeds 1.98 V at ff_hot. The resistance run covers only tt and ff_hot.
+     - serious
+     - open
+     - pending list

@@ -22,7 +22,7 @@ foghorn-drive is a 2.44 GHz class-AB power-amplifier driver hard macro in SKY130
 
 ## Results
 
-Every analog block (pa_driver, pa_stack, pa_bias, det_env and test_mux) is drawn and signed off in a configuration of its own (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and rows on each block alone). pa_stack and pa_driver carry their RF currents on stacked metal up to metal 5, with their vss, rfout and rfin pins on the top metals, and their own configurations extract them with wire resistance, so that a dropped via array or a return through diffusion moves a row. The figures below come from the extracted core: the five blocks simulated from their extracted layouts with capacitance and merged fingers, the kit buffers from the kit's netlists, and 0.2 pF on each pad. The choke's damped decoupling, the stack gate's series resistance and the vg1 reservoir are top-level devices beside the coils, simulated from their SPICE lines and not drawn. The figures are from one `.ci/run` (`make test`) on a clean clone of commit d900fe4 with an empty HOME (1,287 s), which ran `signoff run` on each configuration in `signoff/`, over the five corners of the specification (tt; ss at 1.62 V and 3.0 V, -40 C and 85 C; ff at 1.98 V and 3.6 V, -40 C and 85 C). The stress, rugged, edge and supply-order rows run at 3.6 V at every corner, and the rugged rows into a 2:1 load mismatch at four reflection angles. The package rows repeat stability, gain, output power and PAE with the bench-side package model `spice/package.spice` between the bench and the pins. Mismatch rows are fixed-seed samples at tt, eight for the detector and the quiescent power and thirty for the current copy.
+Every analog block (pa_driver, pa_stack, pa_bias, det_env and test_mux) is drawn and signed off in a configuration of its own (zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match, and rows on each block alone). pa_stack and pa_driver carry their RF currents on stacked metal up to metal 5, with their vss, rfout and rfin pins on the top metals, and their own configurations extract them with wire resistance, so that a dropped via array or a return through diffusion moves a row. The figures below come from the extracted core: the five blocks simulated from their extracted layouts with capacitance and merged fingers, the kit buffers from the kit's netlists, and 0.2 pF on each pad. The choke's damped decoupling, the stack gate's series resistance and the vg1 reservoir are top-level devices beside the coils, simulated from their SPICE lines and not drawn. The figures are from one `.ci/run` (`make test`) on a clean clone of commit d900fe4 with an empty HOME (1,287 s), which ran `signoff run` on each configuration in `signoff/`, over the five corners of the specification (tt; ss at 1.62 V and 3.0 V, -40 C and 85 C; ff at 1.98 V and 3.6 V, -40 C and 85 C). The stress, rugged, edge and supply-order rows run at 3.6 V at every corner, and the rugged rows into a 2:1 load mismatch at four reflection angles. The package rows repeat stability, gain, output power and PAE with the bench-side package model `spice/package.spice` between the bench and the pins. The K and |delta| rows, bare and in the package, take port 2 behind the off-chip match and 50 ohm. At the bare rfout pad with 50 ohm there, K is below 1 in the upper part of the band, so the bond wire's loss is part of the macro's stability. Mismatch rows are fixed-seed samples at tt, eight for the detector and the quiescent power and thirty for the current copy.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ Every analog block (pa_driver, pa_stack, pa_bias, det_env and test_mux) is drawn
 
 The crossings of the specification's ranges (slow process at the high supplies, fast process at the low supplies, and passives against transistors) run in CI as a configuration of their own, `signoff/crossings.toml`, on the same extracted core. Every row of the chain is met there, with the least output power 10.74 dBm at ff, -40 C, 1.62 V and 3.0 V, and the least PAE 21.4% at ff, -40 C, 3.6 V with high resistors and capacitors. The datasheet has the whole table.
 
-With the stack and driver extracted with wire resistance as well, `make resistance` (run on commit 786b915) reads 16.3 dB of gain, 10.71 dBm and 20.9% PAE at tt, and 10.82 dBm and 19.0% PAE at ff_hot, and in the package a least K of 3.5 or more with 20.1% PAE at tt and 18.1% at ff_hot, under the specification's 20%. The two ff_hot PAE figures stand in `signoff/pending`, and the design notes give their cause. The model is fitted at each corner to a drive sweep of the extracted core in the same run. Every row of the specification is met, and the PAE stretch row is missed. `signoff/pending` lists the misses and CI prints it. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every figure with its source and run, the plots, the register map and the test procedure.
+With the stack and driver extracted with wire resistance as well, `make resistance` (run on commit 786b915) reads 16.3 dB of gain, 10.71 dBm and 20.9% PAE at tt, and 10.82 dBm and 19.0% PAE at ff_hot, and in the package a least K of 3.5 or more with 20.1% PAE at tt and 18.1% at ff_hot, under the specification's 20%. `make resistance` runs tt and ff_hot only. With that extraction ss_hot fails both rows, with output power under 10 dBm and PAE under 20%. PAE also fails at ff_cold and at most crossings, output power fails at the fast low-supply crossings, and M1's drain-to-source voltage at ff_hot, 3 dB over the drive at 3.6 V, exceeds 1.98 V. These misses stand in `signoff/pending`, and the design notes give the cause of the ff_hot PAE. The model is fitted at each corner to a drive sweep of the extracted core in the same run. Every row of the specification is met, and the PAE stretch row is missed. `signoff/pending` lists the misses and CI prints it. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every figure with its source and run, the plots, the register map and the test procedure.
 
 ## Use
 

@@ -109,7 +109,7 @@ The pin order that these figures assume places the macro at the die edge with rf
 | ss_cold | 0.35 nH | 0.25 nH |
 | ff_hot | 0.5 nH or more (end of the sweep) | 0.5 nH or more |
 
-With pa_stack and pa_driver extracted with wire resistance, the package benches read a least K of 3.50 at tt and 5.30 at ff_hot, 15.8 and 13.3 dB of gain and 10.69 and 10.75 dBm at the compression drive, and PAE of 20.1% at tt but 18.1% at ff_hot, under the 20% of the package row (`make resistance`, `doc/resistance.txt`, run on commit 786b915). The sign-off rows judge the capacitance-only netlists, and the ff_hot figure stands in `signoff/pending`.
+With pa_stack and pa_driver extracted with wire resistance, the package benches read a least K of 3.50 at tt and 5.30 at ff_hot, 15.8 and 13.3 dB of gain and 10.69 and 10.75 dBm at the compression drive, and PAE of 20.1% at tt but 18.1% at ff_hot, under the 20% of the package row (`make resistance`, `doc/resistance.txt`, run on commit 786b915). `make resistance` runs tt and ff_hot only. Without the package, with that extraction, ss_hot fails both rows, with output power under 10 dBm and PAE under 20%. PAE also fails at ff_cold and at most crossings, output power fails at the fast low-supply crossings, and M1's drain-to-source voltage at ff_hot, 3 dB over the drive at 3.6 V, exceeds 1.98 V. The sign-off rows judge the capacitance-only netlists, and these misses stand in `signoff/pending`.
 
 The pads swing as follows at 3.6 V with the tone 3 dB above the compression drive into 50 ohm (stress bench, extracted core, `make test` of commit d900fe4), so that the integrator's protection can be fitted. rfout swings about 2.7 V either side of ground after the on-chip DC block, so a single diode to ground cannot sit there. The supplies, grounds, logic pins and atest stay within their domains.
 
@@ -120,7 +120,7 @@ The pads swing as follows at 3.6 V with the tone 3 dB above the compression driv
 
 ## Electrical characteristics
 
-Each row gives the least, typical and greatest value over the five corners and the six crossings, from the extracted core. The crossings run the chain's rows only, so the package, whole-circuit, supply-order, edge, rugged and locked-pin rows are over the five corners. The rugged rows take the worst of four reflection angles at each corner, and the supply-order rows the worst of vdd held at 0 V and floating. The figures are from one `.ci/run` (`make test`) on a clean clone of commit d900fe4, and the table was written by `doc/tables.tcl` from that run's values files (build/signoff/foghorn_drive/spec/values.csv and build/signoff/crossings/spec/values.csv). Units are those of the limit column, and mismatch rows follow the table.
+Each row gives the least, typical and greatest value over the five corners and the six crossings, from the extracted core. The crossings run the chain's rows only, so the package, whole-circuit, supply-order, edge, rugged and locked-pin rows are over the five corners. The rugged rows take the worst of four reflection angles at each corner, and the supply-order rows the worst of vdd held at 0 V and floating. The figures are from one `.ci/run` (`make test`) on a clean clone of commit d900fe4, and the table was written by `doc/tables.tcl` from that run's values files (build/signoff/foghorn_drive/spec/values.csv and build/signoff/crossings/spec/values.csv). Units are those of the limit column, and mismatch rows follow the table. The K and |delta| figures of this datasheet take port 2 behind the off-chip match and 50 ohm. At the bare rfout pad with 50 ohm there, K is below 1 in the upper part of the band, so the bond wire's loss is part of the macro's stability.
 
 | Figure | Limit | Min | Typ | Max | Bench |
 |---|---|---|---|---|---|

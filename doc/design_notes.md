@@ -293,7 +293,7 @@ make resistance runs the sparam and large benches, bare and in the package, at t
 | In the package: output power | 11.54 dBm | 10.69 dBm | 11.65 dBm | 10.75 dBm |
 | In the package: PAE | 23.7% | 20.1% | 21.9% | 18.1% |
 
-The resistance of the devices' terminals damps the package loop, so K in the package is higher with resistance than without, and every stability, gain and output-power figure is met with resistance. PAE is not at ff_hot: 19.0% on the ideal ground and 18.1% in the package, under the specification's 20%, while tt reads 20.9% and 20.1%. The earlier run on commit ec121d8, before the driver's feed switch and the bias changes, read 18.7% and 17.9% at ff_hot and 19.9% in the package at tt. The sign-off rows are judged on the capacitance-only netlists, so these figures stand in signoff/pending. The strap resistance is not their cause, since the metal paths read a few tens of milliohms. The loss is in the devices' own terminals (diffusion contacts and gate poly), which the stack's and driver's finger geometry sets, and the package work cost about 1.1 points of PAE at ff_hot, most of it in the driver's higher current (22.2% against 23.3% before, capacitance-only, and 18.7% against 19.0% with resistance).
+The resistance of the devices' terminals damps the package loop, so K in the package is higher with resistance than without, and at these two corners every stability, gain and output-power figure is met with resistance. PAE is not at ff_hot: 19.0% on the ideal ground and 18.1% in the package, under the specification's 20%, while tt reads 20.9% and 20.1%. The earlier run on commit ec121d8, before the driver's feed switch and the bias changes, read 18.7% and 17.9% at ff_hot and 19.9% in the package at tt. The sign-off rows are judged on the capacitance-only netlists, so these figures stand in signoff/pending. The strap resistance is not their cause, since the metal paths read a few tens of milliohms. The loss is in the devices' own terminals (diffusion contacts and gate poly), which the stack's and driver's finger geometry sets, and the package work cost about 1.1 points of PAE at ff_hot, most of it in the driver's higher current (22.2% against 23.3% before, capacitance-only, and 18.7% against 19.0% with resistance).
 
 The package_large deck of this run ends 80 ns later than the bench, and the KLU solver pivots at a tenth of the column's largest entry, because the resistance-extracted package transient settled slowly and at KLU's default threshold stopped at its first time point. Before the RF-path redraw the same run gave 14.5 dB of gain at tt and 12.2 dB at ff_hot with resistance (commit 9577961).
 
