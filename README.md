@@ -83,7 +83,7 @@ Every analog block (pa_driver, pa_stack, pa_bias, det_env and test_mux) is drawn
 
 The crossings of the specification's ranges (slow process at the high supplies, fast process at the low supplies, and passives against transistors) run in CI as a configuration of their own, `signoff/crossings.toml`, on the same extracted core. Every row of the chain is met there, with the least output power 10.74 dBm at ff, -40 C, 1.62 V and 3.0 V, and the least PAE 21.4% at ff, -40 C, 3.6 V with high resistors and capacitors. The datasheet has the whole table.
 
-With the stack and driver extracted with wire resistance as well, `make resistance` (run on commit 786b915) reads 16.3 dB of gain, 10.71 dBm and 20.9% PAE at tt, and 10.82 dBm and 19.0% PAE at ff_hot, and in the package a least K of 3.5 or more with 20.1% PAE at tt and 18.1% at ff_hot, under the specification's 20%. `make resistance` runs tt and ff_hot only. With that extraction ss_hot fails both rows, with output power under 10 dBm and PAE under 20%. PAE also fails at ff_cold and at most crossings, output power fails at the fast low-supply crossings, and M1's drain-to-source voltage at ff_hot, 3 dB over the drive at 3.6 V, exceeds 1.98 V. These misses stand in `signoff/pending`, and the design notes give the cause of the ff_hot PAE. The model is fitted at each corner to a drive sweep of the extracted core in the same run. Every row of the specification is met, and the PAE stretch row is missed. `signoff/pending` lists the misses and CI prints it. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every figure with its source and run, the plots, the register map and the test procedure.
+With the stack and driver extracted with wire resistance as well, `make resistance` (run on commit 786b915) reads 16.3 dB of gain, 10.71 dBm and 20.9% PAE at tt, and 10.82 dBm and 19.0% PAE at ff_hot, and in the package a least K of 3.5 or more with 20.1% PAE at tt and 18.1% at ff_hot, under the specification's 20%. With that extraction ss_hot fails both rows, with output power under 10 dBm and PAE under 20%. PAE also fails at ff_cold and at most crossings, output power fails at the fast low-supply crossings, and M1's drain-to-source voltage at ff_hot, 3 dB over the drive at 3.6 V, exceeds 1.98 V. These misses stand in `signoff/pending`, and the design notes give the cause of the ff_hot PAE. The model is fitted at each corner to a drive sweep of the extracted core in the same run. Every row of the specification is met, and the PAE stretch row is missed. `signoff/pending` lists the misses and CI prints it. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every figure with its source and run, the plots, the register map and the test procedure.
 
 ## Use
 
